@@ -1,0 +1,45 @@
+# tsuga-lna
+CORNER ?= tt
+TEMP ?=
+CONFIG := signoff/tsuga_lna.toml
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+AT := $(if $(TEMP),--at temp=$(TEMP),)
+BENCHES := sparams stability function wake compress startup power
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: venv gmid test check signoff model $(BENCHES)
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# gm/ID tables in build/gmid, made from the kit at tt, 27 C
+gmid: venv
+	mkdir -p build/gmid
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gmid/
+	echo "set num_threads=1" >> build/gmid/.spiceinit
+	cd build/gmid && PDK=ihp-sg13g2 ngspice -b ../../benches/gmid.sp > gmid.log 2>&1 || { cat gmid.log; exit 1; }
+	$(PYTHON) -m tsuga_lna.gmid build/gmid
+
+$(BENCHES): venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
+
+model:
+	@echo "make model: the behavioural model is not built yet" >&2
+	@exit 1
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+# the README's test command: the measurement tests, then every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+check: test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -1,0 +1,110 @@
+* rf_path_tb: lna_input and lna_cascode from the source EMF to LD
+
+* corner (tt), edit these five lines for slow_cold or fast
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vsupply = 1.2
+
+.include ../../spice/lna_input.spice
+.include ../../spice/lna_cascode.spice
+.include ../../fixture/coil.spice
+.options num_threads=1
+
+* supply and the mirror stand-in (200 uA into four unit fingers)
+Vdd vdd 0 {vsupply}
+Iref vdd vb1 dc 200u ac 0
+XMB1a vb1 vb1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XMB1b vb1 vb1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XMB1c vb1 vb1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XMB1d vb1 vb1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+
+* source, board coils and pad
+Vs emf 0 dc 0 ac 1
+Rs emf src 50 noisy=0
+Xlg src rfin coil l=14.5n q=10
+Cpad rfin 0 100f
+Xls ls 0 coil l=0.7n q=10
+Xld vdd ld coil l=3.0n q=8
+
+* RF path under test
+Xin rfin vb1 ls x 0 lna_input
+Xcas x ld vdd 0 lna_cascode
+
+* buffer gate and wiring stand-ins
+Cbuf ld vdd 0.15p
+Cwire_g xin.g 0 50f
+Cwire_x x 0 50f
+
+* tank copy driven by a test current, M2 biased by an ideal sink at N x 50 uA
+Itest vdd ld_t dc 0 ac 1
+Isink x_t 0 4.5m
+Xcas_t x_t ld_t vdd 0 lna_cascode
+Xld_t vdd ld_t coil l=3.0n q=8
+Cbuf_t ld_t vdd 0.15p
+Cwire_t x_t 0 50f
+
+.control
+save v(src) v(xin.g) v(ls) v(x) v(ld) v(ld_t) i(vdd)
+save @n.xin.xm1.nsg13_lv_nmos[ids] @n.xin.xm1.nsg13_lv_nmos[gm] @n.xin.xm1.nsg13_lv_nmos[vdss]
+save @n.xcas.xm2.nsg13_lv_nmos[vdss]
+
+* bias point, supply current without the tank copy
+op
+let id1 = @n.xin.xm1.nsg13_lv_nmos[ids]
+let gm1 = @n.xin.xm1.nsg13_lv_nmos[gm]
+let vds1 = v(x) - v(ls)
+let vds2 = v(ld) - v(x)
+let vdsat1 = @n.xin.xm1.nsg13_lv_nmos[vdss]
+let vdsat2 = @n.xcas.xm2.nsg13_lv_nmos[vdss]
+let idd_ma = -i(vdd)*1e3 - 4.5
+let id1_ma = id1*1e3
+let gm1_ms = gm1*1e3
+let gm_id1 = gm1/id1
+let vx = v(x)
+print idd_ma id1_ma gm1_ms gm_id1 vx vds1 vdsat1 vds2 vdsat2
+
+* gains and match
+ac lin 201 1.5g 3g
+let s11_db = db(2*v(src) - 1)
+let a_in = mag(v(xin.g) - v(ls))
+let av_ld = mag(v(ld))
+let z_tank = mag(v(ld_t))
+meas ac a_in_2p14 find a_in at=2.14g
+meas ac av_ld_2p14 find av_ld at=2.14g
+meas ac av_ld_min min av_ld from=2.11g to=2.17g
+meas ac s11_max_db max s11_db from=2.11g to=2.17g
+meas ac s11_2p14_db find s11_db at=2.14g
+meas ac av_peak max av_ld
+meas ac r_eff max z_tank
+let z_edge = r_eff/sqrt(2)
+meas ac f_low when z_tank=z_edge rise=1
+meas ac f_high when z_tank=z_edge fall=1
+let tank_q = sqrt(f_low*f_high)/(f_high - f_low)
+let f_tank_ghz = sqrt(f_low*f_high)/1e9
+print r_eff tank_q f_tank_ghz
+
+* noise figure to LD, source term added at 290 K
+* Drop the saves first, because with them in place .noise writes no spectra.
+delete all
+noise v(ld) vs lin 7 2.11g 2.17g
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_max_db = vecmax(nf_db)
+let nf_2p14_db = nf_db[3]
+print nf_max_db nf_2p14_db
+
+* gate bias time constant, seen from the mirror through R_B
+alter @vs[acmag] = 0
+alter @iref[acmag] = 1
+save v(xin.g)
+ac dec 50 100k 1g
+let z_gate = mag(v(xin.g))
+meas ac z_gate_dc find z_gate at=100k
+let z_gate_edge = z_gate_dc/sqrt(2)
+meas ac f_gate when z_gate=z_gate_edge fall=1
+let tau_gate_ns = 1e9/(2*pi*f_gate)
+print tau_gate_ns
+.endc
+.end

@@ -1,0 +1,25 @@
+* tsuga-lna stability: Rollett K and |Delta| from 0.1 to 10 GHz
+.include ../fixture/coil.spice
+.include ../fixture/lna_board.spice
+
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+Vport1 in 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
+Cnext out 0 0.2p
+Xboard in out en vdd 0 lna_board
+
+.control
+op
+.include op_report.ctl
+
+sp lin 500 0.1e9 10e9
+let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
+let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S_1_2 * S_2_1))
+let k_min = vecmin(rollett)
+let delta_max = vecmax(mag(delta))
+print k_min delta_max
+.endc
+.end

@@ -1,0 +1,4 @@
+* attenuator noise at 290 K
+.temp 16.85
+.include attenuator.spice
+.end
