@@ -42,4 +42,5 @@ signoff: venv
 # the README's test command: the measurement tests, then every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

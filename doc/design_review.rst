@@ -51,7 +51,7 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - medium
      - A 10 ps step cap on a 10 us start-up ramp costs 1 M steps a run.
      - The start-up bench has no tone and a 1 ns step cap (1 us on the 10 ms ramp).
-     - Run D: wake 70 s and startup 33 s at slow_cold, one thread each. Run A, the whole sign-off run: 83 s on 8 cores.
+     - Run D: wake 70 s and startup 33 s at slow_cold, one thread each. Run E, the whole CI run on 8 cores: 143 s, of which 78 s in the spec runs and 34 s in the planted fault.
    * - DR9
      - low
      - The constant-gm loop lowers M1's current at -40 C, raising gm/ID and shrinking the compression margin where the IIP3 row does not look.
@@ -85,3 +85,5 @@ Runs
      - ``signoff sim signoff/tsuga_lna.toml resistor_ratio --corner C`` for each corner, outside CI
    * - D
      - ``/usr/bin/time signoff sim signoff/tsuga_lna.toml wake --corner slow_cold`` (and startup), outside CI
+   * - E
+     - ``bash .ci/run`` in a fresh clone with an empty HOME, 2026-12-24
