@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a design or bench failure met while building tsuga-lna, with its cause and the fix that went in.
+Each entry is a design or bench failure met while building tsuga-lna, with its cause and the fix that went in. Every figure here is schematic. Block figures come from that block's own testbench in benches/blocks (at tt unless a corner is named), and whole-circuit figures from ``signoff run signoff/tsuga_lna.toml`` of 2026-12-24 (run A of the design review) or the 50-sample run B.
 
 Buffer follower sized for gm3 alone
 -----------------------------------
