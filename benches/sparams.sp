@@ -13,6 +13,7 @@ Xboard in out en vdd 0 lna_board
 Xload out rf_load
 
 .control
+* no save list, because .noise drops its per-device vectors under one
 set wr_singlescale
 set wr_vecnames
 op

@@ -66,7 +66,7 @@ The constant-gm loop holds gm R_ref only within -8 % and +6 % over the corners. 
 Bias lines slower than planned
 ------------------------------
 
-vb1 and vb3 settle to 1 % 50 to 57 ns after iref, against 20 ns in the plan, because M1's gate charges through R_B out of iref, so vb1 droops and recovers with the gate's time constant. The wake-up row still holds with 139 ns at slow_cold, so this is left as it is.
+Over the four corners, vb1 and vb3 settle to 1 % 50 to 57 ns after iref, against 20 ns in the plan, because M1's gate charges through R_B out of iref, so vb1 droops and recovers with the gate's time constant. The wake-up row still holds with 139 ns at slow_cold, so this is left as it is.
 
 S21 spread over corners and mismatch
 ------------------------------------
