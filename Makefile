@@ -1,14 +1,17 @@
 # tsuga-lna
 CORNER ?= tt
 TEMP ?=
+SCHEMATIC ?=
 CONFIG := signoff/tsuga_lna.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 AT := $(if $(TEMP),--at temp=$(TEMP),)
+VIEW := $(if $(SCHEMATIC),--schematic,)
 BENCHES := sparams stability function wake compress startup power
+GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid test check signoff model $(BENCHES)
+.PHONY: venv gmid layout plot rules test check signoff model $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -26,8 +29,23 @@ gmid: venv
 	cd build/gmid && PDK=ihp-sg13g2 ngspice -b ../../benches/gmid.sp > gmid.log 2>&1 || { cat gmid.log; exit 1; }
 	$(PYTHON) -m tsuga_lna.gmid build/gmid
 
-$(BENCHES): venv
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
+# the drawn core, from the kit's PCells and the schematic's sizes
+layout: $(GDS)
+
+$(GDS): layout/lna_core.py layout/pcells.py $(wildcard spice/*.spice) | venv
+	$(PYTHON) layout/lna_core.py
+
+# doc/layout.png, rendered from the drawn core
+plot: layout
+	$(PYTHON) layout/plot.py
+
+# LU.b and the wide-metal spacing rules, measured on the drawn core
+rules: layout
+	$(PYTHON) -m tsuga_lna.layout_rules $(GDS) --cell lna_core
+
+# the extracted core unless SCHEMATIC=1
+$(BENCHES): venv layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) $(VIEW)
 
 model:
 	@echo "make model: the behavioural model is not built yet" >&2
@@ -36,11 +54,11 @@ model:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
 
-# the README's test command: the measurement tests, then every configuration
+# the README's test command: the tests, the layout rules, then every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: test
+check: test rules
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

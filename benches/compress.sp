@@ -1,7 +1,6 @@
 * tsuga-lna compression: -45 dBm and -25 dBm at 2.14 GHz
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.include ../fixture/lna_board.spice
 .options method=gear reltol=1e-4
 
 * peak EMF: -45 dBm is 3.557 mV, -25 dBm is 35.57 mV
@@ -13,7 +12,7 @@ Ren en_drive en 1k
 
 Vsource emf 0 dc 0 sin(0 {drive} 2.14e9)
 Xsource emf in rf_source
-Xboard in out en vdd 0 lna_board
+.include ../fixture/lna_board.spice
 Xload out rf_load
 
 .control
@@ -21,9 +20,6 @@ set wr_singlescale
 set wr_vecnames
 op
 .include op_report.ctl
-let m1_id_ma = @n.xboard.xcore.xinput.xm1.nsg13_lv_nmos[ids] * 1000
-let m1_gm_id = @n.xboard.xcore.xinput.xm1.nsg13_lv_nmos[gm] / @n.xboard.xcore.xinput.xm1.nsg13_lv_nmos[ids]
-print m1_id_ma m1_gm_id
 save v(out)
 tran 10p 100n 0 10p
 wrdata small.dat v(out)

@@ -1,7 +1,6 @@
 * tsuga-lna whole-circuit function: transient gain of a -40 dBm tone at 2.14 GHz
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.include ../fixture/lna_board.spice
 .options method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -11,7 +10,7 @@ Ren en_drive en 1k
 * -40 dBm into 50 ohm is 6.325 mV of EMF
 Vsource emf 0 dc 0 sin(0 6.3246m 2.14e9)
 Xsource emf in rf_source
-Xboard in out en vdd 0 lna_board
+.include ../fixture/lna_board.spice
 Xload out rf_load
 
 .control

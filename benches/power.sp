@@ -1,7 +1,6 @@
 * tsuga-lna power: enabled, no signal, from a transient
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.include ../fixture/lna_board.spice
 .options method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -10,7 +9,7 @@ Ren en_drive en 1k
 
 Vsource emf 0 dc 0
 Xsource emf in rf_source
-Xboard in out en vdd 0 lna_board
+.include ../fixture/lna_board.spice
 Xload out rf_load
 
 .control

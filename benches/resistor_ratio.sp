@@ -1,16 +1,16 @@
 * R_T over R_ref, from the strips of lna_cascode and lna_bias
 .include ../spice/lna_cascode.spice
 .include ../spice/lna_bias.spice
-* supply off, so that no transistor conducts beside the strips
-Vdd vdd 0 0
+Vdd vdd 0 {vdd}
 
 * R_T, between ld and vdd; x floats so M2 carries nothing
 Vtank ld vdd dc 0.1
-Xcascode x ld vdd 0 lna_cascode
+Xcascode x vdd ld vdd 0 lna_cascode
 
-* R_ref
+* R_ref, with the reference's own supply held at 0 V so that only its strips conduct
+Vbias_supply bias_supply 0 0
 Venb enb 0 0
-Xbias enb iref vdd 0 lna_bias
+Xbias enb iref pbias bias_supply 0 lna_bias
 Vref xbias.ksource 0 dc 0.1
 Viref iref 0 dc 0
 

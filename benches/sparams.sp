@@ -1,7 +1,6 @@
 * tsuga-lna small signal: S21, S11 and NF across the band
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.include ../fixture/lna_board.spice
 
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
@@ -9,7 +8,7 @@ Ren en_drive en 1k
 
 Vsource emf 0 dc 0 ac 1
 Xsource emf in rf_source
-Xboard in out en vdd 0 lna_board
+.include ../fixture/lna_board.spice
 Xload out rf_load
 
 .control
@@ -18,8 +17,8 @@ set wr_singlescale
 set wr_vecnames
 op
 .include op_report.ctl
-let iref_ua = @n.xboard.xcore.xbias.xp3.nsg13_lv_pmos[ids] * 1e6
-print iref_ua
+let vref_mv = v(xcore.xbias.ksource) * 1000
+print vref_mv
 
 * S-parameters from the 1 V EMF, with port 2 in its 50 ohm load
 ac lin 3 2.11e9 2.17e9
@@ -33,7 +32,7 @@ let s11_2p14_db = s11_db[1]
 let s11_2p17_db = s11_db[2]
 let s21_min_db = vecmin(s21_db)
 let s11_max_db = vecmax(s11_db)
-let a_in = mag(v(xboard.xcore.xinput.g) - v(xboard.ls))
+let a_in = mag(v(xcore.xinput.g) - v(ls))
 let a_in_2p14 = a_in[1]
 print s21_2p11_db s21_2p14_db s21_2p17_db s21_min_db
 print s11_2p11_db s11_2p14_db s11_2p17_db s11_max_db
@@ -45,22 +44,13 @@ noise v(out) Vsource lin 3 2.11e9 2.17e9 1
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
 
-* shares of the amplifier's own output noise at 2.14 GHz
+* shares of the amplifier's own output noise at 2.14 GHz: the board's coil
+* losses, and the core as the rest (its devices are renumbered once extracted)
 let total = onoise_spectrum[1]^2
-let noise_share_m1 = onoise_n.xboard.xcore.xinput.xm1.nsg13_lv_nmos[1]^2 / total
-let noise_share_rb = onoise_n.xboard.xcore.xinput.xrb.nr1[1]^2 / total
-let noise_share_lg = onoise_r.xboard.xgate.r1[1]^2 / total
-let noise_share_rt = 0
-foreach strip 1 2 3 4 5
-  let noise_share_rt = noise_share_rt + onoise_n.xboard.xcore.xcascode.xrt{$strip}.nr1[1]^2 / total
-end
-let noise_share_m3 = onoise_n.xboard.xcore.xbuffer.xm3.nsg13_lv_nmos[1]^2 / total
-let noise_share_m4 = onoise_n.xboard.xcore.xbuffer.xm4.nsg13_lv_nmos[1]^2 / total
-let noise_share_replica = 0
-foreach unit 1 2 3 4
-  let noise_share_replica = noise_share_replica + onoise_n.xboard.xcore.xmirror.xn4_{$unit}.nsg13_lv_nmos[1]^2 / total
-end
-print noise_share_m1 noise_share_rb noise_share_lg noise_share_rt
-print noise_share_m3 noise_share_m4 noise_share_replica
+let noise_share_lg = onoise_r.xlg.r1[1]^2 / total
+let noise_share_ls = onoise_r.xls.r1[1]^2 / total
+let noise_share_ld = onoise_r.xld.r1[1]^2 / total
+let noise_share_core = 1 - noise_share_lg - noise_share_ls - noise_share_ld
+print noise_share_lg noise_share_ls noise_share_ld noise_share_core
 .endc
 .end

@@ -1,6 +1,5 @@
 * tsuga-lna stability: Rollett K and |Delta| from 0.1 to 10 GHz
 .include ../fixture/coil.spice
-.include ../fixture/lna_board.spice
 
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
@@ -9,7 +8,7 @@ Ren en_drive en 1k
 Vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
 Cnext out 0 0.2p
-Xboard in out en vdd 0 lna_board
+.include ../fixture/lna_board.spice
 
 .control
 op

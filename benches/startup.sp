@@ -1,8 +1,9 @@
 * tsuga-lna start-up: slow supply ramp, enable step and release from a forced dead state
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.include ../fixture/lna_board.spice
-.options method=gear reltol=1e-4
+* default reltol: at 1e-4 the operating points at slow_cold found no solution
+* (startup) or only through the transient fallback (wake)
+.options method=gear
 
 * run 1, 10 ms supply ramp with EN rising beside it (the defaults below);
 * supply_start and en_start are fractions of vdd
@@ -16,14 +17,14 @@ Ren en_drive en 1k
 
 Vsource emf 0 dc 0
 Xsource emf in rf_source
-Xboard in out en vdd 0 lna_board
+.include ../fixture/lna_board.spice
 Xload out rf_load
 
 * bench switches that hold the reference's gate lines off, then let go
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 Vhold hold_control 0 pwl(0 {hold} {hold_end} {hold} {hold_end + 1n} 0)
-Shold_p xboard.xcore.xbias.pbias vdd hold_control 0 hold_switch
-Shold_n xboard.xcore.xbias.nbias 0 hold_control 0 hold_switch
+Shold_p xcore.pbias vdd hold_control 0 hold_switch
+Shold_n xcore.xbias.nbias 0 hold_control 0 hold_switch
 
 .control
 save vdd#branch

@@ -1,8 +1,9 @@
 * tsuga-lna wake-up: -40 dBm tone, enable rises at 50 ns
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.include ../fixture/lna_board.spice
-.options method=gear reltol=1e-4
+* default reltol: at 1e-4 the operating points at slow_cold found no solution
+* (startup) or only through the transient fallback (wake)
+.options method=gear
 
 Vdd vdd 0 {vdd}
 Ven en_drive 0 pulse(0 {vdd} 50n 100p 100p 1 2)
@@ -10,7 +11,7 @@ Ren en_drive en 1k
 
 Vsource emf 0 dc 0 sin(0 6.3246m 2.14e9)
 Xsource emf in rf_source
-Xboard in out en vdd 0 lna_board
+.include ../fixture/lna_board.spice
 Xload out rf_load
 
 .control
@@ -18,11 +19,18 @@ set wr_singlescale
 set wr_vecnames
 op
 .include op_report.ctl
-save v(out) vdd#branch
+save v(out) vdd#branch v(xcore.xbias.ksource)
 tran 10p 650n 0 10p
 meas tran idd_off_avg avg i(vdd) from=10n to=45n
 let idd_off_ua = -idd_off_avg * 1e6
-print idd_off_ua
+
+* reference awake: the voltage across R_ref, which carries the reference current,
+* reaching 90% of its level at the end of the run
+meas tran vref_end avg v(xcore.xbias.ksource) from=600n to=650n
+let vref_90 = 0.9 * vref_end
+meas tran t_ref_90 when v(xcore.xbias.ksource)=vref_90 rise=1
+let ref_90_ns = (t_ref_90 - 50n) * 1e9
+print idd_off_ua ref_90_ns
 wrdata wake.dat v(out)
 .endc
 .end

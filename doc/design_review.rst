@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working concrete cases by hand. The table keeps every finding with its failing case, the fix and the run that now covers it. Figures in the last column are schematic, from the runs named below the table.
+The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to M are of the second circuit, on the extracted core (capacitance only) unless marked schematic. Each run is named below the tables. The commits that runs C2 and F to L name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d) belong to an earlier session's history that did not land; its last tree went in as commit 56cb2be, so those names do not resolve in this repository. Run M, the CI run on 56cb2be, gave the same figure for every row that runs J and L had given.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
    * - DR1
      - high
      - The gain chain took A_in as 1/(2 Rs w Cgs) = 2.25. Through the real input network (pad, Lg loss, Cin, R_B, Miller Cgd) A_in is near 1.5, so S21 lands near 10 dB and the S21 rows fail at tt.
-     - A_in is taken through the real network and the gain is recovered in R_eff (five R_T strips, 111 ohm, beside Ld's own loss).
-     - sparams prints a_in_2p14 beside S21. Run A at tt: A_in 1.49 (budget 1.3 to 1.7), S21 13.93 dB at 2.14 GHz (target 13 dB).
+     - A_in is taken through the real network and the gain is recovered in R_eff (six R_T strips, 92 ohm at tt, beside Ld's own loss).
+     - sparams prints a_in_2p14 beside S21. Run A at tt: A_in 1.49 (budget 1.3 to 1.7), S21 13.93 dB. Run J at tt: A_in 1.42, S21 13.24 dB at 2.14 GHz.
    * - DR2
      - high
      - Single-unit reference and MB1 devices give a reference current sigma of 9 to 12 % and S21 sigma of 0.5 to 0.85 dB, so ten samples a corner break the 3 dB spread.
-     - The 1x device, MB1 and the M4 replica are four separate unit instances each, K = 8.
-     - The spread rows' ten samples at each corner, run A: 11.37 to 15.00 dB, spread 3.63 dB against 3 dB, so the goal is open and listed in signoff/pending. Run B (50 samples at tt): sigma(S21) 0.256 dB, sigma(iref) 6.5 uA (3.1 %), above the planned 0.2 dB.
+     - The 1x device and MB1 are separate unit instances (8 and 15), and K is 32. The mismatch of each device group was measured on its own, and the two largest (the 1x units and MB1) were enlarged within the power budget (doc/failures.rst, "S21 mismatch above its 0.15 dB target").
+     - Run A: spread 3.63 dB. Run G (50 samples at tt): sigma(S21) 0.191 dB at -40 C and 0.134 dB at 85 C, sigma(vref) 3.73 mV of about 147 mV (2.5 %) at -40 C and 3.46 mV of about 192 mV (1.8 %) at 85 C, against 0.274 and 0.191 dB for the first reference. The 0.15 dB target is missed at -40 C and listed in signoff/pending. Run J, ten samples at each corner and temperature end: S21 at 2.14 GHz from 12.18 to 13.59 dB, a spread of 1.40 dB against 3 dB (goal met).
    * - DR3
      - medium
      - An R_T under a quarter of a square is mostly contact heads, so R_T follows 40 % of the sheet corner with the wrong temperature coefficient and adds 0.5 to 1.5 dB of spread.
-     - R_T and R_ref are built of one unit strip (rppd 2 um by 4 um). R_T is five in parallel. R_ref is one in series with four in parallel, because a whole number in series gives 68 or 29 uA a unit, not 50.
-     - Run C: R_T/R_ref = 0.1600 at all four corners (R_T 110.4, 121.6, 120.1 and 99.6 ohm at tt, slow, slow_cold and fast).
+     - R_T and R_ref are built of one unit strip (rppd 2 um by 4 um), drawn the same way with end dummies. R_T is six in parallel. R_ref is two in series with a parallel pair, all beside a fifth, 0.714 strips.
+     - Run C2 (schematic): R_T/R_ref = 0.2333 at all four corners (R_T 92.0, 101.3, 100.1 and 83.0 ohm and R_ref 394.2, 434.3, 428.8 and 355.7 ohm at tt, slow, slow_cold and fast).
    * - DR4
      - medium
      - With only the source silenced, the load's noise enters the output, and a matched attenuator reads 3 dB high. A code using the circuit temperature for the source term passes a 27 C test by accident.
@@ -36,27 +36,27 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - medium
      - A dead or never-sleeping IP reads wake_ns = 0 and passes.
      - The wake run lasts 650 ns with the edge at 50 ns, the settled level must agree over its last two 100 ns windows within 0.1 dB, and the output before the edge must be 20 dB down. The bench prints the supply current with EN low.
-     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run A: off isolation 127 to 133 dB, EN-low current 0.9 to 55 nA, wake 67 to 139 ns.
+     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run L: off isolation 62.0 to 63.2 dB, EN-low current 2 to 88 nA, wake 80.0 to 137.7 ns.
    * - DR6
      - medium
      - At slow_cold node x sits near 0.3 V, so M1 has little room above VDSAT, and MB1 at a higher VDS no longer copies M1.
-     - MB2, four fingers of M2, puts MB1's drain near x. MB1's gate sits on MB2's drain, so MB2 leaves saturation where x rises above vb1 (tt, fast).
-     - Every bench prints VDS and VDSAT of M1, M2, M4 and MB1. Run A at slow_cold: M1 0.378 V over 0.162 V (0.216 V margin against 0.12 V needed), MB1 at 0.360 V. At fast MB1 sits at 0.542 V against M1's 0.637 V.
+     - MB2, a replica of M2 with 22 fingers for MB1's 15 units, puts MB1's drain near x, and VB2 holds x where the supply allows (R3-1).
+     - Every bench prints the VDS of M1, M2, M4 and MB1 from nets, so it holds on the extracted core. VDSAT needs device names, so it comes from the block testbench (rf_path_tb). Run J at slow_cold: M1 VDS 0.361 V, MB1 VDS 0.370 V. Run I, bias_tb at ss with bcs passives, 1.08 V, -40 C: M1 at 0.340 V over a VDSAT of 0.182 V.
    * - DR7
      - low
      - The noise table undercounted the buffer and R_B, so NF at 85 C reached 3.7 to 4.8 dB.
      - VB3 has an RC filter (5.3 kohm, 0.43 pF), the table counts 4 A_in^2 Rs / R_B.
-     - sparams prints the output-noise shares. Run A at slow: Lg 0.56, M1 0.10, R_B 0.082, R_T 0.075, M3 0.056, M4 0.043, M4 replica 0.0001. NF 2.71 dB at slow, the worst corner.
+     - sparams prints the output-noise shares of the board's coils and of the whole core (device names are gone on the extracted core). Run J at slow: Lg 0.53, Ls 0.009, Ld 0.023, core 0.44. NF 2.69 dB at worst (slow).
    * - DR8
      - medium
      - A 10 ps step cap on a 10 us start-up ramp costs 1 M steps a run.
      - The start-up bench has no tone and a 1 ns step cap (1 us on the 10 ms ramp).
-     - Run D: wake 70 s and startup 33 s at slow_cold, one thread each. Run E, the whole CI run on 8 cores: 143 s, of which 78 s in the spec runs and 34 s in the planted fault.
+     - The extracted core has over a thousand finger devices and runs 6 to 8 times slower than the schematic. Run H: wake at slow_cold takes 16.8 min on one thread. Run L, the whole CI run on a clean clone: 1896 s on 8 cores (commit 03e941d), of which 1330 s in the spec runs and 518 s in the planted start-up fault. Run M, the same on commit 56cb2be: 2351 s, of which 1675 s in the spec runs and 610 s in the fault.
    * - DR9
      - low
      - The constant-gm loop lowers M1's current at -40 C, raising gm/ID and shrinking the compression margin where the IIP3 row does not look.
      - The linearity budget is set at slow_cold and fast.
-     - compress prints M1's current and gm/ID. Run A: 0.477 dB at slow_cold (2.96 mA, gm/ID 11.9) and 0.174 dB at fast (5.45 mA, 9.6).
+     - compress prints the operating point beside the gain loss. Run J: gain loss 0.18 to 0.33 dB, the largest at slow_cold where M1 carries 3.06 mA.
    * - DR10
      - none
      - A signed expansion could be read as a sign error.
@@ -66,7 +66,108 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - high
      - A 10 us supply ramp or the 100 ps enable edge can kick a reference awake whose start-up does not work, so both start-up rows pass on a part that stays dead on a slow supply.
      - The ramp is 10 ms with EN rising beside it, and the bench also lets the reference's gate lines go from a forced dead state at a static supply. The project's own row startup_release asks for the working current after that.
-     - Run A: startup_release 5.4 to 10.6 mA at all corners. The planted fault tests/faults/startup_pullup_inverted_enable.patch disables the start-up. With it, both the ramp and the enable step still reach 8.65 mA at tt, while the release run stays at 0.18 uA, so the case held for our circuit too.
+     - Run L: startup_release 6.83 to 10.16 mA over the corners, with the forced dead state drawing 0.48 to 1.42 mA (row startup_held, at most 3 mA). The planted fault tests/faults/startup_pullup_inverted_enable.patch disables the start-up and redraws the layout. With it the release run stays at 0.03 to 0.23 uA at tt, slow and fast, so the fault is caught, while at slow_cold the reference still leaves the dead state on its own (6.82 mA).
+   * - R3-1
+     - high
+     - VB2 cannot hold x below VDD at 1.08 V. At slow_cold M2 needs 0.7 to 0.78 V of VGS, so x at M1's VDSAT plus swing and margin asks for VB2 of 0.98 to 1.06 V, a PMOS source stops near 0.95 V, and M1 reaches triode on each cycle at -25 dBm.
+     - VB2 comes from an M2 replica standing on a level diode (XNL), fed by XPB from pbias. Where the supply runs out XPB goes into triode and VB2 rises to within 20 mV of VDD, so only the high-supply half of the supply term is recovered. A 25 ohm stopper (XRG) sits between the 3.4 pF bypass and M2's gate.
+     - Run F at tt: S21 at 2.14 GHz 13.09, 13.25 and 13.33 dB at 1.08, 1.2 and 1.32 V (-0.15 and +0.08 dB, within 0.3 dB), vb2 1.005, 1.043 and 1.053 V, M1 VDS 0.356, 0.393 and 0.406 V. compress at slow_cold in run J: 0.33 dB with M1 VDS at 0.361 V.
+   * - R3-2
+     - medium
+     - The reference's Kx drain follows VDD one for one, so unit gm moves about 11 % over 1.08 to 1.32 V (measured -6 and +5 %), and the nominal spread stays near 2.3 dB against the 1.8 dB budget.
+     - An NMOS cascode (XNK) on the Kx drain, its gate from a diode branch of its own (XNKD, 1.5 um by 1 um, with the foot switch XNF), PMOS cascodes on the 1x and output branches. The start-up still injects from pbias into nbias, outside the cascode, with XS5 to XS7 for the cascode gates.
+     - Run F at tt: vref (Kx current times R_ref) 167.4, 168.9 and 169.9 mV at 1.08, 1.2 and 1.32 V (-0.8 and +0.6 %). startup_release at every corner in run L (see R2-1).
+   * - R3-3
+     - medium
+     - The wake-up table summed to 232 ns against 200 ns, and a VB2 bypass of about 3.4 pF charged from one or two units adds 36 to 71 ns, 270 to 305 ns in all against the binding 300 ns.
+     - XPP parks VB2 at VDD while EN is low, so it only falls by 0.1 to 0.3 V at wake-up. The drawn lines' capacitance (kick about 80 fF, pbias 290 fF, nbias 260 fF) first slowed the wake-up to 200.9 ns at slow_cold (extracted, commit 2eac963), and the start-up pull-up XS3 went from L 10 um to 4 um (about 4 uA).
+     - Run H (commit d8b7f51, K = 16): wake 142.2 ns at slow_cold, the reference at 90 % after 47.7 ns. Run L (K = 32): wake 80.0 to 137.7 ns, 137.7 ns at slow_cold, the reference at 90 % after 48.9 ns.
+   * - R3-4
+     - medium
+     - An 8-unit 1x device and MB1 double three reference branches (+0.59 mA), and VB2 and the cascode add a branch each, so the plan's 11 mW becomes 11.0 to 11.6 mW.
+     - The power target is 12 mW at tt, 2 mW inside the 14 mW row. The mismatch repair moved the unit copy's 200 uA into MB1 rather than adding current.
+     - Run J: power 11.61 mW at tt.
+   * - R3-5
+     - low
+     - R_T interleaved with R_ref puts the route from LD in series with R_T's 92 ohm, which the capacitance-only extraction cannot see, and a VSS shared by MB1, M4 and the reference (3.8 mA) shifts M1's current by 3.6 % per ohm.
+     - R_T sits at the tank and R_ref at the reference, the same unit strip in the same orientation, each group with end dummies. MB1 returns to the VSS pin on a TopMetal1 strap of its own, M4 on another, and the LS, VSS and RF routes are wide and short. Measuring the drawn geometry also found R_ref's own wiring (about 80 ohm through the spine column) and M1's gate fed from one end (6.4 ohm), both now joined locally (doc/failures.rst).
+     - core_s21 on the extracted core, run K: 12.43 dB at worst (slow_cold), with DRC, LVS and extraction passing. Every row of run J on the extracted core. The layout note gives the route resistances from the drawn geometry: LS 0.07 ohm, MB1 return 0.49 ohm, rfout 0.7 ohm, M1's gate feed 3.2 ohm.
+
+Crossings
+---------
+
+Run I took the crossings of process, passives, supply and temperature beyond the four sign-off corners, once and outside CI. sparams ran on the extracted core and the bias testbench (bias_tb) on its schematic, both on commit db66498. The RF path and buffer testbenches, whose blocks did not change after it, ran on commit d8b7f51. No block stopped working and no row was missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Crossing
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - idd (mA)
+     - M1 VDS (V)
+     - vb2 (V)
+     - iref (uA)
+   * - ff, typical passives, 1.08 V, 85 C
+     - 12.98
+     - -22.8
+     - 2.64
+     - 11.07
+     - 0.310
+     - 0.881
+     - 855
+   * - ss with bcs passives, 1.08 V, -40 C
+     - 12.85
+     - -22.5
+     - 1.89
+     - 9.07
+     - 0.340
+     - 1.067
+     - 710
+   * - ss with bcs passives, 1.08 V, 85 C
+     - 12.80
+     - -20.2
+     - 2.65
+     - 11.60
+     - 0.331
+     - 1.028
+     - 897
+   * - ff with wcs passives, 1.32 V, -40 C
+     - 12.72
+     - -18.4
+     - 1.94
+     - 7.71
+     - 0.393
+     - 0.993
+     - 600
+   * - ff with wcs passives, 1.32 V, 85 C
+     - 13.00
+     - -20.5
+     - 2.67
+     - 10.03
+     - 0.325
+     - 0.874
+     - 773
+   * - tt, 1.32 V, 85 C
+     - 13.22
+     - -25.2
+     - 2.63
+     - 11.13
+     - 0.374
+     - 1.002
+     - 859
+   * - ss, typical passives, 1.32 V, -40 C
+     - 13.06
+     - -25.0
+     - 1.90
+     - 8.07
+     - 0.482
+     - 1.207
+     - 628
+
+The testbenches show where headroom runs short, though no figure fails. With ss transistors and bcs passives at 1.08 V, VB2 runs out of room at -40 C (13 mV below VDD, x 108 mV under its level diode) and at 85 C the reference's Kx cascode sits at 167 mV of VDS against a VDSAT of 233 mV. The reference still holds M1's ratio to MB1 within 1.0 % there and S21 stays at 12.80 dB. At ff, 1.08 V and 85 C, and at ss with bcs passives at 85 C, the reference's output device is just under VDSAT (192 mV against 196 and 201 mV). At tt, 1.32 V and 85 C the whole circuit draws 11.13 mA, 14.7 mW, which the power row (tt, 1.2 V, 27 C only) does not judge. Over all crossings the ratio error stays within -1.0 to +0.9 %, the M4 replica error within -1.6 to -3.1 %, the reference reaches 90 % within 14 to 25 ns of the enable edge, and the buffer testbench keeps M4 at least 106 mV above VDSAT.
 
 Runs
 ----
@@ -80,10 +181,28 @@ Runs
    * - A
      - ``signoff run signoff/tsuga_lna.toml``, schematic, all corners with ten mismatch samples on sparams, 2026-12-24
    * - B
-     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 50``, outside CI
+     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 50``, schematic, outside CI
    * - C
      - ``signoff sim signoff/tsuga_lna.toml resistor_ratio --corner C`` for each corner, outside CI
+   * - C2
+     - as C, on commit db66498 (the deck now holds the reference's own supply at 0 V)
    * - D
      - ``/usr/bin/time signoff sim signoff/tsuga_lna.toml wake --corner slow_cold`` (and startup), outside CI
    * - E
      - ``bash .ci/run`` in a fresh clone with an empty HOME, 2026-12-24
+   * - F
+     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 0 --at vdd=1.08,1.32`` and the same without ``--at``, commit db66498
+   * - G
+     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 50 -j 2``, which runs -40 C and 85 C as the spread rows ask, default seeds; K = 16 on commit d8b7f51, K = 32 on commits 49ec48f and 03e941d (the circuit of db66498)
+   * - H
+     - ``time signoff sim signoff/tsuga_lna.toml wake --corner slow_cold --samples 0``, commit d8b7f51
+   * - I
+     - ``signoff sim benches/crossings.toml sparams --corner C --samples 0`` for each crossing, and ``ngspice -b -D process=P -D passives=X -D supply=V -D temperature=T ../../benches/blocks/B.sp`` for each block testbench in a folder of its own
+   * - J
+     - ``signoff run signoff/tsuga_lna.toml -j 8`` on commit db66498, 2026-12-24, ending SIGNOFF FAIL on the start-up rows alone, because the startup bench's hold switch sat on a node that the pbias port had renamed (doc/failures.rst). Every other row was met, and its figures stand for this circuit. The start-up rows and the fault come from run L
+   * - K
+     - ``signoff run signoff/lna_core.toml`` on commit db66498, ending SIGNOFF PASS
+   * - L
+     - ``bash .ci/run`` in a fresh clone of commit 03e941d beside ../shared with an empty HOME, 2026-12-24, ending SIGNOFF OPEN (model_agreement pending), exit 0
+   * - M
+     - ``bash .ci/run`` in a fresh clone of commit 56cb2be beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2351 s: 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, the spread at 1.40 dB and the start-up fault caught

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a design or bench failure met while building tsuga-lna, with its cause and the fix that went in. Every figure here is schematic. Block figures come from that block's own testbench in benches/blocks (at tt unless a corner is named), and whole-circuit figures from ``signoff run signoff/tsuga_lna.toml`` of 2026-12-24 (run A of the design review) or the 50-sample run B.
+Each entry is a design or bench failure met while building tsuga-lna, with its cause and the fix that went in. Block figures come from that block's own testbench in benches/blocks (at tt unless a corner is named). Whole-circuit figures of the first circuit are schematic, from ``signoff run signoff/tsuga_lna.toml`` of 2026-12-24 (run A of the design review) or the 50-sample run B. Entries under "Second circuit and the drawn core" name their own runs. The commit names below belong to an earlier session's history that did not land; its last tree went in as commit 56cb2be, so those names do not resolve in this repository.
 
 Buffer follower sized for gm3 alone
 -----------------------------------
@@ -61,7 +61,7 @@ A 1:2 PMOS mirror into the M4 replica gave 230 uA instead of 200 uA (3.65 mA in 
 Unit gm following the supply
 ----------------------------
 
-The constant-gm loop holds gm R_ref only within -8 % and +6 % over the corners. At tt alone it moves -6.2 % at 1.08 V and +5.3 % at 1.32 V, because the Kx device at L 0.13 um has gm/gds near 17 and its VDS follows VDD. A cascode on its drain has only about 0.13 V to work with at 1.08 V. Not fixed yet.
+The constant-gm loop holds gm R_ref only within -8 % and +6 % over the corners. At tt alone it moves -6.2 % at 1.08 V and +5.3 % at 1.32 V, because the Kx device at L 0.13 um has gm/gds near 17 and its VDS follows VDD. Fixed in the second circuit with an NMOS cascode on the Kx drain (see below).
 
 Bias lines slower than planned
 ------------------------------
@@ -71,9 +71,201 @@ Over the four corners, vb1 and vb3 settle to 1 % 50 to 57 ns after iref, against
 S21 spread over corners and mismatch
 ------------------------------------
 
-In the first whole-circuit run S21 at 2.14 GHz spans 11.37 dB (slow_cold) to 15.00 dB (fast), 3.63 dB against 3 dB. The nominal corners alone span 2.77 dB. M1 carries 2.96 mA at slow_cold and 5.45 mA at fast, A_in falls from 1.59 to 1.37, and the mismatch sigma is 0.19 dB at tt in ten samples and 0.26 dB in fifty. Open, and listed in signoff/pending.
+In the first whole-circuit run S21 at 2.14 GHz spans 11.37 dB (slow_cold) to 15.00 dB (fast), 3.63 dB against 3 dB. The nominal corners alone span 2.77 dB. M1 carries 2.96 mA at slow_cold and 5.45 mA at fast, A_in falls from 1.59 to 1.37, and the mismatch sigma is 0.19 dB at tt in ten samples and 0.26 dB in fifty. The second circuit (below) closes the spread.
 
 Block testbench corners sharing a folder
 ----------------------------------------
 
 Two corners of the bias testbench run in one folder shared the generated corner header, so the fast run read slow_cold's models. Each corner now runs in a folder of its own.
+
+Second circuit and the drawn core
+=================================
+
+Figures here are from the block testbenches, from ``signoff sim signoff/tsuga_lna.toml BENCH --corner C`` on the extracted core (``--schematic`` where marked), or from the CI runs named in the design review.
+
+Reference cascode diode in triode
+---------------------------------
+
+The gate of the Kx cascode comes from a diode of its own. At L 2 um the diode's temperature drift put the cascode into triode at slow, and one 1.5 um by 0.13 um diode moved the Kx drain by its own 9 mV of mismatch (0.8 % of current). The diode is now 1.5 um by 1 um.
+
+Start-up too weak at slow_cold
+------------------------------
+
+With the cascodes in the reference, XS1 alone (pbias to nbias) could not lift the loop out of its dead state at slow_cold, because its source sits on nbias. XS7 now pulls pbias down, XS5 pulls the PMOS cascode gate down and XS6 lifts the Kx cascode gate while kick is high.
+
+Replica cascode offset from DIBL
+--------------------------------
+
+MB2 sits at 0.25 V of VDS and M2 at 0.8 V. With DIBL near 60 mV/V, MB1's drain sat 34 mV below X at M2's own density. MB2 now has sixteen fingers for the current of eleven units, and what is left moves with VDD by under 10 mV.
+
+Dead state of the mirror
+------------------------
+
+With VB2 low, the mirror had a second stable state: MB2 and XNCC off, no current into XPB, and iref at VDD. A follower (XVU) lifts VB2 out of that state and is off in operation, where iref sits 0.3 V or more below VB2.
+
+M4 replica mismatch
+-------------------
+
+The M4 copy first used two M1 units, whose 5 mV of mismatch moved M4 by 5 %, and a sense pair of 1 um by 0.26 um that alone was worth 9 % of M4's current. The copy is now four units under six M2 fingers and the pair is long.
+
+Cascode ringing through its gate route
+--------------------------------------
+
+In the RF path testbench, 0.3 nH of route between the VB2 bypass and M2's gate made the cascode oscillate near 25 GHz in the plain MOS model. A 25 ohm rppd stopper (XRG) at M2's gate damps it up to 1 nH of route.
+
+Tank tuned below the band
+-------------------------
+
+The tank's peak first sat below the band once the buffer's gate and M2's drain were counted. C_T is now sized on the tank with those loads, and with Ld at 4 nH it peaks at 2.14 GHz.
+
+Probes lost on the extracted core
+---------------------------------
+
+With the board model as a subcircuit around lna_core, signoff did not map the benches' probes into the extracted netlist, and every device probe (@n.xboard.xcore...) failed there. The board is now a fragment included at the deck's top level, and the benches read labelled nets (for example v(xcore.xbuffer.src)) and board parts instead of device names.
+
+Input match moved by the drawn gate node
+----------------------------------------
+
+The extracted core adds about 43 fF at M1's gate (27 fF of it from Cin's bottom plate on g), which pulled the input resonance below the band. Lg on the board went from 14.5 nH to 13.5 nH. In extracted sparams at tt on commit d8b7f51, S11 is now -22.2 dB at worst over the band.
+
+Reference rows too long for the tie rule
+----------------------------------------
+
+The first drawing had ties only at the ends of the reference rows, so their middle N+ lay more than 20 um from a substrate tie (LU.b). The project's rule script found it. Long rows now carry a tie in the middle, and ties run under the RF rows and along the whole buffer.
+
+Tracks of two nets at one height
+--------------------------------
+
+Rows placed side by side gave two nets' tracks the same height, and they met where they ran to the spine column, which LVS reported as shorts. Every bias row now lies in one column left of the spines, each track starts at its first via, and the spines sit at a 1.2 um pitch.
+
+Bias MIM straps crossing
+------------------------
+
+The Metal4 straps from the bias MIM plates to their spines first crossed each other, shorting vb3 to vss. The straps are now staggered.
+
+Wiring capacitance slowing the start-up
+---------------------------------------
+
+On the extracted core of commit 2eac963 the wake-up time at slow_cold rose from 115.5 ns (schematic) to 200.9 ns, with the reference reaching 90 % at 107 ns instead of 28 ns. The drawn lines carry about 80 fF on kick, 290 fF on pbias and 260 fF on nbias, which the 1.7 uA of XS3 (L 10 um) charged slowly. XS3 is now L 4 um, about 4 uA, and XS2 still holds kick low against it once the reference runs. Run H of the design review then gives 142.2 ns (reference at 90 % after 47.7 ns).
+
+Floating dummy strip
+--------------------
+
+The dummy strips at the ends of the R_ref and mirror strip groups were shorted along their length but tied to nothing. In the CI run on the first drawn core, 4 of 80 mismatch samples of sparams found no operating point (singular matrix at the dummy's node), and every bench fell back on ngspice's transient operating point. The dummies now sit on vss (R_T's on ld), and the operating point converges directly.
+
+Planted fault on a stale layout
+-------------------------------
+
+The start-up fault patches the schematic only. In its copy the old layout no longer matched, LVS failed there, the extracted nets lost their names and the startup bench could not read xcore.x. The fault now redraws the layout in the copy (``build = "make layout"``), which follows the patched schematic because the layout script reads its nets from it.
+
+R_ref wired through the spine column
+------------------------------------
+
+In the first drawing R_ref's strips met only through their 0.3 um Metal2 tracks, which ran out to the spine column and back. Measured from the drawn geometry, that put about 80 ohm in series with R_ref's 333 ohm (the rtap node alone crossed 285 um of track). The capacitance-only extraction cannot show it, and in silicon it would have set the reference current some 20 to 35 % low. R_ref's tracks are now 0.8 um wide, and short Metal3 risers left of the array join the Kx sources to R_ref's top, the 1x sources and R_ref's foot to the vss rail, and R_ref's two rtap tracks to each other.
+
+M1's gate fed from one end
+--------------------------
+
+M1's 45 um gate bar was fed from its left end on 0.36 um Metal1 alone, about 6.4 ohm in series with the 50 ohm source (near 0.3 dB of NF, estimated). A 0.56 um Metal4 strap now runs along the bar, landed every four fingers between the x bars. Metal3 there added 4 fF from gate to x, Metal4 adds 2.8 fF, and the extracted S21 at tt moves from 13.33 to 13.17 dB.
+
+S21 mismatch above its 0.15 dB target
+-------------------------------------
+
+With 8 1x units, K = 16, MB1 of 11 units and a four-unit NMOS copy of vb1 feeding XPB and XPT, the extracted core gave sigma(S21) of 0.274 dB at -40 C and 0.191 dB at 85 C in 50 samples at tt. We then ran the schematic at tt and -40 C with mismatch on one group of devices at a time (mm_ok = 0 on the rest). Each row below is its own 50-sample estimate, so a share is good to about 20 % and the shares add up to 1.33 rather than 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group with mismatch on
+     - sigma(S21), dB
+     - Share of S21 variance
+     - Share of vref variance
+   * - All devices
+     - 0.218
+     - 1.00
+     - 1.00
+   * - Reference 1x units (XN1)
+     - 0.153
+     - 0.49
+     - 0.98
+   * - MB1 units
+     - 0.130
+     - 0.35
+     - 0.00
+   * - Unit copy (XNC, XNCC, XPC)
+     - 0.088
+     - 0.17
+     - 0.00
+   * - M4 replica loop
+     - 0.079
+     - 0.13
+     - 0.00
+   * - M1
+     - 0.056
+     - 0.07
+     - 0.00
+   * - Reference Kx units (XN2)
+     - 0.040
+     - 0.03
+     - 0.07
+   * - PMOS mirror units
+     - 0.040
+     - 0.03
+     - 0.03
+   * - R_ref strips
+     - 0.034
+     - 0.03
+     - 0.01
+   * - Kx cascode and its gate
+     - 0.021
+     - 0.01
+     - 0.02
+   * - Cascode, tank, buffer, PMOS cascodes, VB2 stack, the rest
+     - 0.010 to 0.020 each
+     - 0.02 together
+     - 0.00
+
+The layout draws exactly two 1x units in each of the reference array's four rows, so K went from 16 to 32 instead (256 Kx units, R_ref 0.71 strips), which raises vref from 144 to 169 mV at tt for the same unit current. The unit copy was removed, and XPB and XPT now take their gate from pbias as one and one half reference mirror units. Its 200 uA went to four more MB1 units (15, with 15 XP3M units and 22 MB2 fingers). All four corners still meet their rows on the schematic, S21 moves by -0.15 and +0.08 dB at 1.08 and 1.32 V, and LVS and DRC pass on the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Attempt
+     - sigma(S21) at -40 C
+     - sigma(S21) at 85 C
+     - sigma(vref) at -40 C
+     - Power at tt
+   * - 1: K = 16, MB1 11 units, unit copy
+     - 0.274 dB
+     - 0.191 dB
+     - 3.96 mV of 128 mV (3.1 %)
+     - 11.5 mW
+   * - 2: K = 32, MB1 15 units, XPB and XPT on pbias
+     - 0.210 dB
+     - 0.145 dB
+     - 3.86 mV of 147 mV (2.6 %)
+     - 11.6 mW
+
+Figures are from the extracted core with the default seeds (sample n uses seed n), attempt 2 on commit 49ec48f. On the drawn core of commit db66498 (the same circuit with the reference joins and the gate strap) the same run gives 0.191 dB at -40 C and 0.134 dB at 85 C, with sigma(vref) 3.73 mV of about 147 mV (2.5 %). At -40 C the target is still missed. What is left is mostly the 1x units and MB1. Both must keep the M1 unit's density, so their area only grows with their current, and bringing 0.191 dB down to 0.15 dB needs about 1.6 times the area of both, near 1 mA more (12.8 mW at tt against the 12 mW budget, which has 0.39 mW left). The figure stays in signoff/pending.
+
+Hold switch left on a renamed node
+----------------------------------
+
+When pbias became a port of lna_bias, so that the mirror could take its PMOS sources from it, the reference's pbias became the net xcore.pbias. The startup bench still closed its hold switch on xcore.xbias.pbias, which ngspice took as a new node tied to nothing. The forced dead state then held nbias alone, the held supply current read 16 mA at tt in run J of the design review instead of about 0.9 mA, and the start-up fault could no longer be caught. At slow_cold the dangling node also left the bench's last operating point without a solution. The switch now sits on xcore.pbias, and the project's row startup_held bounds the held current, so a hold that holds nothing fails.
+
+Operating points lost at a tight tolerance
+------------------------------------------
+
+With reltol at 1e-4, the startup bench's operating points at slow_cold found no solution even after the hold switch was mended, and the wake bench's converged only through ngspice's transient fallback. At the default reltol both converge directly (an operating point alone took 2 s instead of 25 s). The startup and wake benches now run at the default, and the wake figure moved from 137.70 to 137.67 ns at slow_cold (runs J and L).
+
+Ratio bench driving the reference
+---------------------------------
+
+The R_T over R_ref deck ran with the supply off, which signoff refuses for a deck that never uses {vdd}. With the supply on and EN low, the 0.1 V forced on ksource turned the reference back on, and R_ref read -23 ohm at tt. The reference now gets its own supply held at 0 V while the tank sits at the corner's supply.
+
+Bias testbench after the mirror change
+--------------------------------------
+
+The bias testbench computed MB1's current as iref over eleven units. After MB1 went to fifteen it reported a ratio error of -27 %, which the crossings showed at once. It now divides by fifteen.

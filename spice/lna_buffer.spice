@@ -2,8 +2,9 @@
 .subckt lna_buffer ld vb3 rfout vdd vss
 
 * follower
-* gm/ID 9.3, 26.9 uA/um at L 0.13 (nmos_l0p13); the width is set by M4 headroom at slow_cold, not by gm3
-XM3 vdd ld src vss sg13_lv_nmos w=120u l=0.13u ng=60
+* gm/ID 11.6, 13.2 uA/um at L 0.13 (nmos_l0p13). Twice the width that gm3 alone
+* needs, so the follower gain leans less on its current and VGS3 leaves M4 more room.
+XM3 vdd ld src vss sg13_lv_nmos w=240u l=0.13u ng=120
 
 * sink, 16 x the mirror replica
 * gm/ID 8.3, 25.6 uA/um at L 0.26 (nmos_l0p26)

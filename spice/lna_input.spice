@@ -8,7 +8,7 @@ XM1 x g ls vss sg13_lv_nmos w=180u l=0.13u ng=90
 
 * DC block
 XCin rfin g cap_cmim w=36u l=36u
-* about 2 pF, the smallest that leaves Lg near 14.5 nH while the gate time constant stays under 30 ns
+* about 2 pF, the smallest that leaves Lg near 14 nH (13.5 nH on the drawn core) while the gate time constant stays under 30 ns
 
 * gate bias feed
 XRB vb1 g vss rppd w=1u l=38u b=0

@@ -1,6 +1,8 @@
 * Block bench for lna_bias and lna_mirror, one corner a run (ngspice -D corner=slow_cold)
 * Each step writes bias_corner.inc into the working folder and loads bias_circuit.sp
 * with it, so run from a scratch folder, one corner a folder.
+* -D process (tt, ss, ff), passives (typ, wcs, bcs), supply and temperature override
+* the corner's own (-D corner=slow -D passives=bcs).
 .control
 set num_threads = 1
 set noinit
@@ -39,6 +41,22 @@ if $match = 0
   set vsup = 1.32
   set tempc = -40
 end
+
+* Choices from the command line, over the corner's own
+if $?process
+  set mos = mos_$process
+end
+if $?passives
+  set res = res_$passives
+  set cap = cap_$passives
+end
+if $?supply
+  set vsup = $supply
+end
+if $?temperature
+  set tempc = $temperature
+end
+
 echo corner = $corner, $mos, $res, $cap, $vsup V, $tempc C
 
 * Operating point, EN high, no nodeset
@@ -52,22 +70,69 @@ op
 let unit_id = @n.xb.xn1_1.nsg13_lv_nmos[ids]
 let unit_gm = @n.xb.xn1_1.nsg13_lv_nmos[gm]
 let iref_op = i(vsense)
-let m1_id = @n.xm1.nsg13_lv_nmos[ids]
-let mb1_id = @n.xm.xmb1_1.nsg13_lv_nmos[ids]
-let ratio_error = 100 * ((m1_id / 100) / mb1_id - 1)
+let rref_v = v(xb.ksource)
+let kx_vds = @n.xb.xn2_001.nsg13_lv_nmos[vds]
+let kx_vdsat = @n.xb.xn2_001.nsg13_lv_nmos[vdss]
+let kx_cascode_vds = @n.xb.xnk.nsg13_lv_nmos[vds]
+let kx_cascode_vdsat = @n.xb.xnk.nsg13_lv_nmos[vdss]
+let out_vds = -@n.xb.xp3m_1.nsg13_lv_pmos[vds]
+let out_vdsat = @n.xb.xp3m_1.nsg13_lv_pmos[vdss]
+let out_cascode_vds = -@n.xb.xp3.nsg13_lv_pmos[vds]
+let out_cascode_vdsat = @n.xb.xp3.nsg13_lv_pmos[vdss]
+echo "reference figures"
+print unit_id unit_gm iref_op rref_v v(xb.vcasn) v(xb.pcasp)
+print kx_vds kx_vdsat kx_cascode_vds kx_cascode_vdsat
+print out_vds out_vdsat out_cascode_vds out_cascode_vdsat
+
+* M1 has 90 unit fingers and MB1 15 units
+let m1_id = i(vm1)
+let mb1_id = iref_op / 15
+let ratio_error = 100 * ((m1_id / 90) / mb1_id - 1)
+let xrep_error_mv = 1000 * (v(xm.xrep) - v(x))
+let vb2_drop = $vsup - v(vb2)
+let m1_vds = v(x)
+let m1_vdsat = @n.xm1.nsg13_lv_nmos[vdss]
+let m2_vds = v(ld) - v(x)
+let m2_vdsat = @n.xm2.nsg13_lv_nmos[vdss]
 let mb2_vds = v(iref) - v(xm.xrep)
 let mb2_vdsat = @n.xm.xmb2.nsg13_lv_nmos[vdss]
+echo "cascode and M1 mirror figures"
+print v(vb1) v(vb2) vb2_drop v(xm.xlevel) v(x) v(xm.xrep) xrep_error_mv
+print m1_id mb1_id ratio_error
+print m1_vds m1_vdsat m2_vds m2_vdsat mb2_vds mb2_vdsat
+
+let m4_id = i(vm4)
+let replica_id = @n.xm.xn4_1.nsg13_lv_nmos[ids]
+let replica_error = 100 * (m4_id / (64 * replica_id) - 1)
+let m4_vds = v(src)
+let replica_vds = v(xm.m4drain)
+let m3_replica_vds = v(xm.m3top) - v(xm.m4drain)
+let m3_replica_vdsat = @n.xm.xm3r.nsg13_lv_nmos[vdss]
+echo "M4 replica figures"
+print v(vb3) m4_id replica_id replica_error m4_vds replica_vds
+print m3_replica_vds m3_replica_vdsat
+
 let idd_op = -i(vdd)
+let power_mw = idd_op * $vsup * 1000
 let kick_id = @n.xb.xs1.nsg13_lv_nmos[ids]
 let pullup_id = -@n.xb.xs3.nsg13_lv_pmos[ids]
-let replica_id = @n.xm.xn4_1.nsg13_lv_nmos[ids] * 4
-let m4_id = @n.xm4.nsg13_lv_nmos[ids]
-let rref_v = v(xb.ksource)
-echo "op figures"
-print unit_id unit_gm iref_op rref_v
-print v(vb1) v(vb3) m1_id mb1_id ratio_error
-print v(xm.xrep) v(xexp) mb2_vds mb2_vdsat
-print replica_id m4_id idd_op kick_id pullup_id
+print idd_op power_mw kick_id pullup_id
+
+* Supply rejection, 1.08 to 1.32 V at this corner's process and temperature
+dc vdd 1.08 1.32 0.12
+let iref_dc = i(vsense)
+let iref_low_pct = 100 * (iref_dc[0] / iref_dc[1] - 1)
+let iref_high_pct = 100 * (iref_dc[2] / iref_dc[1] - 1)
+let ratio_dc = 100 * ((i(vm1) / 90) / (iref_dc / 15) - 1)
+let ratio_error_low = ratio_dc[0]
+let ratio_error_high = ratio_dc[2]
+let x_low = v(x)[0]
+let x_high = v(x)[2]
+let vb2_low = v(vb2)[0]
+let vb2_high = v(vb2)[2]
+echo "supply figures, 1.08 and 1.32 V against 1.2 V"
+print iref_low_pct iref_high_pct ratio_error_low ratio_error_high
+print x_low x_high vb2_low vb2_high
 
 * EN step at 100 ns
 echo ".lib cornerMOSlv.lib $mos" > bias_corner.inc
@@ -76,7 +141,7 @@ echo ".lib cornerCAP.lib $cap" >> bias_corner.inc
 echo ".temp $tempc" >> bias_corner.inc
 echo ".param vsup=$vsup mode=1" >> bias_corner.inc
 source bias_circuit.sp
-save i(vsense) i(vdd) vb1 vb3 enb @n.xm1.nsg13_lv_nmos[ids]
+save i(vsense) i(vdd) i(vm1) vb1 vb2 vb3 enb
 option method=gear reltol=1e-4
 tran 10p 600n 0 20p
 meas tran idd_off avg i(vdd) from=50n to=95n
@@ -85,23 +150,28 @@ meas tran t_enb when v(enb)=$&half fall=1
 meas tran iref_500 find i(vsense) at=500n
 meas tran iref_600 find i(vsense) at=599n
 let drift = 100 * (iref_600 / iref_500 - 1)
-let m1_now = @n.xm1.nsg13_lv_nmos[ids]
 let final = i(vsense)[length(time) - 1]
+let level90 = 0.9 * final
+meas tran t_iref90 when i(vsense)=$&level90 rise=1
+let iref_90 = t_iref90 - 100n
 let late = (abs(i(vsense) / final - 1) gt 0.01) * time
 let settle_iref = vecmax(late) - 100n
 let final = v(vb1)[length(time) - 1]
 let late = (abs(v(vb1) / final - 1) gt 0.01) * time
 let settle_vb1 = vecmax(late) - 100n
+let final = v(vb2)[length(time) - 1]
+let late = (abs(v(vb2) / final - 1) gt 0.01) * time
+let settle_vb2 = vecmax(late) - 100n
 let final = v(vb3)[length(time) - 1]
 let late = (abs(v(vb3) / final - 1) gt 0.01) * time
 let settle_vb3 = vecmax(late) - 100n
-let final = m1_now[length(time) - 1]
-let late = (abs(m1_now / final - 1) gt 0.01) * time
+let final = i(vm1)[length(time) - 1]
+let late = (abs(i(vm1) / final - 1) gt 0.01) * time
 let settle_m1 = vecmax(late) - 100n
 let idd_off = -idd_off
 let enb_delay = t_enb - 100n
 echo "step figures, times from the EN pin edge"
-print idd_off enb_delay settle_iref settle_vb1 settle_vb3 settle_m1 drift
+print idd_off enb_delay iref_90 settle_iref settle_vb1 settle_vb2 settle_vb3 settle_m1 drift
 
 * Release from forced zero at 100 ns, EN high
 echo ".lib cornerMOSlv.lib $mos" > bias_corner.inc

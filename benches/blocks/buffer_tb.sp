@@ -1,6 +1,7 @@
 * lna_buffer testbench
 
-* tt as written, other corners swap the .lib lines, vsupply, .temp and tkelvin
+* tt as written, other corners swap the .lib lines, vsupply, .temp and tkelvin, or give
+* them on the command line (ngspice -D process=ff -D passives=wcs -D supply=1.32 -D temperature=85)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -23,9 +24,9 @@ XRF rep vb3 0 rppd w=2u l=20u b=0
 XCF vb3 0 cap_cmim w=35u l=35u
 
 * tank stand-in
-Xld vdd ldt coil l=3n q=8
-CT ldt vdd 1.3p
-RT ldt vdd 120
+Xld vdd ldt coil l=4n q=8
+CT ldt vdd 0.95p
+RT ldt vdd 92
 Iin 0 ldt dc 0 ac 1
 Vprobe ldt ld 0
 
@@ -41,6 +42,28 @@ Iout 0 rfout dc 0 ac 0
 Isrc 0 xbuf.src dc 0 ac 0
 
 .control
+* corner from the command line
+* The .lib lines can't be swapped once the deck is read, so the circuit is written
+* again into corner_tb.sp with the lines given (-D process, passives, supply,
+* temperature) and loaded from there.
+shell sh -c "sed -e '/^.control/Q' ../../benches/blocks/buffer_tb.sp \> corner_tb.sp"
+if $?process
+  shell sed -i "s/^.lib cornerMOSlv.lib .*/.lib cornerMOSlv.lib mos_$process/" corner_tb.sp
+end
+if $?passives
+  shell sed -i -e "s/^.lib cornerRES.lib .*/.lib cornerRES.lib res_$passives/" -e "s/^.lib cornerCAP.lib .*/.lib cornerCAP.lib cap_$passives/" corner_tb.sp
+end
+if $?supply
+  shell sed -i "s/^.param vsupply *= *.*/.param vsupply = $supply/" corner_tb.sp
+end
+if $?temperature
+  let kelvin = $temperature + 273.15
+  shell sed -i "s/^.csparam tkelvin *= *.*/.csparam tkelvin=$&kelvin/" corner_tb.sp
+  shell sed -i "s/^.temp .*/.temp $temperature/" corner_tb.sp
+end
+echo .end >> corner_tb.sp
+source corner_tb.sp
+
 save v(ld) v(ldt) v(rfout) v(xbuf.src) v(vb3) i(vprobe) i(vdd)
 save @n.xbuf.xm3.nsg13_lv_nmos[ids] @n.xbuf.xm3.nsg13_lv_nmos[gm] @n.xbuf.xm3.nsg13_lv_nmos[gmb] @n.xbuf.xm3.nsg13_lv_nmos[vdss]
 save @n.xbuf.xm4.nsg13_lv_nmos[ids] @n.xbuf.xm4.nsg13_lv_nmos[gm] @n.xbuf.xm4.nsg13_lv_nmos[vdss]

@@ -3,45 +3,64 @@
 tsuga-lna is a low-noise amplifier for the WCDMA receive band (2.11 to 2.17 GHz) in IHP SG13G2, built from sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C). It is an inductively degenerated cascode with a source-follower output. Its bias comes from a constant-gm beta-multiplier reference instead of a resistor divider, so gm of the input device, and with it the gain and Re(Zin) = wT Ls, follow one rppd resistor. The same reference, behind a gated mirror, powers the IP down when EN is low and wakes it within the specification's 300 ns.
 
 ```
-                                                           vdd
-                                                            |
-                                                      Ld || C_T || R_T
-                                                            |
- 50 ohm --Lg--+ rfin --Cin--+ g --[M1]-- x --[M2, gate vdd]-+ ld --[M3 follower, M4 sink]--Cout--+ rfout -- 50 ohm || 0.2 pF
-              |             |      |                                         |                  |
-           100 fF          R_B     + ls --Ls-- vss                           vb3             100 fF
-                            |                                                |
-                           vb1 ---------------- lna_mirror ------------------+
-                                    (enable buffer, MB1 under MB2, M4 replica, VB3 filter)
-                                        |  ^ iref        | enb
- EN --1 kohm-- en ----------------------+  +-- lna_bias --+
-                                            (constant-gm reference with start-up)
+                                                                      vdd
+                                                                       |
+                                                                 Ld || C_T || R_T
+                                                                       |
+ 50 ohm --Lg--+ rfin --Cin--+ g --[M1]-- x --[M2]----------------------+ ld --[M3 follower, M4 sink]--Cout--+ rfout -- 50 ohm || 0.2 pF
+              |             |      |           |                                           |              |
+           100 fF          R_B     + ls        R_G (gate stopper)                         vb3           100 fF
+                            |        |         |                                           |
+                            |       Ls        vb2 --C_B-- vss                              |
+                            |        |         |                                           |
+                           vb1      vss        |                                           |
+                            |                  |                                           |
+                            +--------------- lna_mirror -----------------------------------+
+                                 (enable buffer, MB1 under MB2, VB2 stack, M4 replica, VB3 filter)
+                                        |  ^ iref  ^ pbias  | enb
+ EN --1 kohm-- en ----------------------+  +--- lna_bias ----+
+                                            (cascoded constant-gm reference with start-up)
 ```
 
-Everything inside `lna_core` (rfin, ls, ld, rfout, en, vdd, vss) is transistors with the kit's cap_cmim and rppd, apart from the estimated wire loads (Cw_*) that the drawn core will replace. The coils, with Q 10, 10 and 8 at 2.14 GHz, and 100 fF pads sit on the board model in `fixture/`.
+Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, and it is drawn (`layout/lna_core.py`, see the layout note in `doc/`). The coils, with Q 10, 10 and 8 at 2.14 GHz, and 100 fF pads sit on the board model in `fixture/`.
+
+### Ports
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `lna_core` | rfin ls ld rfout en vdd vss | the whole IP below; rfin, ls and ld go to the board's Lg, Ls and Ld |
+| `lna_input` | rfin vb1 ls x vss | M1, Cin, R_B |
+| `lna_cascode` | x vb2 ld vdd vss | M2 with its gate stopper and VB2 bypass, C_T, R_T |
+| `lna_buffer` | ld vb3 rfout vdd vss | follower M3, sink M4, Cout |
+| `lna_bias` | enb iref pbias vdd vss | cascoded beta-multiplier reference (K = 32) with start-up; iref carries fifteen unit currents (a unit is near 50 uA), and pbias, its PMOS mirror gate, for the mirror's own PMOS sources |
+| `lna_mirror` | en iref pbias vb1 vb2 vb3 enb vdd vss | enable buffer, MB1 (15 units) and MB2 for vb1, the VB2 stack, the M4 replica loop and VB3 filter, off switches |
 
 ## Results
 
-These figures are from the schematic (no layout has been drawn yet), taken from the spec table of `signoff run signoff/tsuga_lna.toml` on 2026-12-24, which ends SIGNOFF OPEN. Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each.
+These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 56cb2be (run M of the design review, 2026-12-24). Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run on an earlier session's commit whose tree went in as 56cb2be. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| S21 across the band | at least 11 dB | 11.84 dB | slow_cold |
-| S11 across the band | at most -8 dB (stretch -10 dB) | -19.6 dB | fast |
-| NF across the band | at most 4.5 dB | 2.71 dB | slow |
-| S21 at 2.14 GHz, corners and mismatch | 11.37 to 15.00 dB | spread 3.63 dB against 3 dB, **not met** | slow_cold, fast |
-| Wake-up to within 1 dB | at most 300 ns | 139 ns | slow_cold |
-| Gain loss at -25 dBm | at most 1 dB | 0.48 dB | slow_cold |
-| Power at tt, 1.2 V, 27 C | at most 14 mW | 10.4 mW | tt |
-| Transient gain, -40 dBm tone | at least 11 dB | 13.83 dB at tt, 11.92 dB worst | slow_cold |
-| Rollett K, 0.1 to 10 GHz | above 1 | 284 | tt |
-| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.921 | fast |
-| Current after a 10 ms supply ramp | at least 1 mA | 5.40 mA | slow_cold |
-| Ramp over enable-step current | 0.95 to 1.05 | 1.000 | all |
-| Current after release from a dead state | at least 1 mA | 5.40 mA | slow_cold |
-| Model agreement, IIP3 | | not built yet | |
+| Row | Limit | Worst, extracted | Where | Schematic, tt |
+|---|---|---|---|---|
+| S21 across the band | at least 11 dB | 12.43 dB | slow_cold | 13.88 dB |
+| S11 across the band | at most -8 dB (stretch -10 dB) | -21.1 dB | slow_cold | -10.3 dB |
+| NF across the band | at most 4.5 dB | 2.69 dB | slow | 2.24 dB |
+| S21 at 2.14 GHz, corners, temperatures and mismatch | at least 11 dB, spread within 3 dB | 12.18 to 13.59 dB, spread 1.40 dB | slow at -40 C, fast | |
+| Wake-up to within 1 dB | at most 300 ns | 137.7 ns | slow_cold | |
+| Gain loss at -25 dBm | at most 1 dB | 0.33 dB | slow_cold | |
+| Power at tt, 1.2 V, 27 C | at most 14 mW | 11.61 mW | tt | |
+| Transient gain, -40 dBm tone | at least 11 dB | 13.15 dB at tt, 12.50 dB worst | slow_cold | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 92.7 | slow | |
+| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.928 | fast | |
+| Current after a 10 ms supply ramp | at least 1 mA | 6.83 mA | slow_cold | |
+| Ramp over enable-step current | 0.95 to 1.05 | 1.000 | all | |
+| Current after release from a dead state | at least 1 mA | 6.83 mA | slow_cold | |
+| Current while held in the dead state (the project's own row) | at most 3 mA | 1.42 mA | fast | |
+| S21 of the core alone (`signoff/lna_core.toml`) | at least 11 dB | 12.43 dB | slow_cold | |
+| Model agreement, IIP3 | | not built yet | | |
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run M), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run. In 50 mismatch samples at tt on the extracted core (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+![lna_core](doc/layout.png)
 
 ## Use
 
@@ -52,19 +71,21 @@ make sparams CORNER=tt
 make check
 ```
 
-`make sparams CORNER=slow TEMP=85` moves the temperature, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`. `make model` says that the behavioural model is not built yet.
+Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model` says that the behavioural model is not built yet.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | ngspice 45 with the OSDI models | every simulation |
-| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | sg13_lv MOS, rppd, cap_cmim |
-| Python 3.11 with venv | measurement code in `tsuga_lna/`; `make venv` installs numpy, scipy, scikit-rf, matplotlib, gdstk and pytest |
+| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | sg13_lv MOS, rppd, cap_cmim, and the PCells of the layout |
+| KLayout (on PATH, with its Python module) | the kit's PCells for `layout/`, the picture |
+| Magic and netgen | DRC, LVS and extraction inside signoff |
+| Python 3.11 with venv | measurement code in `tsuga_lna/`; `make venv` installs numpy, scipy, scikit-rf, matplotlib, gdstk, klayout and pytest |
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, `signoff run`) took 143 s on the 8-core machine of 2026-12-24, 78 s of it in the spec runs and 34 s in the planted fault.
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 2351 s on the 8-core machine on 2026-12-24 (commit 56cb2be, run M), 1675 s of it in the spec runs of `signoff/tsuga_lna.toml` and 610 s in its planted fault. The extracted transients are the slow part: one wake run at slow_cold takes about 17 minutes on one thread.
 
 ## Layout of the repository
 
@@ -72,8 +93,9 @@ A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, `signoff run`) took 1
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `lna_core` |
 | `fixture/` | coil model, board, bench ports |
-| `benches/` | the sign-off benches, the gm/ID bench, and `blocks/` with each block's own testbench |
-| `tsuga_lna/` | NF, wake-up, compression and gm/ID code |
+| `benches/` | the sign-off benches, `crossings.toml` for runs by hand beyond the four corners, the gm/ID bench, and `blocks/` with each block's own testbench |
+| `tsuga_lna/` | NF, wake-up, compression and gm/ID code, and the layout rule script |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest, `cases/`, `faults/` |
-| `doc/` | design review table and design failures |
+| `layout/` | the layout script of `lna_core`, its PCell maker and the picture's renderer |
+| `doc/` | design review table, design failures, layout note and picture |
