@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to M are of the second circuit, on the extracted core (capacitance only) unless marked schematic. Each run is named below the tables. The commits that runs C2 and F to L name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d) belong to an earlier session's history that did not land; its last tree went in as commit 56cb2be, so those names do not resolve in this repository. Run M, the CI run on 56cb2be, gave the same figure for every row that runs J and L had given.
+The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to O are of the second circuit, on the extracted core (capacitance only) unless marked schematic. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, and run O, the CI run on 17d9139, is the one the README cites.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was read against the specification in independent readings, each workin
      - medium
      - A 10 ps step cap on a 10 us start-up ramp costs 1 M steps a run.
      - The start-up bench has no tone and a 1 ns step cap (1 us on the 10 ms ramp).
-     - The extracted core has over a thousand finger devices and runs 6 to 8 times slower than the schematic. Run H: wake at slow_cold takes 16.8 min on one thread. Run L, the whole CI run on a clean clone: 1896 s on 8 cores (commit 03e941d), of which 1330 s in the spec runs and 518 s in the planted start-up fault. Run M, the same on commit 56cb2be: 2351 s, of which 1675 s in the spec runs and 610 s in the fault.
+     - The extracted core has over a thousand finger devices and runs 6 to 8 times slower than the schematic. Run H: wake at slow_cold takes 16.8 min on one thread. Run L, the whole CI run on a clean clone: 1896 s on 8 cores (commit 03e941d), of which 1330 s in the spec runs and 518 s in the planted start-up fault. Run M, the same on commit 56cb2be: 2351 s, of which 1675 s in the spec runs and 610 s in the fault. Run O, the same on commit 17d9139: 2418 s, of which 1688 s in the spec runs and 667 s in the fault.
    * - DR9
      - low
      - The constant-gm loop lowers M1's current at -40 C, raising gm/ID and shrinking the compression margin where the IIP3 row does not look.
@@ -206,3 +206,7 @@ Runs
      - ``bash .ci/run`` in a fresh clone of commit 03e941d beside ../shared with an empty HOME, 2026-12-24, ending SIGNOFF OPEN (model_agreement pending), exit 0
    * - M
      - ``bash .ci/run`` in a fresh clone of commit 56cb2be beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2351 s: 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, the spread at 1.40 dB and the start-up fault caught
+   * - N
+     - ``bash .ci/run`` in fresh clones of commits c70d2f6 and f3416c4 (the rule cases and the layout script tidied, the GDS unchanged shape for shape) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2388 s and 2575 s, with the same figures as run M
+   * - O
+     - ``bash .ci/run`` in a fresh clone of commit 17d9139 (the tree of f3416c4) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2418 s (1688 s in the spec runs of ``signoff/tsuga_lna.toml``, 667 s in its fault): 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, S21 at 2.14 GHz from 12.18 to 13.59 dB over the corners and samples (spread 1.40 dB), S11 at worst -21.08 dB, and the start-up fault caught

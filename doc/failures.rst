@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a design or bench failure met while building tsuga-lna, with its cause and the fix that went in. Block figures come from that block's own testbench in benches/blocks (at tt unless a corner is named). Whole-circuit figures of the first circuit are schematic, from ``signoff run signoff/tsuga_lna.toml`` of 2026-12-24 (run A of the design review) or the 50-sample run B. Entries under "Second circuit and the drawn core" name their own runs. The commit names below belong to an earlier session's history that did not land; its last tree went in as commit 56cb2be, so those names do not resolve in this repository.
+Each entry is a design or bench failure met while building tsuga-lna, with its cause and the fix that went in. Block figures come from that block's own testbench in benches/blocks (at tt unless a corner is named). Whole-circuit figures of the first circuit are schematic, from ``signoff run signoff/tsuga_lna.toml`` of 2026-12-24 (run A of the design review) or the 50-sample run B. Entries under "Second circuit and the drawn core" name their own runs. The commit names below belong to an earlier session's history that did not land; its last tree went in as commit 17d9139, so those names do not resolve in this repository.
 
 Buffer follower sized for gm3 alone
 -----------------------------------

@@ -1,7 +1,7 @@
 Layout of lna_core
 ==================
 
-The core is drawn by ``layout/lna_core.py``, which places the kit's PCells and wires them by hand. Every device size is read from the schematic in ``spice/``, so the two cannot drift apart. The picture is rendered from the GDS by ``layout/plot.py``. The core measures 304.3 um by 271.6 um. The commit names below belong to an earlier session's history that did not land; its last tree went in as commit 56cb2be, so those names do not resolve in this repository.
+The core is drawn by ``layout/lna_core.py``, which places the kit's PCells and wires them by hand. Every device size is read from the schematic in ``spice/``, so the two cannot drift apart. The picture is rendered from the GDS by ``layout/plot.py``. The core measures 304.3 um by 271.6 um. The commit names below belong to an earlier session's history that did not land; its last tree went in as commit 17d9139, so those names do not resolve in this repository.
 
 .. image:: layout.png
    :width: 100%
@@ -132,4 +132,4 @@ The first drawing joined R_ref's strips only through 0.3 um Metal2 tracks out to
 Area
 ----
 
-``signoff run signoff/lna_core.toml`` on commit db66498 (signoff 1.6c, 2026-12-24), and again in the CI run of commit 56cb2be (run M of the design review), passes DRC, LVS, extraction and core_s21, and gives lna_core.area_um2 = 82636, the 304.3 um by 271.6 um bounding box. The risers and wider tracks made the bias band about 2 um taller than in the first drawing.
+``signoff run signoff/lna_core.toml`` on commit db66498 (signoff 1.6c, 2026-12-24), and again in the CI run of commit 17d9139 (run O of the design review), passes DRC, LVS, extraction and core_s21, and gives lna_core.area_um2 = 82636, the 304.3 um by 271.6 um bounding box. The risers and wider tracks made the bias band about 2 um taller than in the first drawing.

@@ -37,7 +37,7 @@ Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, an
 
 ## Results
 
-These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 56cb2be (run M of the design review, 2026-12-24). Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run on an earlier session's commit whose tree went in as 56cb2be. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null.
+These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 17d9139 (run O of the design review, 2026-12-24). Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run in an earlier session on the same circuit, whose commit did not land; the circuit went in unchanged as 17d9139. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null.
 
 | Row | Limit | Worst, extracted | Where | Schematic, tt |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ These figures are from the extracted core (capacitance only) in its board model,
 | S21 of the core alone (`signoff/lna_core.toml`) | at least 11 dB | 12.43 dB | slow_cold | |
 | Model agreement, IIP3 | | not built yet | | |
 
-The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run M), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run. In 50 mismatch samples at tt on the extracted core (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run O), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run. In 50 mismatch samples at tt on the extracted core (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ![lna_core](doc/layout.png)
 
@@ -85,7 +85,7 @@ Benches run on the extracted core, which `make layout` draws first. `make sparam
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 2351 s on the 8-core machine on 2026-12-24 (commit 56cb2be, run M), 1675 s of it in the spec runs of `signoff/tsuga_lna.toml` and 610 s in its planted fault. The extracted transients are the slow part: one wake run at slow_cold takes about 17 minutes on one thread.
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 2418 s on the 8-core machine on 2026-12-24 (commit 17d9139, run O), 1688 s of it in the spec runs of `signoff/tsuga_lna.toml` and 667 s in its planted fault. The extracted transients are the slow part: one wake run at slow_cold takes about 17 minutes on one thread.
 
 ## Layout of the repository
 
