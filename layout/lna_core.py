@@ -51,6 +51,12 @@ def um(text):
     return float(text.rstrip("u"))
 
 
+def device_width(block, name):
+    # a MOS PCell's extent across its fingers: one gate and one 0.38 um strip a finger, 0.30 um at the ends
+    device = DEVICES[block, name]
+    return 0.30 + int(device.get("ng", "1")) * (0.38 + um(device["l"]))
+
+
 # kit PCells, made by KLayout one at a time and read back
 
 PCELL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
@@ -161,7 +167,7 @@ class Mos:
         self.length = um(device["l"])
         self.width = um(device["w"]) / self.fingers
         self.pitch = 0.38 + self.length
-        self.right = x + 0.30 + self.fingers * self.pitch
+        self.right = x + device_width(block, name)
         self.top = y + self.width
         sheet.place(device_cell(block, name), x, y)
         self.gate_side = gate
@@ -675,11 +681,6 @@ def draw_tank_and_output(sheet, parts, spine):
     return pins
 
 
-def device_width(block, name):
-    device = DEVICES[block, name]
-    return 0.30 + int(device.get("ng", "1")) * (0.38 + um(device["l"]))
-
-
 def join_reference(sheet, ref, array_tracks, source):
     """Short wide joins between R_ref and the unit array, left of both.
 
@@ -816,7 +817,7 @@ def draw_supplies_and_pins(sheet, spine, parts, pins, band_top):
     pins["vdd"] = ("m4", RAIL_VDD[2] - 4.0, RAIL_VDD[1], RAIL_VDD[2], RAIL_VDD[3])
 
     # the spines, each as long as what lands on it
-    for net, x in spine.items():
+    for x in spine.values():
         if x in SPANS:
             low, high = SPANS[x]
             half = SPINE_WIDTH.get(x, 0.5) / 2

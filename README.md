@@ -91,7 +91,7 @@ A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its ru
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, and `lna_core` |
+| `spice/` | one subcircuit a block, and `lna_core`; unit arrays repeat one instance line a unit, as no m= goes on a subcircuit |
 | `fixture/` | coil model, board, bench ports |
 | `benches/` | the sign-off benches, `crossings.toml` for runs by hand beyond the four corners, the gm/ID bench, and `blocks/` with each block's own testbench |
 | `tsuga_lna/` | NF, wake-up, compression and gm/ID code, and the layout rule script |
