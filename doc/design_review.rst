@@ -210,3 +210,5 @@ Runs
      - ``bash .ci/run`` in fresh clones of commits c70d2f6 and f3416c4 (the rule cases and the layout script tidied, the GDS unchanged shape for shape) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2388 s and 2575 s, with the same figures as run M
    * - O
      - ``bash .ci/run`` in a fresh clone of commit 17d9139 (the tree of f3416c4) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2418 s (1688 s in the spec runs of ``signoff/tsuga_lna.toml``, 667 s in its fault): 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, S21 at 2.14 GHz from 12.18 to 13.59 dB over the corners and samples (spread 1.40 dB), S11 at worst -21.08 dB, and the start-up fault caught
+   * - P
+     - ``bash .ci/run`` in a fresh clone of commit 709f560 (the layout script tidied, the GDS unchanged shape for shape) beside ../shared with an empty HOME, 2026-12-25, exit 0 after 2530 s (1823 s in the spec runs, 632 s in the fault), with the same figures as run O

@@ -85,7 +85,7 @@ Benches run on the extracted core, which `make layout` draws first. `make sparam
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 2418 s on the 8-core machine on 2026-12-24 (commit 17d9139, run O), 1688 s of it in the spec runs of `signoff/tsuga_lna.toml` and 667 s in its planted fault. The extracted transients are the slow part: one wake run at slow_cold takes about 17 minutes on one thread.
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 2418 s on the 8-core machine on 2026-12-24 (commit 17d9139, run O), 1688 s of it in the spec runs of `signoff/tsuga_lna.toml` and 667 s in its planted fault. The run on commit 709f560 (run P, 2026-12-25) took 2530 s with the same figures. The extracted transients are the slow part: one wake run at slow_cold takes about 17 minutes on one thread.
 
 ## Layout of the repository
 
