@@ -16,8 +16,8 @@ def uniform(time, value, step):
     return grid, np.interp(grid, time, value)
 
 
-def amplitude(time, value, start, stop, frequency=TONE_HZ):
-    """Peak amplitude of the tone over a whole number of cycles in [start, stop]."""
+def phasor(time, value, start, stop, frequency=TONE_HZ, harmonic=1):
+    """Peak phasor of a harmonic of the tone over a whole number of cycles in [start, stop]."""
     cycles = math.floor((stop - start) * frequency)
     if cycles < 4:
         raise MeasurementError(f"window {start:.3g} to {stop:.3g} s holds fewer than 4 cycles")
@@ -28,8 +28,13 @@ def amplitude(time, value, start, stop, frequency=TONE_HZ):
     # cubic, because a linear fill of 47 points a cycle reads 0.013 dB low
     keep = np.concatenate(([True], np.diff(time) > 0))
     wave = CubicSpline(time[keep], value[keep])(grid)
-    phasor = np.exp(-2j * math.pi * frequency * (grid - start))
-    return 2 * abs(np.mean(wave * phasor))
+    rotation = np.exp(-2j * math.pi * harmonic * frequency * (grid - start))
+    return 2 * np.mean(wave * rotation)
+
+
+def amplitude(time, value, start, stop, frequency=TONE_HZ):
+    """Peak amplitude of the tone over a whole number of cycles in [start, stop]."""
+    return abs(phasor(time, value, start, stop, frequency))
 
 
 def gain_db(time, value, emf_amplitude, start, stop, frequency=TONE_HZ):

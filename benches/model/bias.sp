@@ -1,0 +1,37 @@
+* tsuga-lna model: operating point of the schematic core on its board
+* gives the bias lines that the block runs are held at
+.include header.spice
+.include coil.spice
+.include ports.spice
+.include lna_input.spice
+.include lna_cascode.spice
+.include lna_buffer.spice
+.include lna_bias.spice
+.include lna_mirror.spice
+.include lna_core.spice
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsource emf 0 0
+Xsource emf in rf_source
+.include lna_board.spice
+Xload out rf_load
+
+.control
+op
+let bias_vb1 = v(xcore.vb1)
+let bias_vb2 = v(xcore.vb2)
+let bias_vb3 = v(xcore.vb3)
+let bias_x = v(xcore.x)
+let bias_ls = v(ls)
+let bias_id1 = i(l.xls.l1)
+let bias_ld = v(ld)
+print bias_vb1 bias_vb2 bias_vb3 bias_x bias_ls bias_id1 bias_ld
+
+* the mirror's filter on M4's gate line
+let vb3_filter_c = @c.xcore.xmirror.xcf.c1[capacitance]
+let vb3_filter_r = @n.xcore.xmirror.xrf.nr1[r_dc]
+let vb3_hold_c = @c.xcore.xmirror.xcc.c1[capacitance]
+print vb3_filter_c vb3_filter_r vb3_hold_c
+.endc
+.end
