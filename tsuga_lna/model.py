@@ -306,9 +306,9 @@ class Lna:
         for device, gate, drain, source in ((self.m1, "g1", "x", "ls"),
                                              (self.m2, "g2i", "ld", "x"),
                                              (self.m3, "ld", None, "src")):
-            gamma = device.sid / (kt4 * device.gm)
+            # 4 k T delta w^2 Cgs^2 / (5 gm), with delta = GATE_NOISE_RATIO gamma and sid = 4 k T gamma gm
             cgs = device.cgs + device.cgsol
-            gate_psd = kt4 * GATE_NOISE_RATIO * gamma * (omega * cgs) ** 2 / (5 * device.gm)
+            gate_psd = GATE_NOISE_RATIO * device.sid * (omega * cgs / device.gm) ** 2 / 5
             correlated.append(((drain, source, device.sid), (gate, source, gate_psd)))
         return single, correlated
 
