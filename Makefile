@@ -47,9 +47,11 @@ rules: layout
 $(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) $(VIEW)
 
-model:
-	@echo "make model: the behavioural model is not built yet" >&2
-	@exit 1
+# the model from block runs at the corner, held to the extracted core; its band table after the figures
+model: venv layout
+	rm -rf build/model
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) $(VIEW) --samples 0 --out build/model
+	@cat build/model/spec/model/*/table.txt
 
 test: venv
 	$(PYTHON) -m pytest -q tests
