@@ -7,7 +7,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 VIEW := $(if $(SCHEMATIC),--schematic,)
-BENCHES := sparams stability function wake compress startup power
+BENCHES := sparams stability function wake compress startup release power
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 

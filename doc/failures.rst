@@ -269,3 +269,41 @@ Bias testbench after the mirror change
 --------------------------------------
 
 The bias testbench computed MB1's current as iref over eleven units. After MB1 went to fifteen it reported a ratio error of -27 %, which the crossings showed at once. It now divides by fifteen.
+
+Behavioural model
+=================
+
+Figures here are from ``signoff sim signoff/tsuga_lna.toml model --corner C --samples 0`` on the extracted core, on the commits of this section (b7100c0 and later), unless marked schematic. The model bench prints each block's own AC response against the same block in the model (input_block_error_db, cascode_block_error_db, buffer_block_error_db), which is how the first two entries were found.
+
+Resistor value read as r_ac
+---------------------------
+
+The first cut took R_T, R_G and R_B from the rppd operating-point value r_ac, which read 575 ohm for a 2 um by 4 um strip at slow while the same strip's AC admittance gives 608 ohm, the value r_dc reports. The cascode block came out 0.39 dB below its own AC run. The model now takes r_dc, and the cascode block agrees within 0.01 dB.
+
+M4's gate taken as AC ground
+----------------------------
+
+With every block agreeing with its own run, the whole model still sat 0.22 dB above the schematic circuit at slow, all of it between LD and the follower's source. M4's gate line carries the follower's swing through M4's overlap capacitance, and the mirror's filter (the 17 um plate on vb3, then 20 um by 1 um of rppd to the loop's hold plate) is only about 150 ohm at 2.14 GHz, so M4 adds a current of its own. The model now holds M4 as a whole device with the filter on its gate, and matches the schematic within 0.01 dB (13.71 dB against 13.72 dB at slow).
+
+Multi-finger devices against the drawn fingers
+----------------------------------------------
+
+Against the extracted core the model read 0.33 dB high, and 1.30 dB high once the block copies took the extraction's pre_layout=0. The kit spreads a device's outer fringe capacitance over its fingers (the parameter divides by ng), while the extraction has one device a finger, each with its full fringe; pre_layout=0 also drops the overlap that the kit adds for a schematic. The model bench therefore writes M1 to M4 in its block copies as the layout draws them, one finger of the extraction's own diffusion repeated by m on the kit device, with pre_layout=0, and checks that the extraction holds exactly the schematic's finger count. S21 at 2.14 GHz then agrees within 0.015 to 0.030 dB at the four corners, and S11 within 0.01 in reflection.
+
+Intercept from a plain cascade
+------------------------------
+
+A first IIP3 multiplied M1's power series, the linear gate and tank gains and the follower's series as one memoryless chain. It left out the source coil's feedback on M1's own distortion and treated LD's second harmonic as if the tank passed it, and moved from -5.1 to -0.1 dBm at slow when only the follower's second-order fit changed. The model now sends M1's second-order current through the network at 2f and at the tone spacing and mixes the responses with the tones again (the usual nonlinear-current method), which gives -7.7 dBm at slow and -10.0 dBm at slow_cold. For a rough check against the transistors, that cubic predicts 0.17 dB of gain loss at -25 dBm at slow, where the compress bench measured 0.21 dB.
+
+CI time
+=======
+
+Transient step against gear's damping
+-------------------------------------
+
+To bring CI nearer its 30-minute aim, the transients were tried at a coarser step on the extracted core at slow_cold. The wake-up reads 137.54 ns at 25 ps against 137.67 ns at 10 ps (80.19 against 80.03 ns at fast), because it compares the envelope with its own settled level. The function and compression benches do not survive it. At 20 ps the whole-circuit gain fell from 12.50 to 12.21 dB and the gain loss at -25 dBm from 0.33 to 0.16 dB, because gear integration damps a 2.14 GHz tone that it samples only 23 times a cycle. The wake bench now steps at 25 ps, and the function and compression benches stay at 10 ps.
+
+Start-up bench in one piece
+---------------------------
+
+The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held).

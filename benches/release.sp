@@ -1,0 +1,43 @@
+* tsuga-lna start-up from a forced dead state: the reference's gate lines held off, then let go
+.include ../fixture/coil.spice
+.include ../fixture/ports.spice
+* default reltol: at 1e-4 the operating points at slow_cold found no solution
+.options method=gear
+
+* static supply, EN high, gate lines held off until 1 us
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+Vsource emf 0 dc 0
+Xsource emf in rf_source
+.include ../fixture/lna_board.spice
+Xload out rf_load
+
+* bench switches that hold the reference's gate lines off, then let go
+.param hold=1
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+Vhold hold_control 0 pwl(0 {hold} 1u {hold} 1.001u 0)
+Shold_p xcore.pbias vdd hold_control 0 hold_switch
+Shold_n xcore.xbias.nbias 0 hold_control 0 hold_switch
+
+.control
+save vdd#branch
+op
+let idd_held_ua = -i(vdd) * 1e6
+set held = $curplot
+tran 1n 10u 0 1n
+meas tran idd_release avg i(vdd) from=5u to=10u
+set release = $curplot
+
+* operating point with nothing held
+alterparam hold=0
+reset
+op
+.include op_report.ctl
+
+let idd_held_ua = {$held}.idd_held_ua
+let idd_release_ma = -{$release}.idd_release * 1000
+print idd_held_ua idd_release_ma
+.endc
+.end
