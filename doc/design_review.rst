@@ -65,7 +65,7 @@ The plan was read against the specification in independent readings, each workin
    * - R2-1
      - high
      - A 10 us supply ramp or the 100 ps enable edge can kick a reference awake whose start-up does not work, so both start-up rows pass on a part that stays dead on a slow supply.
-     - The ramp is 10 ms with EN rising beside it, and the bench also lets the reference's gate lines go from a forced dead state at a static supply. The project's own row startup_release asks for the working current after that.
+     - The ramp is 10 ms with EN rising beside it, and a second bench (release) lets the reference's gate lines go from a forced dead state at a static supply. The project's own row startup_release asks for the working current after that.
      - Run L: startup_release 6.83 to 10.16 mA over the corners, with the forced dead state drawing 0.48 to 1.42 mA (row startup_held, at most 3 mA). The planted fault tests/faults/startup_pullup_inverted_enable.patch disables the start-up and redraws the layout. With it the release run stays at 0.03 to 0.23 uA at tt, slow and fast, so the fault is caught, while at slow_cold the reference still leaves the dead state on its own (6.82 mA).
    * - R3-1
      - high
