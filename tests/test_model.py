@@ -15,7 +15,7 @@ OMEGA = 2 * math.pi * TONE_HZ
 def plain_mos(gm=0.0, cgs=0.0, gds=0.0, sid=1e-24):
     """A MOS with only gm, Cgs and gds."""
     return Mos(gm=gm, gmb=0.0, gds=gds, cgg=cgs, cgs=cgs, cgd=0.0, cdg=0.0, cdd=0.0, cds=0.0,
-               csg=cgs, csd=0.0, css=cgs, cgsol=0.0, cgdol=0.0, cjs=0.0, cjd=0.0, rg=1e-6, sid=sid)
+               csg=cgs, csd=0.0, css=cgs, cgsol=0.0, cgdol=0.0, cjs=0.0, cjd=0.0, rg=1e-3, sid=sid)
 
 
 def matched_lna(ls=0.7e-9, cgs=200e-15):
@@ -26,9 +26,9 @@ def matched_lna(ls=0.7e-9, cgs=200e-15):
                   pad_in=0.0, pad_out=0.0)
     follower = plain_mos(gm=0.03, cgs=50e-15)
     return Lna(board=board, m1=plain_mos(gm=gm, cgs=cgs), m2=plain_mos(gm=0.04, cgs=50e-15), m3=follower,
-               m4=plain_mos(gds=1e-3), cin=1.0, cin_r=0.0, rb=1e12, cb=1.0, cb_r=0.0, rg=1.0,
-               ct=1e-12, ct_r=0.0, rt=100.0, cout=1.0, cout_r=0.0, vb3_filter_c=1.0, vb3_filter_r=1.0,
-               vb3_hold_c=1.0, temperature=27.0)
+               m4=plain_mos(gds=1e-3), cin=1e-9, cin_r=0.0, rb=1e12, cb=1e-9, cb_r=0.0, rg=1.0,
+               ct=1e-12, ct_r=0.0, rt=100.0, cout=1e-9, cout_r=0.0, vb3_filter_c=1e-9, vb3_filter_r=1.0,
+               vb3_hold_c=1e-9, temperature=27.0)
 
 
 # match and gain
@@ -184,3 +184,13 @@ def test_drawn_fingers_must_match_the_schematic():
     assert "m=2" in line and "ng=1" in line and "ad=3.8e-13" in line
     with pytest.raises(MeasurementError, match="2 fingers"):
         model_bench.as_drawn("XM1 x g ls vss sg13_lv_nmos w=6u l=0.13u ng=3", drawn)
+
+
+def test_two_port_matches_the_terminated_model():
+    lna = matched_lna()
+    lna.board.load_capacitance = 0.0
+    network = lna.network([2.0e9, TONE_HZ])
+    assert network.s[1, 0, 0] == pytest.approx(lna.s11(TONE_HZ), abs=1e-9)
+    assert network.s[1, 1, 0] == pytest.approx(lna.s21(TONE_HZ), abs=1e-9)
+    # the cascode leaves almost nothing of the output at the input
+    assert abs(network.s[1, 0, 1]) < 0.1 * abs(network.s[1, 1, 0])

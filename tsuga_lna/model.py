@@ -55,14 +55,13 @@ class Coil:
     inductance: float
     q: float
 
-    def impedance(self, frequency):
-        # series loss fixed at its 2.14 GHz value, as on the board model
-        resistance = 2 * math.pi * CENTRE_HZ * self.inductance / self.q
-        return resistance + 2j * math.pi * frequency * self.inductance
-
     @property
     def resistance(self):
+        # series loss fixed at its 2.14 GHz value, as on the board model
         return 2 * math.pi * CENTRE_HZ * self.inductance / self.q
+
+    def impedance(self, frequency):
+        return self.resistance + 2j * math.pi * frequency * self.inductance
 
 
 @dataclass
@@ -186,18 +185,19 @@ class Lna:
 
     # the RF path, block by block
 
-    def add_board(self, circuit):
+    def add_board(self, circuit, terminated=True):
         board = self.board
-        circuit.branch("in", None, 1 / Z0)
         circuit.branch("in", "rfin", 1 / board.lg.impedance(circuit.frequency))
         circuit.capacitor("rfin", None, board.pad_in)
         circuit.branch("ls", None, 1 / board.ls.impedance(circuit.frequency))
         circuit.branch("ld", None, 1 / board.ld.impedance(circuit.frequency))
-        self.add_load(circuit)
+        circuit.capacitor("out", None, board.pad_out)
+        if terminated:
+            circuit.branch("in", None, 1 / Z0)
+            self.add_load(circuit)
 
     def add_load(self, circuit):
         board = self.board
-        circuit.capacitor("out", None, board.pad_out)
         circuit.branch("out", None, 1 / board.load_resistance)
         circuit.capacitor("out", None, board.load_capacitance)
 
@@ -227,9 +227,9 @@ class Lna:
         circuit.branch("vb3", "m4gate", 1 / self.vb3_filter_r)
         circuit.capacitor("m4gate", None, self.vb3_hold_c)
 
-    def circuit(self, frequency):
+    def circuit(self, frequency, terminated=True):
         circuit = Circuit(NODES, frequency)
-        self.add_board(circuit)
+        self.add_board(circuit, terminated)
         self.add_input(circuit)
         self.add_cascode(circuit)
         self.add_buffer(circuit)
@@ -266,14 +266,15 @@ class Lna:
         circuit = Circuit(("x", "g2", "g2i", "vb2", "ld"), frequency)
         self.add_cascode(circuit)
         circuit.branch("ld", None, 1 / self.board.ld.impedance(frequency))
-        drive = np.zeros(5, complex)
-        drive[0] = -1.0
-        return np.linalg.solve(circuit.y, drive)[4]
+        drive = np.zeros(len(circuit.nodes), complex)
+        drive[circuit.index("x")] = -1.0
+        return np.linalg.solve(circuit.y, drive)[circuit.index("ld")]
 
     def buffer_block(self, frequency=CENTRE_HZ):
         """Output voltage for 1 V at LD, into the pad and the load."""
         circuit = Circuit(("ld", "src", "out", "vb3"), frequency)
         self.add_buffer(circuit)
+        circuit.capacitor("out", None, self.board.pad_out)
         self.add_load(circuit)
         return circuit.solve_held({"ld": 1.0, "vb3": 0.0})["out"]
 
@@ -370,12 +371,18 @@ class Lna:
         return Cubic(a1, a2, a3)
 
     def network(self, frequencies):
-        """Two-port for scikit-rf, port 2 reflection left at zero (the model drives port 1 only)."""
+        """The board two-port between in and out, 50 ohm ports, the next stage's 0.2 pF left out."""
         s = np.zeros((len(frequencies), 2, 2), complex)
-        for k, f in enumerate(frequencies):
-            s[k, 0, 0] = self.s11(f)
-            s[k, 1, 0] = self.s21(f)
-        return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=s, z0=Z0)
+        ports = [NODES.index("in"), NODES.index("out")]
+        inner = [k for k in range(len(NODES)) if k not in ports]
+        for k, frequency in enumerate(frequencies):
+            y = self.circuit(frequency, terminated=False).y
+            # the inner nodes folded into the ports
+            reduced = y[np.ix_(ports, ports)] - y[np.ix_(ports, inner)] @ np.linalg.solve(
+                y[np.ix_(inner, inner)], y[np.ix_(inner, ports)])
+            s[k] = skrf.network.y2s(reduced[np.newaxis], z0=Z0)[0]
+        return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=s, z0=Z0,
+                            name="tsuga_lna_model")
 
 
 # nonlinearity

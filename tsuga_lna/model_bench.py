@@ -336,6 +336,8 @@ def main(argv=None):
         **checks,
     }
     (folder / "table.txt").write_text(band_table(lna, cubic))
+    # the model's own two-port, for a look beside the transistors' Touchstone file
+    lna.network(np.geomspace(0.1e9, 10e9, 201)).write_touchstone(str(folder / "model"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
