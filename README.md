@@ -37,7 +37,7 @@ Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, an
 
 ## Results
 
-These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 17d9139 (run O of the design review, 2026-12-24). Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run in an earlier session on the same circuit, whose commit did not land; the circuit went in unchanged as 17d9139. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null.
+These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 17d9139 (run O of the design review, 2026-12-24). Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run in an earlier session on the same circuit, whose commit did not land; the circuit went in unchanged as 17d9139. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null. The two model rows are from `make model` at the four corners on commit 4155bfe (run Q of the design review), where the model's S21 at 2.14 GHz lies 0.015 to 0.030 dB from the extracted circuit's. The datasheet (`doc/datasheet.rst`) has the full table, the curves and the pins.
 
 | Row | Limit | Worst, extracted | Where | Schematic, tt |
 |---|---|---|---|---|
@@ -56,7 +56,8 @@ These figures are from the extracted core (capacitance only) in its board model,
 | Current after release from a dead state | at least 1 mA | 6.83 mA | slow_cold | |
 | Current while held in the dead state (the project's own row) | at most 3 mA | 1.42 mA | fast | |
 | S21 of the core alone (`signoff/lna_core.toml`) | at least 11 dB | 12.43 dB | slow_cold | |
-| Model agreement, IIP3 | | not built yet | | |
+| Model against transistors, S21 at 2.14 GHz | within 0.5 dB | 0.030 dB | slow_cold | |
+| IIP3 from the model (stretch, slow) | at least -10 dBm | -7.74 dBm | slow | |
 
 The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run O), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run. In 50 mismatch samples at tt on the extracted core (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -71,7 +72,7 @@ make sparams CORNER=tt
 make check
 ```
 
-Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model` says that the behavioural model is not built yet.
+Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit.
 
 ## Tools
 
@@ -93,9 +94,9 @@ A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its ru
 |---|---|
 | `spice/` | one subcircuit a block, and `lna_core`; unit arrays repeat one instance line a unit, as no m= goes on a subcircuit |
 | `fixture/` | coil model, board, bench ports |
-| `benches/` | the sign-off benches, `crossings.toml` for runs by hand beyond the four corners, the gm/ID bench, and `blocks/` with each block's own testbench |
-| `tsuga_lna/` | NF, wake-up, compression and gm/ID code, and the layout rule script |
+| `benches/` | the sign-off benches, `model/` with the model's block decks, `crossings.toml` for runs by hand beyond the four corners, the gm/ID bench, and `blocks/` with each block's own testbench |
+| `tsuga_lna/` | the behavioural model and its bench, NF, wake-up, compression and gm/ID code, and the layout rule script |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest, `cases/`, `faults/` |
 | `layout/` | the layout script of `lna_core`, its PCell maker and the picture's renderer |
-| `doc/` | design review table, design failures, layout note and picture |
+| `doc/` | datasheet with its curves, design review table, design failures, layout note and picture |
