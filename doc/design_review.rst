@@ -212,3 +212,7 @@ Runs
      - ``bash .ci/run`` in a fresh clone of commit 17d9139 (the tree of f3416c4) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2418 s (1688 s in the spec runs of ``signoff/tsuga_lna.toml``, 667 s in its fault): 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, S21 at 2.14 GHz from 12.18 to 13.59 dB over the corners and samples (spread 1.40 dB), S11 at worst -21.08 dB, and the start-up fault caught
    * - P
      - ``bash .ci/run`` in a fresh clone of commit 709f560 (the layout script tidied, the GDS unchanged shape for shape) beside ../shared with an empty HOME, 2026-12-25, exit 0 after 2530 s (1823 s in the spec runs, 632 s in the fault), with the same figures as run O
+   * - Q
+     - ``signoff sim signoff/tsuga_lna.toml model --corner C --samples 0`` at tt, slow, slow_cold and fast on commit 4155bfe, 2026-12-25, and once with ``--schematic`` at tt. The model's S21 at 2.14 GHz lies 0.022, 0.029, 0.030 and 0.015 dB from the extracted circuit's (0.017 dB on the schematic), its NF within 0.04 dB, and its IIP3 is -7.31, -7.74, -10.04 and -7.06 dBm
+   * - S
+     - Step and bench-split study on the extracted core, 2026-12-25: function and compress at slow_cold with a 20 ps step in a scratch copy of commit dfaeceb, wake at a 25 ps step at slow_cold and fast, startup and release at slow_cold, on the bench edits of commit afbd5c5 (doc/failures.rst, "CI time")
