@@ -34,11 +34,9 @@ def envelope(time, value, frequency=TONE_HZ):
     return centre, (wave.max(axis=1) - wave.min(axis=1)) / 2
 
 
-def wake_time(time, value, edge, frequency=TONE_HZ):
-    centre, level = envelope(time, value, frequency)
+def settled_level(centre, level):
+    """Envelope mean over the last 100 ns, which must agree with the 100 ns before."""
     end = centre[-1]
-    if end - edge < 3 * SETTLE_WINDOW:
-        raise MeasurementError("run ends less than 300 ns after the edge")
     last = level[centre > end - SETTLE_WINDOW].mean()
     before = level[(centre > end - 2 * SETTLE_WINDOW) & (centre <= end - SETTLE_WINDOW)].mean()
     if last <= 0 or before <= 0:
@@ -46,6 +44,14 @@ def wake_time(time, value, edge, frequency=TONE_HZ):
     drift = abs(20 * math.log10(last / before))
     if drift > SETTLE_AGREEMENT_DB:
         raise MeasurementError(f"output still moving: last two 100 ns windows differ by {drift:.2f} dB")
+    return last
+
+
+def wake_time(time, value, edge, frequency=TONE_HZ):
+    centre, level = envelope(time, value, frequency)
+    if centre[-1] - edge < 3 * SETTLE_WINDOW:
+        raise MeasurementError("run ends less than 300 ns after the edge")
+    last = settled_level(centre, level)
     off = level[centre < edge]
     if len(off) == 0:
         raise MeasurementError("no waveform before the edge")

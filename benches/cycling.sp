@@ -1,0 +1,29 @@
+* tsuga-lna enable cycling: -40 dBm tone, EN high for 400 ns ten times from 100 ns
+.include ../fixture/coil.spice
+.include ../fixture/ports.spice
+* default reltol, as in the wake-up bench
+.options method=gear
+
+Vdd vdd 0 {vdd}
+Ven en_drive 0 pulse(0 {vdd} 100n 100p 100p 399.9n 800n)
+Ren en_drive en 1k
+
+Vsource emf 0 dc 0 sin(0 6.3246m 2.14e9)
+Xsource emf in rf_source
+.include ../fixture/lna_board.spice
+Xload out rf_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+.include op_report.ctl
+save v(out) vdd#branch
+
+* 40 ps step: one 650 ns wake-up run at slow_cold on the extracted core read
+* 138.01 ns in 408 s, against 137.67 ns in about 17 min at 10 ps. The 8.1 us
+* here still takes well over an hour a corner.
+tran 40p 8.1u 0 40p
+wrdata cycling.dat v(out) i(vdd)
+.endc
+.end
