@@ -11,7 +11,7 @@ BENCHES := sparams stability function wake compress startup power
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid layout plot rules test check signoff model $(BENCHES)
+.PHONY: venv gmid layout plot rules test check signoff model $(BENCHES) cycling
 
 venv: $(VENV)/.done
 
@@ -46,6 +46,17 @@ rules: layout
 # the extracted core unless SCHEMATIC=1
 $(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) $(VIEW)
+
+# ten enable cycles from benches/long.toml, about 85 minutes a corner and never run by CI
+# slow_cold and fast unless CORNER is given (make -j2 cycling runs the two at once)
+CYCLING_CORNERS := $(if $(filter file,$(origin CORNER)),slow_cold fast,$(CORNER))
+CYCLING_RUNS := $(addprefix cycling-,$(CYCLING_CORNERS))
+.PHONY: $(CYCLING_RUNS)
+
+cycling: $(CYCLING_RUNS)
+
+$(CYCLING_RUNS): cycling-%: venv layout
+	signoff sim benches/long.toml cycling --corner $* --samples 0 $(AT) $(VIEW) --out build/cycling/$*
 
 model:
 	@echo "make model: the behavioural model is not built yet" >&2

@@ -1,7 +1,7 @@
 * tsuga-lna enable cycling: -40 dBm tone, EN high for 400 ns ten times from 100 ns
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-* default reltol, as in the wake-up bench
+* default reltol, as in the wake-up bench, whose slow_cold operating point fails at 1e-4
 .options method=gear
 
 Vdd vdd 0 {vdd}

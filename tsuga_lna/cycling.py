@@ -12,8 +12,9 @@ PERIOD = 800e-9
 ON_TIME = 400e-9
 
 
-def window_mean(time, value, start, stop):
-    grid = np.linspace(start, stop, 1001)
+def window_mean(time, value, start, stop, points=1000):
+    # midpoints, so that the sample on the closing edge itself does not count
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
     return np.interp(grid, time, value).mean()
 
 
@@ -28,7 +29,7 @@ def cycle_figures(time, output, supply, first_edge, cycles=CYCLES, period=PERIOD
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise MeasurementError("time must rise")
     if time[0] > first_edge - SETTLE_WINDOW:
-        raise MeasurementError(f"waveform starts at {time[0] * 1e9:.1f} ns, after 100 ns of EN low before the first edge")
+        raise MeasurementError(f"waveform starts at {time[0] * 1e9:.1f} ns, later than 100 ns before the first edge")
     if time[-1] < end * (1 - 1e-9):
         raise MeasurementError(
             f"waveform ends at {time[-1] * 1e9:.1f} ns, before the last EN-low window ends at {end * 1e9:.1f} ns")

@@ -71,7 +71,7 @@ make sparams CORNER=tt
 make check
 ```
 
-Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model` says that the behavioural model is not built yet.
+Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model` says that the behavioural model is not built yet. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once), from `benches/long.toml`, which CI does not run because each corner takes well over an hour.
 
 ## Tools
 
