@@ -47,7 +47,7 @@ rules: layout
 $(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) $(VIEW)
 
-# ten enable cycles from benches/long.toml, about 85 minutes a corner and never run by CI
+# ten enable cycles from benches/long.toml, over an hour a corner and never run by CI
 # slow_cold and fast unless CORNER is given (make -j2 cycling runs the two at once)
 CYCLING_CORNERS := $(if $(filter file,$(origin CORNER)),slow_cold fast,$(CORNER))
 CYCLING_RUNS := $(addprefix cycling-,$(CYCLING_CORNERS))
