@@ -36,7 +36,7 @@ The plan was read against the specification in independent readings, each workin
      - medium
      - A dead or never-sleeping IP reads wake_ns = 0 and passes.
      - The wake run lasts 650 ns with the edge at 50 ns, the settled level must agree over its last two 100 ns windows within 0.1 dB, and the output before the edge must be 20 dB down. The bench prints the supply current with EN low.
-     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run L: off isolation 62.0 to 63.2 dB, EN-low current 2 to 88 nA, wake 80.0 to 137.7 ns.
+     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run L: off isolation 62.0 to 63.2 dB, EN-low current 2 to 88 nA, wake 80.0 to 137.7 ns. That EN-low current is the operating point before any power-down. After one, the current decays slowly (on the schematic 16 uA 25 ns after EN falls, 3.2 uA at 100 ns), and the enable-cycling run T reads at most 0.92 uA at slow_cold and 0.86 uA at fast over the last 100 ns of each 400 ns EN-low window, against the project's own 10 uA row, with the wake-up of all ten cycles within 139.04 ns (slow_cold) and 80.88 ns (fast).
    * - DR6
      - medium
      - At slow_cold node x sits near 0.3 V, so M1 has little room above VDSAT, and MB1 at a higher VDS no longer copies M1.
@@ -216,3 +216,5 @@ Runs
      - ``signoff sim signoff/tsuga_lna.toml model --corner C --samples 0`` at tt, slow, slow_cold and fast on commit 4155bfe, 2026-12-25, and once with ``--schematic`` at tt. The model's S21 at 2.14 GHz lies 0.022, 0.029, 0.030 and 0.015 dB from the extracted circuit's (0.017 dB on the schematic), its NF within 0.04 dB, and its IIP3 is -7.31, -7.74, -10.04 and -7.06 dBm
    * - S
      - Step and bench-split study on the extracted core, 2026-12-25: function and compress at slow_cold with a 20 ps step in a scratch copy of commit dfaeceb, wake at a 25 ps step at slow_cold and fast, startup and release at slow_cold, on the bench edits of commit afbd5c5 (doc/failures.rst, "CI time")
+   * - T
+     - ``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast on the extracted core, deck of commit 6374406 and reader of commit 56ddbfa, 2026-12-25, one thread each, 4287 s and 4154 s. Wake-up 138.00 ns in the first cycle and at most 139.04 ns (cycle 9) at slow_cold, 80.47 and 80.88 ns at fast; settled levels within 0.029 and 0.023 dB over the ten cycles; EN-low current at most 0.915 and 0.862 uA. Rows cycling_wake and cycling_off_current met at both corners
