@@ -248,12 +248,65 @@ The layout draws exactly two 1x units in each of the reference array's four rows
      - 3.86 mV of 147 mV (2.6 %)
      - 11.6 mW
 
-Figures are from the extracted core with the default seeds (sample n uses seed n), attempt 2 on commit 49ec48f. On the drawn core of commit db66498 (the same circuit with the reference joins and the gate strap) the same run gives 0.191 dB at -40 C and 0.134 dB at 85 C, with sigma(vref) 3.73 mV of about 147 mV (2.5 %). At -40 C the target is still missed. What is left is mostly the 1x units and MB1. Both must keep the M1 unit's density, so their area only grows with their current, and bringing 0.191 dB down to 0.15 dB needs about 1.6 times the area of both, near 1 mA more (12.8 mW at tt against the 12 mW budget, which has 0.39 mW left). The figure stays in signoff/pending.
+Figures are from the extracted core with the default seeds (sample n uses seed n), attempt 2 on commit 49ec48f. On the drawn core of commit db66498 (the same circuit with the reference joins and the gate strap) the same run gives 0.191 dB at -40 C and 0.134 dB at 85 C, with sigma(vref) 3.73 mV of about 147 mV (2.5 %). At -40 C the target is still missed. What is left is mostly the 1x units and MB1. Both must keep the M1 unit's density, so their area only grows with their current, and by this estimate bringing 0.191 dB down to 0.15 dB needed about 1.6 times the area of both, near 1 mA more (12.8 mW at tt against the 12 mW budget, which has 0.39 mW left). Attempt 3 below tested that estimate and found it too hopeful.
+
+Attempt 3 put that estimate to the test on the schematic. The 1x units went from 8 to 13 with K = 32 kept (416 Kx units), the PMOS mirror from 8 to 13 units a side and from 15 to 24 at the output, MB1 from 15 to 24 units with MB2 at 35 fingers, and R_ref from 0.71 to 0.4375 strips. The Kx cascode and the PMOS cascodes grew with their currents. In the bias testbench at tt the unit current moves from 50.1 to 50.4 uA and M1 still follows MB1 within 0.04 %. The drawn core was not changed, so this circuit has no extracted figures. It was run from a scratch branch and is not part of this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Schematic, tt
+     - Attempt 2 (dfaeceb)
+     - Attempt 3
+     - Ratio
+     - Samples
+   * - sigma(S21) at -40 C
+     - 0.177 dB
+     - 0.158 dB
+     - 0.89
+     - 50, seeds 1 to 50
+   * - sigma(S21) at -40 C, second draw
+     - 0.165 dB
+     - 0.161 dB
+     - 0.98
+     - 50, ``--seed 2``
+   * - sigma(S21) at -40 C, both draws
+     - 0.171 dB
+     - 0.159 dB
+     - 0.93
+     - 100
+   * - sigma(S21) at 85 C
+     - 0.124 dB
+     - 0.104 dB
+     - 0.84
+     - 50, seeds 1 to 50
+   * - sigma(vref) at -40 C, both draws
+     - 3.36 mV of 149 mV
+     - 2.76 mV of 149 mV
+     - 0.82
+     - 100
+   * - S21 at 2.14 GHz, -40 C, no mismatch
+     - 13.76 dB
+     - 13.79 dB
+     -
+     - 0
+   * - Power at tt, 1.2 V, 27 C
+     - 11.61 mW
+     - 12.85 mW
+     -
+     - 0
+
+The runs are ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --at temp=-40 --samples 50 --schematic`` (and ``temp=85``) and ``signoff sim signoff/tsuga_lna.toml power --corner tt --samples 0 --schematic``. A 50-sample sigma is good to about 10 %, so the two draws at -40 C are pooled.
+
+vref improves as the 1x units alone would predict, but S21 gains far less than the estimate above, which took the shares of the first circuit. We then ran the attempt 2 schematic at -40 C with mismatch on the 1x units and MB1 alone (0.148 dB) and on every other device alone (0.110 dB), 50 samples each with mm_ok = 0 on the rest. The 1x units and MB1 are thus about two thirds of the S21 variance, and 1.6 times their area predicts 0.160 dB, which is what attempt 3 gives. The other devices leave a floor near 0.11 dB on the schematic. Reaching 0.15 dB needs about 2.1 times the area of both on the schematic and about 2.5 times on the extracted core (0.191 dB with the same split). At the 1.24 mW that 0.6 of added area cost here, that is 13.9 to 14.6 mW at tt, so this route cannot meet the target inside the 12 mW budget and comes close to the 14 mW row.
 
 Hold switch left on a renamed node
 ----------------------------------
 
 When pbias became a port of lna_bias, so that the mirror could take its PMOS sources from it, the reference's pbias became the net xcore.pbias. The startup bench still closed its hold switch on xcore.xbias.pbias, which ngspice took as a new node tied to nothing. The forced dead state then held nbias alone, the held supply current read 16 mA at tt in run J of the design review instead of about 0.9 mA, and the start-up fault could no longer be caught. At slow_cold the dangling node also left the bench's last operating point without a solution. The switch now sits on xcore.pbias, and the project's row startup_held bounds the held current, so a hold that holds nothing fails.
+
+The bias testbench (benches/blocks/bias_circuit.sp) had the same fault on its own hold switch, on xb.pbias, and read 16.7 mA held at tt until it was found in a later reading. Its switch now sits on the deck's pbias net, and the held current reads 0.86 mA at tt, with iref after the release within 1.1 nA of the operating point (``ngspice -b benches/blocks/bias_tb.sp`` in a scratch folder, 2026-12-25).
 
 Operating points lost at a tight tolerance
 ------------------------------------------

@@ -22,12 +22,12 @@ Vsense ibias iref 0
 XM en iref pbias vb1 vb2 vb3 enb vdd 0 lna_mirror
 
 * Forced zero state, released at 100 ns
-* The switches reach into lna_bias by its flattened node names (xb.nbias, xb.pbias),
-* so they follow any rename there.
+* nbias is reached by its flattened name (xb.nbias), pbias is a port of lna_bias
+* and sits on this deck's own pbias net.
 .if (mode == 3)
 Vhold hold 0 pwl(0 1 100n 1 100.1n 0)
 Snbias xb.nbias 0 hold 0 sw_hold
-Spbias xb.pbias vdd hold 0 sw_hold
+Spbias pbias vdd hold 0 sw_hold
 .model sw_hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .endif
 
