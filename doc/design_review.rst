@@ -21,7 +21,7 @@ The plan was read against the specification in independent readings, each workin
      - high
      - Single-unit reference and MB1 devices give a reference current sigma of 9 to 12 % and S21 sigma of 0.5 to 0.85 dB, so ten samples a corner break the 3 dB spread.
      - The 1x device and MB1 are separate unit instances (8 and 15), and K is 32. The mismatch of each device group was measured on its own, and the two largest (the 1x units and MB1) were enlarged within the power budget (doc/failures.rst, "S21 mismatch above its 0.15 dB target").
-     - Run A: spread 3.63 dB. Run G (50 samples at tt): sigma(S21) 0.191 dB at -40 C and 0.134 dB at 85 C, sigma(vref) 3.73 mV of about 147 mV (2.5 %) at -40 C and 3.46 mV of about 192 mV (1.8 %) at 85 C, against 0.274 and 0.191 dB for the first reference. The 0.15 dB target is missed at -40 C and listed in signoff/pending. Run J, ten samples at each corner and temperature end: S21 at 2.14 GHz from 12.18 to 13.59 dB, a spread of 1.40 dB against 3 dB (goal met).
+     - Run A: spread 3.63 dB. Run G (50 samples at tt): sigma(S21) 0.191 dB at -40 C and 0.134 dB at 85 C, sigma(vref) 3.73 mV of about 147 mV (2.5 %) at -40 C and 3.46 mV of about 192 mV (1.8 %) at 85 C, against 0.274 and 0.191 dB for the first reference. The 0.15 dB target is missed at -40 C. A third attempt on the schematic (1.6 times the 1x units and MB1) took sigma(S21) from 0.171 to 0.159 dB for 1.24 mW, and a split of the mismatch shows a floor near 0.11 dB from the other devices, so the target would need 13.9 to 14.6 mW at tt. It stays in signoff/pending with its best figure (doc/failures.rst). Run J, ten samples at each corner and temperature end: S21 at 2.14 GHz from 12.18 to 13.59 dB, a spread of 1.40 dB against 3 dB (goal met).
    * - DR3
      - medium
      - An R_T under a quarter of a square is mostly contact heads, so R_T follows 40 % of the sheet corner with the wrong temperature coefficient and adds 0.5 to 1.5 dB of spread.
