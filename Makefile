@@ -3,6 +3,7 @@ CORNER ?= tt
 TEMP ?=
 SCHEMATIC ?=
 CONFIG := signoff/tsuga_lna.toml
+LONG := benches/long.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 AT := $(if $(TEMP),--at temp=$(TEMP),)
@@ -11,7 +12,7 @@ BENCHES := sparams stability function wake compress startup power
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid layout plot rules test check signoff model $(BENCHES)
+.PHONY: venv gmid layout plot rules test check signoff model touchstone gain_sweep $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -46,6 +47,13 @@ rules: layout
 # the extracted core unless SCHEMATIC=1
 $(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) $(VIEW)
+
+# outside CI: the two-port as a Touchstone file in build/touchstone, and gain against input power
+touchstone: venv layout
+	signoff sim $(LONG) touchstone --corner $(CORNER) --samples 0 $(AT) $(VIEW) --out build/long/touchstone/$(CORNER)
+
+gain_sweep: venv layout
+	signoff sim $(LONG) gain_sweep --corner $(CORNER) --samples 0 $(AT) $(VIEW) --out build/long/gain_sweep/$(CORNER)
 
 model:
 	@echo "make model: the behavioural model is not built yet" >&2
