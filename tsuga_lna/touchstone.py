@@ -68,6 +68,9 @@ def read_terminations(folder, sweep):
     if len(paths) < MIN_TERMINATIONS:
         raise MeasurementError(
             f"{folder}: {len(paths)} noise runs of the {sweep} sweep, at least {MIN_TERMINATIONS} needed")
+    numbers = [termination_number(path) for path in paths]
+    if numbers != list(range(1, len(paths) + 1)):
+        raise MeasurementError(f"{folder}: noise runs of the {sweep} sweep are numbered {numbers}, one is missing")
     frequency = None
     factors, admittances = [], []
     for path in paths:
@@ -155,8 +158,8 @@ def touchstone_text(frequency, s, fmin, gamma_opt, rn, comments, name="tsuga_lna
         network.set_noise_a(skrf.Frequency.from_f(frequency / 1e9, unit="GHz"), 10 * np.log10(fmin), gamma_opt, rn)
         text = network.write_touchstone(
             return_string=True, form="ma", write_noise=True,
-            format_spec_freq="{:.6f}", format_spec_A="{:.7e}", format_spec_B="{:.4f}",
-            format_spec_nf_freq="{:.6f}", format_spec_nf_min="{:.5f}", format_spec_g_opt_mag="{:.6f}",
+            format_spec_freq="{:.9f}", format_spec_A="{:.7e}", format_spec_B="{:.4f}",
+            format_spec_nf_freq="{:.9f}", format_spec_nf_min="{:.5f}", format_spec_g_opt_mag="{:.6f}",
             format_spec_g_opt_phase="{:.3f}", format_spec_rn="{:.6f}")
     check_noise_block(text, frequency, fmin, gamma_opt, rn)
     return text

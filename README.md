@@ -71,7 +71,7 @@ make sparams CORNER=tt
 make check
 ```
 
-Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model` says that the behavioural model is not built yet.
+Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make touchstone CORNER=slow` writes the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz to `build/touchstone/tsuga_lna_slow.s2p`. `make gain_sweep` steps a 2.14 GHz tone from -40 to -5 dBm and prints the gain at each step and the input 1 dB compression point. Both run from `benches/long.toml`, which CI never reads. `make model` says that the behavioural model is not built yet.
 
 ## Tools
 
@@ -93,9 +93,9 @@ A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its ru
 |---|---|
 | `spice/` | one subcircuit a block, and `lna_core`; unit arrays repeat one instance line a unit, as no m= goes on a subcircuit |
 | `fixture/` | coil model, board, bench ports |
-| `benches/` | the sign-off benches, `crossings.toml` for runs by hand beyond the four corners, the gm/ID bench, and `blocks/` with each block's own testbench |
-| `tsuga_lna/` | NF, wake-up, compression and gm/ID code, and the layout rule script |
+| `benches/` | the sign-off benches, `crossings.toml` for runs by hand beyond the four corners, `long.toml` for the Touchstone export and the gain sweep, the gm/ID bench, and `blocks/` with each block's own testbench |
+| `tsuga_lna/` | NF, wake-up, compression, gain sweep, Touchstone and gm/ID code, and the layout rule script |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest, `cases/`, `faults/` |
 | `layout/` | the layout script of `lna_core`, its PCell maker and the picture's renderer |
-| `doc/` | design review table, design failures, layout note and picture |
+| `doc/` | design review table, design failures, layout note and picture, and the datasheet curves with `curves.py`, which draws them |
