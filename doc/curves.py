@@ -24,7 +24,7 @@ CORNER_COLOURS = {"tt": "#1f77b4", "slow": "#d62728", "slow_cold": "#9467bd", "f
 
 
 def footer(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=6.5, color="#444444", ha="left", va="bottom")
+    figure.text(0.01, 0.01, f"{text}; drawn by doc/curves.py", fontsize=6.5, color="#444444", ha="left", va="bottom")
 
 
 def save(figure, path):
@@ -95,7 +95,10 @@ def wake_curve(wake_file, edge, run, path):
     axis.set_ylabel("v(out) (mV)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower right")
+    # room above the waveform for the legend
+    top = settled * 10 ** (BAND_DB / 20) * 1e3
+    axis.set_ylim(-1.2 * top, 1.9 * top)
+    axis.legend(fontsize=7, loc="upper left", ncol=2)
     axis.set_title("Wake-up with a -40 dBm tone at 2.14 GHz, slow_cold, extracted core", fontsize=10)
     footer(figure, run)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
