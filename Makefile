@@ -3,6 +3,7 @@ CORNER ?= tt
 TEMP ?=
 SCHEMATIC ?=
 CONFIG := signoff/tsuga_lna.toml
+LONG := benches/long.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 AT := $(if $(TEMP),--at temp=$(TEMP),)
@@ -11,7 +12,7 @@ BENCHES := sparams stability function wake compress startup release power
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid layout plot rules test check signoff model $(BENCHES) cycling
+.PHONY: venv gmid layout plot rules test check signoff model touchstone gain_sweep cycling $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -56,7 +57,14 @@ CYCLING_RUNS := $(addprefix cycling-,$(CYCLING_CORNERS))
 cycling: $(CYCLING_RUNS)
 
 $(CYCLING_RUNS): cycling-%: venv layout
-	signoff sim benches/long.toml cycling --corner $* --samples 0 $(AT) $(VIEW) --out build/cycling/$*
+	signoff sim $(LONG) cycling --corner $* --samples 0 $(AT) $(VIEW) --out build/cycling/$*
+
+# outside CI: the two-port as a Touchstone file in build/touchstone, and gain against input power
+touchstone: venv layout
+	signoff sim $(LONG) touchstone --corner $(CORNER) --samples 0 $(AT) $(VIEW) --out build/long/touchstone/$(CORNER)
+
+gain_sweep: venv layout
+	signoff sim $(LONG) gain_sweep --corner $(CORNER) --samples 0 $(AT) $(VIEW) --out build/long/gain_sweep/$(CORNER)
 
 # the model from block runs at the corner, held to the extracted core; its band table after the figures
 model: venv layout

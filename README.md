@@ -72,7 +72,7 @@ make sparams CORNER=tt
 make check
 ```
 
-Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, release, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once), from `benches/long.toml`, which CI does not run because each corner takes well over an hour.
+Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, release, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once). `make touchstone CORNER=slow` writes the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz to `build/touchstone/tsuga_lna_slow.s2p`. `make gain_sweep` steps a 2.14 GHz tone from -40 to -5 dBm and prints the gain at each step and the input 1 dB compression point. These three run from `benches/long.toml`, which CI does not run; a cycling run takes well over an hour a corner.
 
 ## Tools
 
@@ -94,9 +94,9 @@ A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its ru
 |---|---|
 | `spice/` | one subcircuit a block, and `lna_core`; unit arrays repeat one instance line a unit, as no m= goes on a subcircuit |
 | `fixture/` | coil model, board, bench ports |
-| `benches/` | the sign-off benches, `model/` with the model's block decks, `crossings.toml` for runs by hand beyond the four corners, the gm/ID bench, and `blocks/` with each block's own testbench |
-| `tsuga_lna/` | the behavioural model and its bench, NF, wake-up, compression and gm/ID code, and the layout rule script |
+| `benches/` | the sign-off benches, `model/` with the model's block decks, `crossings.toml` for runs by hand beyond the four corners, `long.toml` for the enable cycling, the Touchstone export and the gain sweep, the gm/ID bench, and `blocks/` with each block's own testbench |
+| `tsuga_lna/` | the behavioural model and its bench, NF, wake-up, cycling, compression, gain sweep, Touchstone and gm/ID code, and the layout rule script |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest, `cases/`, `faults/` |
 | `layout/` | the layout script of `lna_core`, its PCell maker and the picture's renderer |
-| `doc/` | datasheet with its curves, design review table, design failures, layout note and picture |
+| `doc/` | datasheet with its curves and `curves.py`, which draws them, design review table, design failures, layout note and picture |
