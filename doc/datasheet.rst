@@ -70,28 +70,219 @@ Beyond the four corners, the crossings of process, passives, supply and temperat
 Results
 -------
 
-RESULTS_TABLE
+Transistor figures are from the CI run of commit 709f560 (run P of the design review), on the same circuit as this commit, except the wake-up, which the bench now reads at a 25 ps step (run S), and the model, enable-cycling, compression-point and S22 lines, which name their runs. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
 
-The tt column of the small-signal rows and the stability, start-up and power rows are at typical process, 1.2 V and 27 C. Each worst case is over the corners tt, slow, slow_cold and fast. The S21 spread also covers ten mismatch samples at each corner, at both -40 C and 85 C.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 17 11 11 13 14
+
+   * - Row
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - From
+   * - S21, 2.11 to 2.17 GHz
+     - at least 11 dB
+     - 13.10 dB
+     - 12.43 dB
+     - slow_cold
+     - extracted
+   * - S11, 2.11 to 2.17 GHz
+     - at most -8 dB (stretch -10 dB)
+     - -24.3 dB
+     - -21.1 dB
+     - slow_cold
+     - extracted
+   * - NF, 2.11 to 2.17 GHz
+     - at most 4.5 dB
+     - 2.30 dB
+     - 2.69 dB
+     - slow
+     - extracted
+   * - S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and 85 C
+     - at least 11 dB, spread at most 3 dB
+     -
+     - 12.18 to 13.59 dB, spread 1.40 dB
+     - slow at -40 C, fast at -40 C
+     - extracted
+   * - Wake-up to within 1 dB, -40 dBm tone
+     - at most 300 ns
+     - 102.3 ns
+     - 137.5 ns
+     - slow_cold
+     - extracted (run S)
+   * - Longest wake-up of ten enable cycles
+     - at most 300 ns (own row)
+     -
+     - 139.0 ns
+     - slow_cold
+     - extracted (run T)
+   * - Gain loss at -25 dBm
+     - at most 1 dB
+     - 0.19 dB
+     - 0.33 dB
+     - slow_cold
+     - extracted
+   * - Input 1 dB compression point
+     -
+     - -18.5 dBm
+     -
+     -
+     - extracted (run V)
+   * - Power, EN high, no signal
+     - at most 14 mW
+     - 11.61 mW
+     -
+     - tt only
+     - extracted
+   * - Supply current 300 to 400 ns after EN falls
+     - at most 10 uA (own row)
+     -
+     - 0.92 uA
+     - slow_cold
+     - extracted (run T)
+   * - Transient gain, -40 dBm tone
+     - at least 11 dB
+     - 13.15 dB
+     - 12.50 dB
+     - slow_cold
+     - extracted
+   * - Rollett K, 0.1 to 10 GHz
+     - above 1
+     - 96.8
+     - 92.7
+     - slow
+     - extracted
+   * - abs(Delta), 0.1 to 10 GHz
+     - below 1
+     - 0.910
+     - 0.928
+     - fast
+     - extracted
+   * - Supply current after a 10 ms supply ramp
+     - at least 1 mA
+     - 9.67 mA
+     - 6.83 mA
+     - slow_cold
+     - extracted
+   * - Ramp current over enable-step current
+     - 0.95 to 1.05
+     - 1.000
+     - 1.000
+     - every corner
+     - extracted
+   * - Supply current after release from a forced dead state
+     - at least 1 mA (own row)
+     - 9.67 mA
+     - 6.83 mA
+     - slow_cold
+     - extracted
+   * - Supply current with the reference's gate lines held off
+     - at most 3 mA (own row)
+     - 0.86 mA
+     - 1.42 mA
+     - fast
+     - extracted
+   * - S22 at 2.14 GHz, 50 ohm load
+     -
+     - -7.75 dB
+     - -6.93 dB
+     - fast
+     - extracted (run U)
+   * - Model against transistors, S21 at 2.14 GHz
+     - within 0.5 dB
+     - 0.022 dB
+     - 0.030 dB
+     - slow_cold
+     - model (run Q)
+   * - IIP3
+     - at least -10 dBm at slow (stretch)
+     - -7.3 dBm
+     - -7.7 dBm at slow
+     - slow
+     - model (run Q)
+
+The IP has no output-match row, and S22 at 50 ohm is only -6.9 to -9.3 dB over the corners. A next stage that needs better than that must add its own match. In the band, S21 falls by about 0.25 dB from 2.11 to 2.17 GHz at every corner, because the gain peaks near 2.0 GHz.
 
 Curves
 ------
 
-CURVES
+The curves are drawn by ``doc/curves.py`` from the runs named under each.
+
+.. image:: sparams_curves.png
+   :width: 100%
+
+S21, S11 and NF of the board two-port at the four corners, from ``make touchstone`` on the extracted core (run U, commit 4656fab). The two-port leaves out the next stage's 0.2 pF, so S21 here is about 0.09 dB above the sign-off bench's. The grey bar is the band and the dashed lines are the limits.
+
+.. image:: wake_curve.png
+   :width: 100%
+
+The output at slow_cold after EN rises at 50 ns, from the wake bench of the CI run of commit 709f560 (run P, 10 ps step), which reads 137.7 ns to within 1 dB of the settled level.
+
+.. image:: gain_curve.png
+   :width: 100%
+
+Gain against input power at tt, from ``make gain_sweep`` on the extracted core (run V). The input 1 dB compression point is -18.5 dBm, and the gain loss at the -25 dBm row is 0.19 dB.
+
+.. image:: layout.png
+   :width: 100%
+
+The drawn core, rendered by ``layout/plot.py`` from the layout of commit 17d9139.
 
 Model
 -----
 
 ``tsuga_lna/model.py`` is a nodal model of the RF path on its board, for a quick look at a corner and for what the transistors are too slow to give (the intercept). Each device is a small-signal two-port with its drain noise and induced gate noise, each passive is its kit value, and the wiring is the extraction's own capacitance on the RF nets. The model bench takes every parameter from block runs at the same corner (the operating point of each RF block at the bias of the core, each block's AC response, M1's drain current against its gate voltage, and the follower driven at 2.14 GHz), then compares the model's S21 at 2.14 GHz with one run of the whole extracted circuit. ``make model CORNER=slow`` prints the model's gain, S11 and NF across the band and its IIP3.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Gain at 2.14 GHz
+     - NF
+     - IIP3
+     - S21 error
+     - NF error
+     - S11 error (reflection)
+   * - tt
+     - 13.27 dB
+     - 2.32 dB
+     - -7.3 dBm
+     - 0.022 dB
+     - 0.03 dB
+     - 0.010
+   * - slow
+     - 12.90 dB
+     - 2.71 dB
+     - -7.7 dBm
+     - 0.029 dB
+     - 0.04 dB
+     - 0.010
+   * - slow_cold
+     - 12.66 dB
+     - 1.97 dB
+     - -10.0 dBm
+     - 0.030 dB
+     - 0.03 dB
+     - 0.010
+   * - fast
+     - 13.32 dB
+     - 1.88 dB
+     - -7.1 dBm
+     - 0.015 dB
+     - 0.02 dB
+     - 0.009
+
+These are from run Q (``make model`` at each corner, commit 4155bfe). The errors are against the whole extracted circuit at 2.14 GHz. The intercept treats M1's drain current and the follower as power series and the rest as linear networks, and sends M1's second-order current back through the network at twice the tone and at the tone spacing, so the source coil's feedback on M1's own distortion is kept. It has been held against the transistors only through the gain loss at -25 dBm (0.17 dB from the model's cubic at slow, 0.21 dB measured).
 
 A Touchstone file of the board two-port (S-parameters and the four noise parameters, 0.1 to 10 GHz, transistors on the extracted core) is written by ``make touchstone CORNER=tt`` into ``build/touchstone/``. It is built, never committed.
 
 Area
 ----
 
-The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure, run AREA_RUN). The layout note (``doc/layout.rst``) gives the floorplan and the pin positions.
+The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in runs O and P). The layout note (``doc/layout.rst``) gives the floorplan and the pin positions.
 
 What was not run
 ----------------

@@ -218,3 +218,7 @@ Runs
      - Step and bench-split study on the extracted core, 2026-12-25: function and compress at slow_cold with a 20 ps step in a scratch copy of commit dfaeceb, wake at a 25 ps step at slow_cold and fast, startup and release at slow_cold, on the bench edits of commit afbd5c5 (doc/failures.rst, "CI time")
    * - T
      - ``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast on the extracted core, deck of commit 6374406 and reader of commit 56ddbfa, 2026-12-25, one thread each, 4287 s and 4154 s. Wake-up 138.00 ns in the first cycle and at most 139.04 ns (cycle 9) at slow_cold, 80.47 and 80.88 ns at fast; settled levels within 0.029 and 0.023 dB over the ten cycles; EN-low current at most 0.915 and 0.862 uA. Rows cycling_wake and cycling_off_current met at both corners
+   * - U
+     - ``make touchstone CORNER=C`` (``signoff sim benches/long.toml touchstone``) at tt, slow, slow_cold and fast on the extracted core, commit 4656fab, 2026-12-25, 28 to 77 s each. NF at 50 ohm matches the sparams bench of run P to four decimals; S22 at 2.14 GHz -7.75, -8.62, -9.31 and -6.93 dB; NFmin 1.72, 2.08, 1.49 and 1.36 dB
+   * - V
+     - ``make gain_sweep CORNER=tt`` on the extracted core, deck of commit a72fcdf (unchanged at 4656fab), 2026-12-25, 5404 s on one thread: gain 13.147 dB at -40 dBm, 12.961 dB at -25 dBm, input P1dB -18.5 dBm
