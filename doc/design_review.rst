@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to O are of the second circuit, on the extracted core (capacitance only) unless marked schematic. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, and run O, the CI run on 17d9139, is the one the README cites.
+The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, and run O, the CI run on 17d9139, is the one the README cites.
 
 .. list-table::
    :header-rows: 1
