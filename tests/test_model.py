@@ -194,3 +194,10 @@ def test_two_port_matches_the_terminated_model():
     assert network.s[1, 1, 0] == pytest.approx(lna.s21(TONE_HZ), abs=1e-9)
     # the cascode leaves almost nothing of the output at the input
     assert abs(network.s[1, 0, 1]) < 0.1 * abs(network.s[1, 1, 0])
+
+
+def test_extraction_without_an_rf_net_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_core rfin ls ld rfout en vdd vss\nCw0 rfin vss 1f\n.ends lna_core\n")
+    with pytest.raises(MeasurementError, match="xinput_g"):
+        model_bench.read_parasitics(netlist)

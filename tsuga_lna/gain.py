@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from tsuga_lna.compress import WINDOW, tone_gain
+from tsuga_lna.compress import tone_gain
 from tsuga_lna.spicedata import MeasurementError
 
 

@@ -91,6 +91,7 @@ def read_board(board_path, ports_path):
 def read_parasitics(netlist_path):
     """Capacitors of the extracted core on the RF nets; any other net is taken as AC ground."""
     parasitics = []
+    seen = set()
     inside = False
     for line in Path(netlist_path).read_text().splitlines():
         fields = line.split()
@@ -102,12 +103,17 @@ def read_parasitics(netlist_path):
         elif word == ".ends":
             inside = False
         elif inside and word.startswith("c") and len(fields) >= 4:
+            seen.update(fields[1:3])
             a, b = EXTRACTED_NETS.get(fields[1]), EXTRACTED_NETS.get(fields[2])
             if a is None and b is None:
                 continue
             if a == b:
                 continue
             parasitics.append((a, b, spice_number(fields[3])))
+    # an extraction that renamed an RF net would leave its wiring out unnoticed
+    missing = sorted(set(EXTRACTED_NETS) - seen)
+    if seen and missing:
+        raise MeasurementError(f"{netlist_path}: no capacitance on the RF nets {', '.join(missing)}")
     return parasitics
 
 

@@ -5,7 +5,6 @@ the amplifier's own noise referred to the source EMF. The source's own
 4 k T0 Rs is added here, never at the circuit temperature.
 """
 import argparse
-import math
 import sys
 
 import numpy as np
