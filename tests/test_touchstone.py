@@ -9,23 +9,13 @@ import skrf
 
 from tsuga_lna.spicedata import MeasurementError
 from tsuga_lna.touchstone import Z0, fit_noise, two_port
-from conftest import CASES
 
 TWO_PORTS = ("series", "shunt", "attenuator", "amplifier", "amplifier_coil")
 
 
 @pytest.fixture(scope="module")
-def runs(ngspice, tmp_path_factory):
-    folders = {}
-    for name in TWO_PORTS:
-        folder = tmp_path_factory.mktemp(name)
-        deck = CASES / f"twoport_{name}.sp"
-        result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder,
-                                capture_output=True, text=True, timeout=120)
-        if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-            pytest.fail(f"ngspice failed on {deck.name}:\n{result.stdout}\n{result.stderr}")
-        folders[name] = folder
-    return folders
+def runs(run_case, tmp_path_factory):
+    return {name: run_case(f"twoport_{name}.sp", tmp_path_factory.mktemp(name)) for name in TWO_PORTS}
 
 
 def at(frequency, values, hz=2.14e9):
