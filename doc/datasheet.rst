@@ -70,7 +70,7 @@ Beyond the four corners, the crossings of process, passives, supply and temperat
 Results
 -------
 
-Transistor figures are from the CI run of commit 709f560 (run P of the design review), on the same circuit as this commit, except the wake-up, which the bench now reads at a 25 ps step (run S), and the model, enable-cycling, compression-point and S22 lines, which name their runs. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
+The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run of commit 20899ea (run R of the design review, 2026-12-25), which ends SIGNOFF PASS. The enable-cycling, compression-point and S22 lines come from runs outside CI and name them. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
 
 .. list-table::
    :header-rows: 1
@@ -108,10 +108,10 @@ Transistor figures are from the CI run of commit 709f560 (run P of the design re
      - extracted
    * - Wake-up to within 1 dB, -40 dBm tone
      - at most 300 ns
-     - 102.3 ns
+     - 102.5 ns
      - 137.5 ns
      - slow_cold
-     - extracted (run S)
+     - extracted
    * - Longest wake-up of ten enable cycles
      - at most 300 ns (own row)
      -
@@ -195,13 +195,13 @@ Transistor figures are from the CI run of commit 709f560 (run P of the design re
      - 0.022 dB
      - 0.030 dB
      - slow_cold
-     - model (run Q)
+     - model
    * - IIP3
      - at least -10 dBm at slow (stretch)
      - -7.3 dBm
      - -7.7 dBm at slow
      - slow
-     - model (run Q)
+     - model
 
 The IP has no output-match row, and S22 at 50 ohm is only -6.9 to -9.3 dB over the corners. A next stage that needs better than that must add its own match. In the band, S21 falls by about 0.25 dB from 2.11 to 2.17 GHz at every corner, because the gain peaks near 2.0 GHz.
 
@@ -275,14 +275,14 @@ Model
      - 0.02 dB
      - 0.009
 
-These are from run Q (``make model`` at each corner, commit 4155bfe). The errors are against the whole extracted circuit at 2.14 GHz. The intercept treats M1's drain current and the follower as power series and the rest as linear networks, and sends M1's second-order current back through the network at twice the tone and at the tone spacing, so the source coil's feedback on M1's own distortion is kept. It has been held against the transistors only through the gain loss at -25 dBm (0.17 dB from the model's cubic at slow, 0.21 dB measured).
+These are from the model bench of run R, which gave the same figures as ``make model`` at each corner on commit 4155bfe (run Q). The errors are against the whole extracted circuit at 2.14 GHz. The intercept treats M1's drain current and the follower as power series and the rest as linear networks, and sends M1's second-order current back through the network at twice the tone and at the tone spacing, so the source coil's feedback on M1's own distortion is kept. It has been held against the transistors only through the gain loss at -25 dBm (0.17 dB from the model's cubic at slow, 0.21 dB measured).
 
 A Touchstone file of the board two-port (S-parameters and the four noise parameters, 0.1 to 10 GHz, transistors on the extracted core) is written by ``make touchstone CORNER=tt`` into ``build/touchstone/``. It is built, never committed.
 
 Area
 ----
 
-The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in runs O and P). The layout note (``doc/layout.rst``) gives the floorplan and the pin positions.
+The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in run R). The layout note (``doc/layout.rst``) gives the floorplan and the pin positions.
 
 What was not run
 ----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, and run O, the CI run on 17d9139, is the one the README cites.
+The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, run O is the CI run on 17d9139, and run R, the CI run on 20899ea, is the one the README and the datasheet cite.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was read against the specification in independent readings, each workin
      - medium
      - A 10 ps step cap on a 10 us start-up ramp costs 1 M steps a run.
      - The start-up bench has no tone and a 1 ns step cap (1 us on the 10 ms ramp).
-     - The extracted core has over a thousand finger devices and runs 6 to 8 times slower than the schematic. Run H: wake at slow_cold takes 16.8 min on one thread. Run L, the whole CI run on a clean clone: 1896 s on 8 cores (commit 03e941d), of which 1330 s in the spec runs and 518 s in the planted start-up fault. Run M, the same on commit 56cb2be: 2351 s, of which 1675 s in the spec runs and 610 s in the fault. Run O, the same on commit 17d9139: 2418 s, of which 1688 s in the spec runs and 667 s in the fault.
+     - The extracted core has over a thousand finger devices and runs 6 to 8 times slower than the schematic. Run H: wake at slow_cold takes 16.8 min on one thread. Run L, the whole CI run on a clean clone: 1896 s on 8 cores (commit 03e941d), of which 1330 s in the spec runs and 518 s in the planted start-up fault. Run M, the same on commit 56cb2be: 2351 s, of which 1675 s in the spec runs and 610 s in the fault. Run O, the same on commit 17d9139: 2418 s, of which 1688 s in the spec runs and 667 s in the fault. The wake bench then went to a 25 ps step and the release from the dead state to a bench of its own (doc/failures.rst), and run R, the same on commit 20899ea with the model bench and a second planted fault added, took 1272 s, of which 1052 s in the spec runs and 137 s in the two faults.
    * - DR9
      - low
      - The constant-gm loop lowers M1's current at -40 C, raising gm/ID and shrinking the compression margin where the IIP3 row does not look.
@@ -222,3 +222,5 @@ Runs
      - ``make touchstone CORNER=C`` (``signoff sim benches/long.toml touchstone``) at tt, slow, slow_cold and fast on the extracted core, commit 4656fab, 2026-12-25, 28 to 77 s each. NF at 50 ohm matches the sparams bench of run P to four decimals; S22 at 2.14 GHz -7.75, -8.62, -9.31 and -6.93 dB; NFmin 1.72, 2.08, 1.49 and 1.36 dB
    * - V
      - ``make gain_sweep CORNER=tt`` on the extracted core, deck of commit a72fcdf (unchanged at 4656fab), 2026-12-25, 5404 s on one thread: gain 13.147 dB at -40 dBm, 12.961 dB at -25 dBm, input P1dB -18.5 dBm
+   * - R
+     - ``bash .ci/run`` in a fresh clone of commit 20899ea beside ../shared with an empty HOME, 2026-12-25, exit 0 after 1272 s (1052 s in the spec runs of ``signoff/tsuga_lna.toml``, 137 s in its two faults): 166 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2, its layout fault caught) and ``signoff/tsuga_lna.toml`` ends SIGNOFF PASS, with model_agreement 0.015 to 0.030 dB, iip3_slow -7.74 dBm, wake-up 80.19 to 137.54 ns, the spread at 1.40 dB, and the start-up and tank faults caught

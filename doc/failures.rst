@@ -359,4 +359,4 @@ To bring CI nearer its 30-minute aim, the transients were tried at a coarser ste
 Start-up bench in one piece
 ---------------------------
 
-The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held).
+The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held). With both changes the whole CI run took 1272 s (run R of the design review), against 2418 to 2530 s before.

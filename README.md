@@ -37,7 +37,7 @@ Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, an
 
 ## Results
 
-These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 17d9139 (run O of the design review, 2026-12-24). Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run in an earlier session on the same circuit, whose commit did not land; the circuit went in unchanged as 17d9139. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null. The two model rows are from `make model` at the four corners on commit 4155bfe (run Q of the design review), where the model's S21 at 2.14 GHz lies 0.015 to 0.030 dB from the extracted circuit's. The datasheet (`doc/datasheet.rst`) has the full table, the curves and the pins.
+These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 20899ea (run R of the design review, 2026-12-25), which ends SIGNOFF PASS. Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run in an earlier session on the same circuit, whose commit did not land; the circuit went in unchanged as 17d9139. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null. The two model rows come from the model bench in the same run, where the model's S21 at 2.14 GHz lies 0.015 to 0.030 dB from the extracted circuit's at the four corners. The datasheet (`doc/datasheet.rst`) has the full table, the curves and the pins.
 
 | Row | Limit | Worst, extracted | Where | Schematic, tt |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ These figures are from the extracted core (capacitance only) in its board model,
 | S11 across the band | at most -8 dB (stretch -10 dB) | -21.1 dB | slow_cold | -10.3 dB |
 | NF across the band | at most 4.5 dB | 2.69 dB | slow | 2.24 dB |
 | S21 at 2.14 GHz, corners, temperatures and mismatch | at least 11 dB, spread within 3 dB | 12.18 to 13.59 dB, spread 1.40 dB | slow at -40 C, fast | |
-| Wake-up to within 1 dB | at most 300 ns | 137.7 ns | slow_cold | |
+| Wake-up to within 1 dB | at most 300 ns | 137.5 ns | slow_cold | |
 | Gain loss at -25 dBm | at most 1 dB | 0.33 dB | slow_cold | |
 | Power at tt, 1.2 V, 27 C | at most 14 mW | 11.61 mW | tt | |
 | Transient gain, -40 dBm tone | at least 11 dB | 13.15 dB at tt, 12.50 dB worst | slow_cold | |
@@ -59,7 +59,7 @@ These figures are from the extracted core (capacitance only) in its board model,
 | Model against transistors, S21 at 2.14 GHz | within 0.5 dB | 0.030 dB | slow_cold | |
 | IIP3 from the model (stretch, slow) | at least -10 dBm | -7.74 dBm | slow | |
 
-The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run O), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run. In 50 mismatch samples at tt on the extracted core (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run R), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run. In 50 mismatch samples at tt on the extracted core (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ![lna_core](doc/layout.png)
 
@@ -86,7 +86,7 @@ Benches run on the extracted core, which `make layout` draws first. `make sparam
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 2418 s on the 8-core machine on 2026-12-24 (commit 17d9139, run O), 1688 s of it in the spec runs of `signoff/tsuga_lna.toml` and 667 s in its planted fault. The run on commit 709f560 (run P, 2026-12-25) took 2530 s with the same figures. The extracted transients are the slow part: one wake run at slow_cold takes about 17 minutes on one thread.
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 1272 s on the 8-core machine on 2026-12-25 (commit 20899ea, run R), 1052 s of it in the spec runs of `signoff/tsuga_lna.toml` and 137 s in its two planted faults. It took 2418 to 2530 s before the wake bench went to a 25 ps step and the release from the dead state got a bench of its own (runs O and P, `doc/failures.rst`).
 
 ## Layout of the repository
 
