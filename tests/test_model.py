@@ -5,7 +5,7 @@ import pytest
 
 from tsuga_lna import model_bench
 from tsuga_lna.model import (BOLTZMANN, T0, Board, Circuit, Coil, Cubic, Lna, Mos, cubic_fit, describing_fit,
-                             noise_factor)
+                             network_noise_factor)
 from tsuga_lna.spicedata import MeasurementError
 from tsuga_lna.tone import TONE_HZ, phasor
 
@@ -74,13 +74,13 @@ def attenuator(loss_db, temperature):
 @pytest.mark.parametrize("loss_db", [3.0, 10.0])
 def test_attenuator_noise_figure_equals_its_loss(loss_db):
     circuit, single = attenuator(loss_db, T0)
-    factor = noise_factor(circuit.y, circuit.nodes, single, [], "in", "out", 50)
+    factor = network_noise_factor(circuit.y, circuit.nodes, single, [], "in", "out", 50)
     assert 10 * math.log10(factor) == pytest.approx(loss_db, abs=0.01)
 
 
 def test_hot_attenuator_noise_follows_its_temperature():
     circuit, single = attenuator(10.0, 358.15)
-    factor = noise_factor(circuit.y, circuit.nodes, single, [], "in", "out", 50)
+    factor = network_noise_factor(circuit.y, circuit.nodes, single, [], "in", "out", 50)
     assert factor == pytest.approx(1 + 9 * 358.15 / T0, rel=1e-6)
 
 
@@ -89,7 +89,7 @@ def test_noise_taken_at_the_input_node_fails_on_no_path():
     circuit.branch("in", None, 1 / 50)
     circuit.branch("out", None, 1 / 50)
     with pytest.raises(ValueError):
-        noise_factor(circuit.y, circuit.nodes, [("in", None, 1e-22)], [], "in", "out", 50)
+        network_noise_factor(circuit.y, circuit.nodes, [("in", None, 1e-22)], [], "in", "out", 50)
 
 
 def test_model_noise_counts_the_source_once():

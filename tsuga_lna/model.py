@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 import numpy as np
 import skrf
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
+from tsuga_lna.nf import BOLTZMANN, T0
+
 KELVIN = 273.15
 Z0 = 50.0
 CENTRE_HZ = 2.14e9
@@ -315,7 +315,7 @@ class Lna:
 
     def noise_factor(self, frequency):
         single, correlated = self.noise_sources(frequency)
-        return noise_factor(self.matrix(frequency), NODES, single, correlated, "in", "out", Z0)
+        return network_noise_factor(self.matrix(frequency), NODES, single, correlated, "in", "out", Z0)
 
     def nf_db(self, frequency):
         return 10 * math.log10(self.noise_factor(frequency))
@@ -408,7 +408,7 @@ def describing_fit(amplitude, fundamental):
     return c1, c3
 
 
-def noise_factor(y, nodes, single, correlated, source, output, source_resistance):
+def network_noise_factor(y, nodes, single, correlated, source, output, source_resistance):
     """Noise factor with the source resistance at 290 K.
 
     y holds the source's own conductance at node source. single lists

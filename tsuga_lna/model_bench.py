@@ -240,16 +240,13 @@ def follower_series(folder):
 def input_series(folder, gate_bias):
     path = folder / "input_drive.dat"
     data = read_wrdata(path)
-    sweep = column(data, "v-sweep", path).real if "v-sweep" in data else None
-    if sweep is None:
-        raise MeasurementError(f"{path}: no sweep column (found {', '.join(data)})")
+    sweep = column(data, "v-sweep", path).real
     current = column(data, "id", path).real
     return cubic_fit(sweep - gate_bias, current)
 
 
-def build(folder, temperature):
+def build(folder, temperature, environment):
     """The model's parameters from the block runs in folder."""
-    environment = spice_environment(folder)
     bias = run_deck(folder, "bias", environment)
     names = ("bias_vb1", "bias_vb2", "bias_vb3", "bias_x", "bias_ls", "bias_id1", "bias_ld")
     need(bias, names + ("vb3_filter_c", "vb3_filter_r", "vb3_hold_c"), "bias.sp")
@@ -317,8 +314,9 @@ def main(argv=None):
                 raise MeasurementError(f"no {name}: run under signoff, or give --{name}")
         folder = Path(args.folder)
         prepare(folder, args.header, args.netlist)
-        lna, checks, series_in, series_out = build(folder, float(args.temperature))
-        whole = run_deck(folder, "whole", spice_environment(folder))
+        environment = spice_environment(folder)
+        lna, checks, series_in, series_out = build(folder, float(args.temperature), environment)
+        whole = run_deck(folder, "whole", environment)
         s21, s11_re, s11_im, inoise = need(whole, ("transistor_s21_2p14_db", "transistor_s11_2p14_re",
                                                    "transistor_s11_2p14_im", "transistor_inoise_2p14"), "whole.sp")
         cubic = lna.intercept(series_in, series_out)

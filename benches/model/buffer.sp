@@ -67,6 +67,7 @@ let buffer_gate_im = imag(-i(vld))
 print buffer_gain_re buffer_gain_im buffer_gate_re buffer_gate_im
 
 * drive sweep: a 2.14 GHz tone at LD, 10 ns each, the last 5 ns read
+save v(out) v(ld)
 let level = @vld[dc]
 set level = $&level
 foreach swing 0.02 0.04 0.08 0.12 0.16

@@ -45,6 +45,7 @@ let input_gm_im = imag(-i(vx))
 print input_gm_re input_gm_im
 
 * drive sweep: drain current against gate voltage, 2 mV steps over +-60 mV
+save vx#branch
 let low = @vb1[dc] - 0.06
 let high = @vb1[dc] + 0.0601
 dc vb1 $&low $&high 2m

@@ -14,6 +14,7 @@ Xsource emf in rf_source
 Xload out rf_load
 
 .control
+* no save list, because .noise drops inoise_spectrum under one
 op
 ac lin 3 2.11e9 2.17e9
 let transistor_s21_db = db(2 * v(out))
