@@ -1,5 +1,6 @@
 * S-parameters and noise of the two-port between in and out, read by tsuga_lna.touchstone
 * Two sweeps each time: decades for the file, and a 30 MHz grid on 2.11, 2.14 and 2.17 GHz.
+* no save list, because .noise drops inoise_spectrum under one
 set wr_singlescale
 set wr_vecnames
 

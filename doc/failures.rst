@@ -306,7 +306,7 @@ Hold switch left on a renamed node
 
 When pbias became a port of lna_bias, so that the mirror could take its PMOS sources from it, the reference's pbias became the net xcore.pbias. The startup bench still closed its hold switch on xcore.xbias.pbias, which ngspice took as a new node tied to nothing. The forced dead state then held nbias alone, the held supply current read 16 mA at tt in run J of the design review instead of about 0.9 mA, and the start-up fault could no longer be caught. At slow_cold the dangling node also left the bench's last operating point without a solution. The switch now sits on xcore.pbias, and the project's row startup_held bounds the held current, so a hold that holds nothing fails.
 
-The bias testbench (benches/blocks/bias_circuit.sp) had the same fault on its own hold switch, on xb.pbias, and read 16.7 mA held at tt until it was found in a later reading. Its switch now sits on the deck's pbias net, and the held current reads 0.86 mA at tt, with iref after the release within 1.1 nA of the operating point (``ngspice -b benches/blocks/bias_tb.sp`` in a scratch folder, 2026-12-25).
+The bias testbench (benches/blocks/bias_circuit.sp) had the same fault on its own hold switch, on xb.pbias, and read 16.7 mA held at tt until it was found in a later reading. Its switch now sits on the deck's pbias net, and the held current reads 0.86 mA at tt on the schematic, with iref after the release equal to its operating-point value within 1e-6 % (``ngspice -b benches/blocks/bias_tb.sp`` in a scratch folder, 2026-12-25).
 
 Operating points lost at a tight tolerance
 ------------------------------------------
@@ -354,9 +354,9 @@ CI time
 Transient step against gear's damping
 -------------------------------------
 
-To bring CI nearer its 30-minute aim, the transients were tried at a coarser step on the extracted core at slow_cold. The wake-up reads 137.54 ns at 25 ps against 137.67 ns at 10 ps (80.19 against 80.03 ns at fast), because it compares the envelope with its own settled level. The function and compression benches do not survive it. At 20 ps the whole-circuit gain fell from 12.50 to 12.21 dB and the gain loss at -25 dBm from 0.33 to 0.16 dB, because gear integration damps a 2.14 GHz tone that it samples only 23 times a cycle. The wake bench now steps at 25 ps, and the function and compression benches stay at 10 ps.
+To bring CI nearer its 30-minute aim, the transients were tried at a coarser step on the extracted core at slow_cold (run S of the design review). The wake-up reads 137.54 ns at 25 ps against 137.67 ns at 10 ps (80.19 against 80.03 ns at fast), because it compares the envelope with its own settled level. The function and compression benches do not survive it. At 20 ps the whole-circuit gain fell from 12.50 to 12.21 dB and the gain loss at -25 dBm from 0.33 to 0.16 dB, because gear integration damps a 2.14 GHz tone that it samples only 23 times a cycle. The wake bench now steps at 25 ps, and the function and compression benches stay at 10 ps.
 
 Start-up bench in one piece
 ---------------------------
 
-The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held). With both changes the whole CI run took 1272 s (run R of the design review), against 2418 to 2530 s before.
+The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold on the extracted core (run S) the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held). With both changes the whole CI run took 1272 s (run R of the design review), against 2418 to 2530 s before.
