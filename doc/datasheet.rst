@@ -17,16 +17,16 @@ Pins
      - Use
    * - rfin
      - RF input
-     - M1's gate through the on-chip DC block Cin (about 2 pF). The board's Lg (13.5 nH) runs from the 50 ohm input to this pin.
+     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run R). The board's Lg (13.5 nH) runs from the 50 ohm input to this pin.
    * - ls
      - RF
      - M1's source. The board's Ls (0.7 nH) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm.
    * - ld
      - RF
-     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH) runs from here to VDD and carries M1's DC current (3.1 to 4.6 mA over the corners).
+     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH) runs from here to VDD and carries M1's DC current (3.1 to 4.6 mA over the corners in run R, extracted).
    * - rfout
      - RF output
-     - The follower through Cout (about 11 pF), for a 50 ohm next stage with up to 0.2 pF beside it. No DC path.
+     - The follower through Cout (10.8 pF at tt, same block run), for a 50 ohm next stage with up to 0.2 pF beside it. No DC path.
    * - en
      - input
      - Enable, 1.2 V CMOS, high to run. Buffered by two inverters on the die. The benches drive it through 1 kohm with 100 ps edges.
