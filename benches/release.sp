@@ -18,8 +18,8 @@ Xload out rf_load
 .param hold=1
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 Vhold hold_control 0 pwl(0 {hold} 1u {hold} 1.001u 0)
-Shold_p xcore.pbias vdd hold_control 0 hold_switch
-Shold_n xcore.xbias.nbias 0 hold_control 0 hold_switch
+Shold_p xcore.pbias vdd_die hold_control 0 hold_switch
+Shold_n xcore.xbias.nbias vss_die hold_control 0 hold_switch
 
 .control
 save vdd#branch
