@@ -8,11 +8,11 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 VIEW := $(if $(SCHEMATIC),--schematic,)
-BENCHES := sparams stability function wake compress startup release power
+BENCHES := stability function wake compress startup release power
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid layout plot rules test check signoff model touchstone gain_sweep cycling $(BENCHES)
+.PHONY: venv gmid layout plot rules test check signoff sparams model touchstone gain_sweep cycling $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -47,6 +47,12 @@ rules: layout
 # the extracted core unless SCHEMATIC=1
 $(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) $(VIEW)
+
+# nominal only (the spread rows' mismatch samples run in CI); the band table after the figures
+sparams: venv layout
+	rm -rf build/sparams
+	@signoff sim $(CONFIG) sparams --corner $(CORNER) $(AT) $(VIEW) --samples 0 --out build/sparams; \
+	status=$$?; cat build/sparams/spec/sparams/*/table.txt; exit $$status
 
 # ten enable cycles from benches/long.toml, over an hour a corner and never run by CI
 # slow_cold and fast unless CORNER is given (make -j2 cycling runs the two at once)

@@ -37,7 +37,7 @@ let a_in_2p14 = a_in[1]
 print s21_2p11_db s21_2p14_db s21_2p17_db s21_min_db
 print s11_2p11_db s11_2p14_db s11_2p17_db s11_max_db
 print a_in_2p14
-wrdata gain.dat v(out)
+wrdata gain.dat v(out) v(in)
 
 * NF from the amplifier's own noise; post adds the source at 290 K
 noise v(out) Vsource lin 3 2.11e9 2.17e9 1

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from tsuga_lna.nf import noise_figure_db
+from tsuga_lna.nf import band_table, noise_figure_db
 from tsuga_lna.spicedata import MeasurementError
 from conftest import CASES
 
@@ -67,3 +67,32 @@ def test_command_fails_on_missing_file(tmp_path):
     assert result.returncode != 0
     assert "no such output file" in result.stderr
     assert "nf_max_db" not in result.stdout
+
+
+def test_band_table_of_attenuator(attenuator_runs):
+    folder = attenuator_runs["290k"]
+    rows = [line.split() for line in band_table(folder / "noise.dat", folder / "gain.dat").splitlines()[1:]]
+    assert [row[0] for row in rows] == ["2.11", "2.14", "2.17"]
+    for _, s21, s11, nf in rows:
+        # the next stage's 0.2 pF beside the load costs the pad a few hundredths of a dB
+        assert float(s21) == pytest.approx(-10.0, abs=0.1)
+        assert float(s11) < -20
+        assert float(nf) == pytest.approx(10.0, abs=0.05)
+
+
+def test_band_table_needs_the_source_node(attenuator_runs, tmp_path):
+    folder = attenuator_runs["290k"]
+    lines = (folder / "gain.dat").read_text().splitlines()
+    kept = [" ".join(line.split()[:3]) for line in lines]
+    (tmp_path / "gain.dat").write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasurementError, match="no vector v\\(in\\)"):
+        band_table(folder / "noise.dat", tmp_path / "gain.dat")
+
+
+def test_command_writes_the_table(attenuator_runs, tmp_path):
+    folder = attenuator_runs["290k"]
+    table = tmp_path / "table.txt"
+    result = subprocess.run([sys.executable, "-m", "tsuga_lna.nf", str(folder / "noise.dat"),
+                             str(folder / "gain.dat"), "--table", str(table)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert table.read_text().splitlines()[0].split() == ["frequency_ghz", "s21_db", "s11_db", "nf_db"]

@@ -6,6 +6,7 @@ the amplifier's own noise referred to the source EMF. The source's own
 """
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -54,15 +55,35 @@ def band_label(frequency):
     return f"{frequency / 1e9:.2f}".replace(".", "p")
 
 
+def band_table(noise_path, gain_path, output="v(out)", source="v(in)"):
+    """S21, S11 and NF at each frequency, as a small table for a person to read.
+
+    The gain file holds the output and the source port's node for a 1 V EMF
+    into matched ports, so S21 = 2 v(out) and S11 = 2 v(in) - 1.
+    """
+    frequency, nf_db = noise_figure_db(noise_path, gain_path, output)
+    gain = read_wrdata(gain_path)
+    s21 = 2 * column(gain, output, gain_path)
+    s11 = 2 * column(gain, source, gain_path) - 1
+    lines = ["frequency_ghz  s21_db  s11_db  nf_db"]
+    for f, forward, reflection, noise in zip(frequency, s21, s11, nf_db):
+        lines.append(f"{f / 1e9:13.2f}  {20 * np.log10(abs(forward)):6.2f}"
+                     f"  {20 * np.log10(max(abs(reflection), 1e-9)):6.2f}  {noise:5.2f}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("noise", help="wrdata of frequency, onoise_spectrum, inoise_spectrum")
     parser.add_argument("gain", help="wrdata of the output node's AC response to a 1 V EMF")
     parser.add_argument("--output", default="v(out)")
+    parser.add_argument("--table", help="also write S21, S11 and NF at each frequency here")
     args = parser.parse_args(argv)
     try:
         frequency, nf_db = noise_figure_db(args.noise, args.gain, args.output)
-    except MeasurementError as error:
+        if args.table:
+            Path(args.table).write_text(band_table(args.noise, args.gain, args.output))
+    except (MeasurementError, OSError) as error:
         print(f"nf: {error}", file=sys.stderr)
         return 1
     for f, value in zip(frequency, nf_db):

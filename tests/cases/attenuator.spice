@@ -12,7 +12,7 @@ Xload out rf_load
 set wr_singlescale
 set wr_vecnames
 ac lin 3 2.11e9 2.17e9
-wrdata gain.dat v(out)
+wrdata gain.dat v(out) v(in)
 noise v(out) Vsource lin 3 2.11e9 2.17e9
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
