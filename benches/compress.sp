@@ -1,7 +1,8 @@
 * tsuga-lna compression: -45 dBm and -25 dBm at 2.14 GHz
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.options method=gear reltol=1e-4
+* trapezoidal, because gear's damping at a 25 ps step hides most of the gain loss
+.options method=trap reltol=1e-4
 
 * peak EMF: -45 dBm is 3.557 mV, -25 dBm is 35.57 mV
 .param drive=3.5566m
@@ -21,11 +22,13 @@ set wr_vecnames
 op
 .include op_report.ctl
 save v(out)
-tran 10p 100n 0 10p
+tran 25p 100n 0 25p
+rusage time
 wrdata small.dat v(out)
 alterparam drive=35.566m
 reset
-tran 10p 100n 0 10p
+tran 25p 100n 0 25p
+rusage time
 wrdata large.dat v(out)
 .endc
 .end

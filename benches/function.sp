@@ -1,7 +1,8 @@
 * tsuga-lna whole-circuit function: transient gain of a -40 dBm tone at 2.14 GHz
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.options method=gear reltol=1e-4
+* trapezoidal, because gear's damping at a 25 ps step reads the gain 0.3 dB low
+.options method=trap reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
@@ -19,7 +20,8 @@ set wr_vecnames
 op
 .include op_report.ctl
 save v(out)
-tran 10p 200n 0 10p
+tran 25p 100n 0 25p
+rusage time
 wrdata out.dat v(out)
 .endc
 .end

@@ -17,6 +17,7 @@ op
 .include op_report.ctl
 save v(vdd) vdd#branch
 tran 1n 2u 0 1n
+rusage time
 meas tran idd_avg avg i(vdd) from=1u to=2u
 meas tran vdd_avg avg v(vdd) from=1u to=2u
 let power_mw = -idd_avg * vdd_avg * 1000

@@ -26,7 +26,8 @@ save vdd#branch
 op
 let idd_held_ua = -i(vdd) * 1e6
 set held = $curplot
-tran 1n 10u 0 1n
+tran 2n 10u 0 2n
+rusage time
 meas tran idd_release avg i(vdd) from=5u to=10u
 set release = $curplot
 

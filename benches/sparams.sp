@@ -52,5 +52,6 @@ let noise_share_ls = onoise_r.xls.r1[1]^2 / total
 let noise_share_ld = onoise_r.xld.r1[1]^2 / total
 let noise_share_core = 1 - noise_share_lg - noise_share_ls - noise_share_ld
 print noise_share_lg noise_share_ls noise_share_ld noise_share_core
+rusage time
 .endc
 .end

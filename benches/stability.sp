@@ -20,5 +20,6 @@ let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S_1_2 
 let k_min = vecmin(rollett)
 let delta_max = vecmax(mag(delta))
 print k_min delta_max
+rusage time
 .endc
 .end

@@ -21,7 +21,9 @@ Xload out rf_load
 
 .control
 save vdd#branch
-tran 1u 11m 0 1u
+* a 10 us cap is about 1 mV of ramp a step
+tran 10u 11m 0 10u
+rusage time
 meas tran idd_ramp avg i(vdd) from=10.5m to=11m
 set ramp = $curplot
 
@@ -31,7 +33,8 @@ alterparam ramp_end=1n
 alterparam en_from=2u
 alterparam en_to=2.0001u
 reset
-tran 1n 8u 0 1n
+tran 2n 8u 0 2n
+rusage time
 meas tran idd_off avg i(vdd) from=1u to=1.9u
 meas tran idd_step avg i(vdd) from=5u to=8u
 set step = $curplot

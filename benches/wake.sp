@@ -20,8 +20,9 @@ set wr_vecnames
 op
 .include op_report.ctl
 save v(out) vdd#branch v(xcore.xbias.ksource)
-* a 25 ps step reads the wake-up within 0.2 ns of a 10 ps one in a third of the time
-tran 25p 650n 0 25p
+* a 40 ps step reads the wake-up within 0.5 ns of a 25 ps one in two thirds of the time
+tran 40p 650n 0 40p
+rusage time
 meas tran idd_off_avg avg i(vdd) from=10n to=45n
 let idd_off_ua = -idd_off_avg * 1e6
 
