@@ -3,6 +3,7 @@
 A positive figure is a gain loss, a negative one an expansion.
 """
 import argparse
+import math
 import sys
 
 from tsuga_lna.spicedata import MeasurementError, column, read_wrdata
@@ -15,6 +16,11 @@ def dbm_to_emf(dbm, rs=50.0):
     """Peak EMF of a source that delivers dbm into a matched load."""
     power = 1e-3 * 10 ** (dbm / 10)
     return 2 * (2 * rs * power) ** 0.5
+
+
+def emf_to_dbm(emf, rs=50.0):
+    """Available power in dBm of a source of peak EMF emf."""
+    return 10 * math.log10(emf ** 2 / (8 * rs) / 1e-3)
 
 
 def tone_gain(path, output, dbm):

@@ -16,6 +16,13 @@ def uniform(time, value, step):
     return grid, np.interp(grid, time, value)
 
 
+def resample(time, value, grid):
+    """The waveform at the instants of grid, through a cubic over the simulator's own points."""
+    # cubic, because a linear fill of 47 points a cycle reads 0.013 dB low
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return CubicSpline(time[keep], value[keep])(grid)
+
+
 def phasor(time, value, start, stop, frequency=TONE_HZ, harmonic=1):
     """Peak phasor of a harmonic of the tone over a whole number of cycles in [start, stop]."""
     cycles = math.floor((stop - start) * frequency)
@@ -25,9 +32,7 @@ def phasor(time, value, start, stop, frequency=TONE_HZ, harmonic=1):
         raise MeasurementError("window lies outside the waveform")
     samples = 64 * cycles
     grid = start + np.arange(samples) * (cycles / frequency / samples)
-    # cubic, because a linear fill of 47 points a cycle reads 0.013 dB low
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    wave = CubicSpline(time[keep], value[keep])(grid)
+    wave = resample(time, value, grid)
     rotation = np.exp(-2j * math.pi * harmonic * frequency * (grid - start))
     return 2 * np.mean(wave * rotation)
 
