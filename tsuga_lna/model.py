@@ -1,6 +1,7 @@
-"""Behavioural model of tsuga-lna: nodal equations of the RF path on its board."""
+"""Behavioural model of tsuga-lna: nodal equations of the RF path in its package on the board."""
 import math
 from dataclasses import dataclass, field
+from itertools import permutations
 
 import numpy as np
 import skrf
@@ -10,20 +11,36 @@ from tsuga_lna.nf import BOLTZMANN, T0
 KELVIN = 273.15
 Z0 = 50.0
 CENTRE_HZ = 2.14e9
+TONES_HZ = (2.13e9, 2.14e9)
 
 # van der Ziel's long-channel values: gate noise twice the drain's gamma,
 # correlation 0.395j between gate and drain noise
 GATE_NOISE_RATIO = 2.0
 GATE_DRAIN_CORRELATION = 0.395j
 
-# nodes of the RF path; the supply, vss and the bias lines are AC ground
-NODES = ("in", "rfin", "g", "g1", "ls", "x", "g2", "g2i", "vb2", "ld", "src", "out", "vb3", "m4gate")
+# board nets held at AC ground: the board's own ground and the regulator, an ideal source in every bench
+BOARD_GROUND = ("0", "vdd")
+SOURCE, LOAD = "in", "out"
 
-# net names that the extraction keeps, by model node
+# nodes inside the core; its ports (rfin ls ld rfout en vdd vss) are board nets through the core's instance
+CORE_NODES = ("g", "g1", "x", "g2", "g2i", "vb2", "src", "vb3", "m4gate")
+CORE_PORTS = ("rfin", "ls", "ld", "rfout", "en", "vdd", "vss")
+# the enable buffer is not in the model, so nothing of the core sits on en
+STAMPED_PORTS = ("rfin", "ls", "ld", "rfout", "vdd", "vss")
+
+# each RF device's gate, drain, source and bulk
+TERMINALS = {
+    "m1": ("g1", "x", "ls", "vss"),
+    "m2": ("g2i", "ld", "x", "vss"),
+    "m3": ("ld", "vdd", "src", "vss"),
+    "m4": ("vb3", "src", "vss", "vss"),
+}
+
+# net names that the extraction keeps, by core node
 EXTRACTED_NETS = {
     "rfin": "rfin", "xinput_g": "g", "ls": "ls", "x": "x", "xcascode_g2": "g2",
-    "vb2": "vb2", "ld": "ld", "xbuffer_src": "src", "rfout": "out", "vb3": "vb3",
-    "xmirror_m4gate": "m4gate",
+    "vb2": "vb2", "ld": "ld", "xbuffer_src": "src", "rfout": "rfout", "vb3": "vb3",
+    "xmirror_m4gate": "m4gate", "vdd": "vdd", "vss": "vss",
 }
 
 
@@ -51,13 +68,44 @@ class Mos:
 
 
 @dataclass
+class Series:
+    """Drain current about the bias in u = (gate, drain, source) voltages over the bulk.
+
+    i(u) = gradient . u + sum K2[i, j] u_i u_j + sum K3[i, j, k] u_i u_j u_k,
+    with K2 and K3 symmetric.
+    """
+    gradient: np.ndarray
+    quadratic: np.ndarray
+    cubic: np.ndarray
+
+    @classmethod
+    def from_monomials(cls, coefficients):
+        """From {(p, q, r): c} of the monomials u_g^p u_d^q u_s^r, degrees 1 to 3."""
+        gradient = np.zeros(3)
+        quadratic = np.zeros((3, 3))
+        cubic = np.zeros((3, 3, 3))
+        for powers, value in coefficients.items():
+            indices = tuple(axis for axis, power in enumerate(powers) for _ in range(power))
+            orders = set(permutations(indices))
+            target = {1: gradient, 2: quadratic, 3: cubic}.get(len(indices))
+            if target is None:
+                continue
+            for order in orders:
+                target[order] += value / len(orders)
+        return cls(gradient, quadratic, cubic)
+
+
+@dataclass
 class Coil:
     inductance: float
     q: float
+    series: float = None
 
     @property
     def resistance(self):
-        # series loss fixed at its 2.14 GHz value, as on the board model
+        # series loss fixed at its 2.14 GHz value unless the board gives it, as in the coil subcircuit
+        if self.series is not None:
+            return self.series
         return 2 * math.pi * CENTRE_HZ * self.inductance / self.q
 
     def impedance(self, frequency):
@@ -66,13 +114,57 @@ class Coil:
 
 @dataclass
 class Board:
-    lg: Coil
-    ls: Coil
-    ld: Coil
-    pad_in: float
-    pad_out: float
+    """The board, the package and the pad ring's passives around the core.
+
+    elements holds (name, kind, a, b, value) with kind R, L or C on board nets,
+    couplings (first, second, k) by inductor name, core each lna_core port's
+    board net, and pad_devices the pad ring's other instance lines.
+    """
+    elements: list
+    couplings: list
+    core: dict
+    pad_devices: list = field(default_factory=list)
+    coils: dict = field(default_factory=dict)
     load_resistance: float = 50.0
     load_capacitance: float = 0.2e-12
+
+    def nets(self):
+        """Every board net that carries an element or a core port the model stamps on."""
+        named = {net for _, _, a, b, _ in self.elements for net in (a, b)} | {SOURCE, LOAD}
+        named |= {net for port, net in self.core.items() if port in STAMPED_PORTS}
+        return sorted(named - set(BOARD_GROUND))
+
+    def element(self, name):
+        for item in self.elements:
+            if item[0] == name:
+                return item
+        raise KeyError(name)
+
+
+@dataclass
+class Admittance:
+    """A block's admittance matrix among the nodes nets, taken at frequency, held as G and C."""
+    nets: tuple
+    admittance: np.ndarray
+    frequency: float
+
+    def stamp(self, circuit):
+        # conductance held, susceptance scaled as a capacitance
+        scaled = self.admittance.real + 1j * self.admittance.imag * circuit.frequency / self.frequency
+        for row, a in enumerate(self.nets):
+            for column, b in enumerate(self.nets):
+                i, j = circuit.index(a), circuit.index(b)
+                if i is not None and j is not None:
+                    circuit.y[i, j] += scaled[row, column]
+
+
+@dataclass
+class Decap:
+    """The core's supply decoupling between two core nets, as a series R and C."""
+    a: str
+    b: str
+    capacitance: float
+    resistance: float
 
 
 @dataclass
@@ -94,16 +186,32 @@ class Cubic:
 
 
 class Circuit:
-    """Node admittance matrix at one frequency; None is AC ground."""
+    """Node admittance matrix at one frequency; None and the ground names are AC ground.
 
-    def __init__(self, nodes, frequency):
+    aliases renames nodes before they are looked up, so that a block can be
+    stamped in its own port names (see view).
+    """
+
+    def __init__(self, nodes, frequency, ground=(), aliases=None):
         self.nodes = tuple(nodes)
         self.frequency = frequency
         self.omega = 2 * math.pi * frequency
+        self.ground = frozenset(ground)
+        self.aliases = dict(aliases or {})
         self.y = np.zeros((len(self.nodes), len(self.nodes)), complex)
 
+    def view(self, aliases):
+        """The same matrix seen through other names."""
+        other = Circuit.__new__(Circuit)
+        other.__dict__.update(self.__dict__)
+        other.aliases = dict(aliases)
+        return other
+
     def index(self, name):
-        return None if name is None else self.nodes.index(name)
+        name = self.aliases.get(name, name)
+        if name is None or name in self.ground:
+            return None
+        return self.nodes.index(name)
 
     def branch(self, a, b, admittance):
         i, j = self.index(a), self.index(b)
@@ -119,16 +227,31 @@ class Circuit:
         admittance = 1j * self.omega * capacitance
         self.branch(a, b, admittance / (1 + admittance * resistance))
 
-    def mos(self, device, gate, drain, source):
-        # charge matrix (cxy = -dQx/dVy), bulk on ground
-        terminals = [self.index(gate), self.index(drain), self.index(source)]
-        charge = np.array([
+    def inductors(self, branches, inductance):
+        """Inductors (a, b) with the inductance matrix given, mutual terms included."""
+        admittance = np.linalg.inv(1j * self.omega * np.asarray(inductance))
+        ends = [(self.index(a), self.index(b)) for a, b in branches]
+        for row, (a, b) in enumerate(ends):
+            for column, (c, d) in enumerate(ends):
+                value = admittance[row, column]
+                for i, sign_i in ((a, 1), (b, -1)):
+                    for j, sign_j in ((c, 1), (d, -1)):
+                        if i is not None and j is not None:
+                            self.y[i, j] += sign_i * sign_j * value
+
+    def mos(self, device, gate, drain, source, bulk=None):
+        # charge matrix (cxy = -dQx/dVy); the bulk's row and column close each sum to zero
+        terminals = [self.index(gate), self.index(drain), self.index(source), self.index(bulk)]
+        charge = np.zeros((4, 4))
+        charge[:3, :3] = [
             [device.cgg, -device.cgd, -device.cgs],
             [-device.cdg, device.cdd, -device.cds],
             [-device.csg, -device.csd, device.css],
-        ])
-        conduction = np.zeros((3, 3))
-        conduction[1] = [device.gm, device.gds, -(device.gm + device.gds + device.gmb)]
+        ]
+        charge[:3, 3] = -charge[:3, :3].sum(axis=1)
+        charge[3] = -charge[:3].sum(axis=0)
+        conduction = np.zeros((4, 4))
+        conduction[1] = [device.gm, device.gds, -(device.gm + device.gds + device.gmb), device.gmb]
         conduction[2] = -conduction[1]
         block = conduction + 1j * self.omega * charge
         for row, i in enumerate(terminals):
@@ -137,8 +260,21 @@ class Circuit:
                     self.y[i, j] += block[row, column]
         self.capacitor(gate, source, device.cgsol)
         self.capacitor(gate, drain, device.cgdol)
-        self.capacitor(source, None, device.cjs)
-        self.capacitor(drain, None, device.cjd)
+        self.capacitor(source, bulk, device.cjs)
+        self.capacitor(drain, bulk, device.cjd)
+
+    def solve(self, currents):
+        """Node voltages for currents (node: amperes into it)."""
+        drive = np.zeros(len(self.nodes), complex)
+        for name, value in currents.items():
+            index = self.index(name)
+            if index is not None:
+                drive[index] += value
+        return np.linalg.solve(self.y, drive)
+
+    def voltage(self, solution, name):
+        index = self.index(name)
+        return 0j if index is None else solution[index]
 
     def solve_held(self, held):
         """Node voltages with the nodes in held forced to their values."""
@@ -182,131 +318,151 @@ class Lna:
     vb3_hold_c: float
     temperature: float
     parasitics: list = field(default_factory=list)
+    pad_ring: Admittance = None
+    # the reference and the mirror across the die's supply
+    supply: Admittance = None
+    decap: Decap = None
+    # drain-current series by device name; a device without one is linear
+    series: dict = field(default_factory=dict)
 
-    # the RF path, block by block
+    def nodes(self):
+        board = self.board.nets()
+        clash = sorted(set(board) & set(CORE_NODES))
+        if clash:
+            raise ValueError(f"board nets {', '.join(clash)} share a name with a node inside the core")
+        return tuple(board) + CORE_NODES
+
+    # the board and the package
 
     def add_board(self, circuit, terminated=True):
         board = self.board
-        circuit.branch("in", "rfin", 1 / board.lg.impedance(circuit.frequency))
-        circuit.capacitor("rfin", None, board.pad_in)
-        circuit.branch("ls", None, 1 / board.ls.impedance(circuit.frequency))
-        circuit.branch("ld", None, 1 / board.ld.impedance(circuit.frequency))
-        circuit.capacitor("out", None, board.pad_out)
+        inductors = [item for item in board.elements if item[1] == "L"]
+        for name, kind, a, b, value in board.elements:
+            if kind == "R":
+                circuit.branch(a, b, 1 / value)
+            elif kind == "C":
+                circuit.capacitor(a, b, value)
+        if inductors:
+            position = {item[0]: k for k, item in enumerate(inductors)}
+            matrix = np.diag([item[4] for item in inductors])
+            for first, second, coupling in board.couplings:
+                i, j = position[first], position[second]
+                matrix[i, j] = matrix[j, i] = coupling * math.sqrt(matrix[i, i] * matrix[j, j])
+            circuit.inductors([(item[2], item[3]) for item in inductors], matrix)
+        if self.pad_ring is not None:
+            self.pad_ring.stamp(circuit)
         if terminated:
-            circuit.branch("in", None, 1 / Z0)
+            circuit.branch(SOURCE, None, 1 / Z0)
             self.add_load(circuit)
 
     def add_load(self, circuit):
         board = self.board
-        circuit.branch("out", None, 1 / board.load_resistance)
-        circuit.capacitor("out", None, board.load_capacitance)
+        circuit.branch(LOAD, None, 1 / board.load_resistance)
+        circuit.capacitor(LOAD, None, board.load_capacitance)
+
+    # the core, block by block, in the core's own names
 
     def add_input(self, circuit):
         circuit.capacitor("rfin", "g", self.cin, self.cin_r)
-        circuit.branch("g", None, 1 / self.rb)
+        circuit.branch("g", "vss", 1 / self.rb)
         circuit.branch("g", "g1", 1 / self.m1.rg)
-        circuit.mos(self.m1, "g1", "x", "ls")
+        circuit.mos(self.m1, *TERMINALS["m1"])
 
     def add_cascode(self, circuit):
         circuit.branch("g2", "g2i", 1 / self.m2.rg)
-        circuit.mos(self.m2, "g2i", "ld", "x")
+        circuit.mos(self.m2, *TERMINALS["m2"])
         circuit.branch("g2", "vb2", 1 / self.rg)
-        circuit.capacitor("vb2", None, self.cb, self.cb_r)
-        circuit.capacitor("ld", None, self.ct, self.ct_r)
-        circuit.branch("ld", None, 1 / self.rt)
+        circuit.capacitor("vb2", "vss", self.cb, self.cb_r)
+        circuit.capacitor("ld", "vdd", self.ct, self.ct_r)
+        circuit.branch("ld", "vdd", 1 / self.rt)
 
     def add_buffer(self, circuit):
-        circuit.mos(self.m3, "ld", None, "src")
-        circuit.mos(self.m4, "vb3", "src", None)
-        circuit.capacitor("src", "out", self.cout, self.cout_r)
+        circuit.mos(self.m3, *TERMINALS["m3"])
+        circuit.mos(self.m4, *TERMINALS["m4"])
+        circuit.capacitor("src", "rfout", self.cout, self.cout_r)
 
     def add_vb3_filter(self, circuit):
         # M4's gate line is only as quiet as the mirror's filter: its own plate,
         # then the filter resistor to the loop's hold capacitor
-        circuit.capacitor("vb3", None, self.vb3_filter_c)
+        circuit.capacitor("vb3", "vss", self.vb3_filter_c)
         circuit.branch("vb3", "m4gate", 1 / self.vb3_filter_r)
-        circuit.capacitor("m4gate", None, self.vb3_hold_c)
+        circuit.capacitor("m4gate", "vss", self.vb3_hold_c)
 
     def circuit(self, frequency, terminated=True):
-        circuit = Circuit(NODES, frequency)
-        self.add_board(circuit, terminated)
-        self.add_input(circuit)
-        self.add_cascode(circuit)
-        self.add_buffer(circuit)
-        self.add_vb3_filter(circuit)
+        """The whole RF path at frequency, looked up in the core's names and the board's."""
+        board = Circuit(self.nodes(), frequency, ground=BOARD_GROUND)
+        self.add_board(board, terminated)
+        core = board.view(self.board.core)
+        self.add_input(core)
+        self.add_cascode(core)
+        self.add_buffer(core)
+        self.add_vb3_filter(core)
+        if self.supply is not None:
+            self.supply.stamp(core)
+        if self.decap is not None:
+            core.capacitor(self.decap.a, self.decap.b, self.decap.capacitance, self.decap.resistance)
         for a, b, capacitance in self.parasitics:
-            circuit.capacitor(a, b, capacitance)
-        return circuit
-
-    def matrix(self, frequency):
-        return self.circuit(frequency).y
+            core.capacitor(a, b, capacitance)
+        return core
 
     def response(self, frequency):
-        """Node voltages for a 1 V source EMF behind 50 ohm."""
-        drive = np.zeros(len(NODES), complex)
-        drive[NODES.index("in")] = 1 / Z0
-        return np.linalg.solve(self.matrix(frequency), drive)
+        """The circuit and its node voltages for a 1 V source EMF behind 50 ohm."""
+        circuit = self.circuit(frequency)
+        return circuit, circuit.solve({SOURCE: 1 / Z0})
 
     def s21(self, frequency):
-        return 2 * self.response(frequency)[NODES.index("out")]
+        circuit, solution = self.response(frequency)
+        return 2 * circuit.voltage(solution, LOAD)
 
     def s11(self, frequency):
-        return 2 * self.response(frequency)[NODES.index("in")] - 1
+        circuit, solution = self.response(frequency)
+        return 2 * circuit.voltage(solution, SOURCE) - 1
 
     # each block alone, as its own AC run holds it
 
     def input_block(self, frequency=CENTRE_HZ):
         """Current into x for 1 V at rfin, with ls and x held."""
-        circuit = Circuit(("rfin", "g", "g1", "ls", "x"), frequency)
+        circuit = Circuit(("rfin", "g", "g1", "ls", "x"), frequency, ground=("vss", "vdd"))
         self.add_input(circuit)
         return circuit.held({"rfin": 1.0, "ls": 0.0, "x": 0.0})["x"]
 
-    def cascode_block(self, frequency=CENTRE_HZ):
-        """LD voltage for 1 A drawn from x, with Ld to the supply."""
-        circuit = Circuit(("x", "g2", "g2i", "vb2", "ld"), frequency)
+    def cascode_block(self, tank, frequency=CENTRE_HZ):
+        """LD voltage for 1 A drawn from x, with the coil tank from LD to the supply."""
+        circuit = Circuit(("x", "g2", "g2i", "vb2", "ld"), frequency, ground=("vss", "vdd"))
         self.add_cascode(circuit)
-        circuit.branch("ld", None, 1 / self.board.ld.impedance(frequency))
-        drive = np.zeros(len(circuit.nodes), complex)
-        drive[circuit.index("x")] = -1.0
-        return np.linalg.solve(circuit.y, drive)[circuit.index("ld")]
+        circuit.branch("ld", None, 1 / tank.impedance(frequency))
+        return circuit.voltage(circuit.solve({"x": -1.0}), "ld")
 
-    def buffer_block(self, frequency=CENTRE_HZ):
-        """Output voltage for 1 V at LD, into the pad and the load."""
-        circuit = Circuit(("ld", "src", "out", "vb3"), frequency)
+    def buffer_block(self, pad, frequency=CENTRE_HZ):
+        """Output voltage for 1 V at LD, into a pad of capacitance pad and the load."""
+        circuit = Circuit(("ld", "src", "rfout", "vb3"), frequency, ground=("vss", "vdd"), aliases={LOAD: "rfout"})
         self.add_buffer(circuit)
-        circuit.capacitor("out", None, self.board.pad_out)
+        circuit.capacitor("rfout", None, pad)
         self.add_load(circuit)
-        return circuit.solve_held({"ld": 1.0, "vb3": 0.0})["out"]
+        return circuit.solve_held({"ld": 1.0, "vb3": 0.0})["rfout"]
 
     # noise
 
     def noise_sources(self, frequency):
         """(from, to, PSD in A^2/Hz) of each uncorrelated source, and the correlated MOS pairs."""
         kt4 = 4 * BOLTZMANN * (self.temperature + KELVIN)
-        board = self.board
         omega = 2 * math.pi * frequency
-        single = []
-
-        def coil(a, b, coil_model):
-            # series loss as its Norton current across the whole coil
-            z = coil_model.impedance(frequency)
-            single.append((a, b, kt4 * coil_model.resistance / abs(z) ** 2))
-
-        coil("in", "rfin", board.lg)
-        coil("ls", None, board.ls)
-        coil("ld", None, board.ld)
-        single.append(("g", None, kt4 / self.rb))
+        single = [(a, b, kt4 / value) for _, kind, a, b, value in self.board.elements if kind == "R"]
+        single.append(("g", "vss", kt4 / self.rb))
         single.append(("g", "g1", kt4 / self.m1.rg))
         single.append(("g2", "g2i", kt4 / self.m2.rg))
         single.append(("g2", "vb2", kt4 / self.rg))
-        single.append(("ld", None, kt4 / self.rt))
-        single.append(("src", None, self.m4.sid))
+        single.append(("ld", "vdd", kt4 / self.rt))
+        single.append(("src", "vss", self.m4.sid))
         single.append(("vb3", "m4gate", kt4 / self.vb3_filter_r))
+        if self.decap is not None:
+            # series loss as its Norton current across the whole branch
+            impedance = self.decap.resistance + 1 / (1j * omega * self.decap.capacitance)
+            single.append((self.decap.a, self.decap.b, kt4 * self.decap.resistance / abs(impedance) ** 2))
 
         correlated = []
-        for device, gate, drain, source in ((self.m1, "g1", "x", "ls"),
-                                             (self.m2, "g2i", "ld", "x"),
-                                             (self.m3, "ld", None, "src")):
+        for name, device in (("m1", self.m1), ("m2", self.m2), ("m3", self.m3)):
+            gate, drain, source, _ = TERMINALS[name]
             # 4 k T delta w^2 Cgs^2 / (5 gm), with delta = GATE_NOISE_RATIO gamma and sid = 4 k T gamma gm
             cgs = device.cgs + device.cgsol
             gate_psd = GATE_NOISE_RATIO * device.sid * (omega * cgs / device.gm) ** 2 / 5
@@ -315,68 +471,37 @@ class Lna:
 
     def noise_factor(self, frequency):
         single, correlated = self.noise_sources(frequency)
-        return network_noise_factor(self.matrix(frequency), NODES, single, correlated, "in", "out", Z0)
+        return network_noise_factor(self.circuit(frequency), single, correlated, SOURCE, LOAD, Z0)
 
     def nf_db(self, frequency):
         return 10 * math.log10(self.noise_factor(frequency))
 
-    def injected(self, frequency, a, b):
-        """Node voltages for 1 A flowing from node a to node b through a source between them."""
-        drive = np.zeros(len(NODES), complex)
-        drive[NODES.index(a)] -= 1
-        drive[NODES.index(b)] += 1
-        return np.linalg.solve(self.matrix(frequency), drive)
+    # nonlinearity
 
-    def intercept(self, input_series, follower_series, frequency=CENTRE_HZ, spacing=1e6):
-        """The chain's a1, a2, a3 referred to the source EMF, from two tones spacing apart.
+    def products(self, first, second):
+        """Output phasors at first, at 2 first and at 2 first - second, for 1 V of EMF a tone."""
+        devices = {name: (TERMINALS[name], series) for name, series in self.series.items()}
+        return intermodulation(self.circuit, devices, {SOURCE: 1 / Z0}, LOAD, first, second)
 
-        M1's drain current and the follower carry the power series, and the
-        network carries everything else. M1's second-order current is sent
-        through the network at 2f and at the spacing, and its gate and LD
-        responses mix again with the tones. That keeps the degeneration's
-        feedback on M1's own distortion, and the follower's product of
-        LD's tone with LD's second harmonic.
-        """
-        g1, g2, g3 = input_series
-        c1, c2, c3 = follower_series
-        gate, ld, out = NODES.index("g1"), NODES.index("ls"), NODES.index("out")
-        tank = NODES.index("ld")
-
-        def gate_voltage(v):
-            return v[gate] - v[ld]
-
-        tone = self.response(frequency)
-        vgs, vld = gate_voltage(tone), tone[tank]
-        stage = tone[out] / vld
-
-        # second order: at 2f and at the spacing
-        second = self.injected(2 * frequency, "x", "ls")
-        beat = self.injected(spacing, "x", "ls")
-        current_2f = 0.5 * g2 * vgs ** 2
-        current_beat = g2 * vgs * np.conj(vgs)
-        vgs_2f, vld_2f = gate_voltage(second) * current_2f, second[tank] * current_2f
-        vgs_beat, vld_beat = gate_voltage(beat) * current_beat, beat[tank] * current_beat
-
-        # third order at 2 f1 - f2
-        current_3 = 0.75 * g3 * vgs ** 2 * np.conj(vgs) + g2 * (vgs_2f * np.conj(vgs) + vgs_beat * vgs)
-        vld_3 = self.injected(frequency, "x", "ls")[tank] * current_3
-        out_3 = stage * (vld_3 + c2 / c1 * (vld_2f * np.conj(vld) + vld_beat * vld)
-                         + 0.75 * c3 / c1 * vld ** 2 * np.conj(vld))
-        out_2f = second[out] * current_2f + stage * 0.5 * c2 / c1 * vld ** 2
-
-        # signs: a3 against a1 is negative where the products compress the tone
-        a1 = abs(tone[out])
-        a3 = 4 / 3 * abs(out_3) * np.sign((out_3 / tone[out]).real)
-        a2 = 2 * abs(out_2f)
-        return Cubic(a1, a2, a3)
+    def intercept(self, tones=TONES_HZ):
+        """The chain's a1, a2, a3 against the source EMF, from the worse of the two third-order products."""
+        lower, upper = sorted(tones)
+        cubics = []
+        for first, second in ((lower, upper), (upper, lower)):
+            fundamental, harmonic, product = self.products(first, second)
+            # signs: a3 against a1 is negative where the products compress the tone
+            sign = np.sign((product / fundamental).real)
+            cubics.append(Cubic(abs(fundamental), 2 * abs(harmonic), 4 / 3 * abs(product) * sign))
+        return min(cubics, key=lambda cubic: cubic.iip3_emf())
 
     def network(self, frequencies):
         """The board two-port between in and out, 50 ohm ports, the next stage's 0.2 pF left out."""
         s = np.zeros((len(frequencies), 2, 2), complex)
-        ports = [NODES.index("in"), NODES.index("out")]
-        inner = [k for k in range(len(NODES)) if k not in ports]
         for k, frequency in enumerate(frequencies):
-            y = self.circuit(frequency, terminated=False).y
+            circuit = self.circuit(frequency, terminated=False)
+            ports = [circuit.index(SOURCE), circuit.index(LOAD)]
+            inner = [n for n in range(len(circuit.nodes)) if n not in ports]
+            y = circuit.y
             # the inner nodes folded into the ports
             reduced = y[np.ix_(ports, ports)] - y[np.ix_(ports, inner)] @ np.linalg.solve(
                 y[np.ix_(inner, inner)], y[np.ix_(inner, ports)])
@@ -385,47 +510,101 @@ class Lna:
                             name="tsuga_lna_model")
 
 
-# nonlinearity
+def intermodulation(circuit_at, devices, drive, output, first, second):
+    """Output phasors at first, at 2 first and at 2 first - second, for drive at each of two tones.
 
-def cubic_fit(x, y, order=3):
-    """Power-series coefficients c1..c3 of y(x) about x = 0, y(0) removed."""
-    x = np.asarray(x, float)
-    y = np.asarray(y, float)
-    if len(x) < order + 3:
-        raise ValueError(f"{len(x)} points are too few for a cubic fit")
-    coefficients = np.polynomial.polynomial.polyfit(x, y - np.interp(0.0, x, y), order + 2)
-    return coefficients[1:4]
+    circuit_at(frequency) gives the linear circuit, devices maps a name to its
+    (gate, drain, source, bulk) nodes and its Series, and drive holds the
+    currents into nodes at each tone. This is the usual nonlinear-current
+    method: each device's second-order current is sent through the whole
+    network at 2 first and at first - second, and the voltages it leaves there
+    mix with the tones again in every device.
+    """
+    def controls(circuit, solution):
+        result = {}
+        for name, (terminals, _) in devices.items():
+            gate, drain, source, bulk = (circuit.voltage(solution, node) for node in terminals)
+            result[name] = np.array([gate - bulk, drain - bulk, source - bulk])
+        return result
+
+    def driven(frequency, currents):
+        # each current runs into its device's drain and out of its source
+        injected = {}
+        for name, current in currents.items():
+            _, drain, source, _ = devices[name][0]
+            injected[drain] = injected.get(drain, 0) - current
+            injected[source] = injected.get(source, 0) + current
+        circuit = circuit_at(frequency)
+        return circuit, circuit.solve(injected)
+
+    circuit = circuit_at(first)
+    solution = circuit.solve(drive)
+    tone_a = controls(circuit, solution)
+    fundamental = circuit.voltage(solution, output)
+    circuit = circuit_at(second)
+    tone_b = {name: np.conj(u) for name, u in controls(circuit, circuit.solve(drive)).items()}
+
+    sum_current, beat_current = {}, {}
+    for name, (_, series) in devices.items():
+        sum_current[name] = 0.5 * tone_a[name] @ series.quadratic @ tone_a[name]
+        beat_current[name] = tone_a[name] @ series.quadratic @ tone_b[name]
+    circuit, solution = driven(2 * first, sum_current)
+    harmonic = circuit.voltage(solution, output)
+    at_sum = controls(circuit, solution)
+    at_beat = controls(*driven(first - second, beat_current))
+
+    third = {}
+    for name, (_, series) in devices.items():
+        a, b = tone_a[name], tone_b[name]
+        third[name] = (0.75 * np.einsum("ijk,i,j,k", series.cubic, a, a, b)
+                       + a @ series.quadratic @ at_beat[name] + b @ series.quadratic @ at_sum[name])
+    circuit, solution = driven(2 * first - second, third)
+    return fundamental, harmonic, circuit.voltage(solution, output)
 
 
-def describing_fit(amplitude, fundamental):
-    """c1 and c3 from the fundamental's amplitude: |Y1| = c1 A + 3/4 c3 A^3."""
-    amplitude = np.asarray(amplitude, float)
-    fundamental = np.asarray(fundamental, float)
-    if len(amplitude) < 3:
-        raise ValueError("a describing fit needs three drive levels or more")
-    basis = np.column_stack([amplitude, 0.75 * amplitude ** 3])
-    (c1, c3), *_ = np.linalg.lstsq(basis, fundamental, rcond=None)
-    return c1, c3
+def polynomial_series(voltages, current, centre, degree=5):
+    """Series of current about centre, from a least-squares polynomial of total degree.
+
+    voltages holds one column per terminal (gate, drain, source over the bulk);
+    a column that never moves gives no terms.
+    """
+    voltages = np.asarray(voltages, float)
+    current = np.asarray(current, float)
+    centre = np.asarray(centre, float)
+    moving = [axis for axis in range(3) if np.ptp(voltages[:, axis]) > 0]
+    if not moving:
+        raise ValueError("no terminal voltage moves in the sweep")
+    scale = np.array([np.ptp(voltages[:, axis]) / 2 if axis in moving else 1.0 for axis in range(3)])
+    shifted = (voltages - centre) / scale
+    powers = [p for p in np.ndindex(degree + 1, degree + 1, degree + 1)
+              if sum(p) <= degree and all(p[axis] == 0 for axis in range(3) if axis not in moving)]
+    if len(current) < 2 * len(powers):
+        raise ValueError(f"{len(current)} points are too few for {len(powers)} terms")
+    basis = np.column_stack([np.prod(shifted ** np.array(p), axis=1) for p in powers])
+    fitted, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    coefficients = {p: value / np.prod(scale ** np.array(p)) for p, value in zip(powers, fitted) if 1 <= sum(p) <= 3}
+    return Series.from_monomials(coefficients)
 
 
-def network_noise_factor(y, nodes, single, correlated, source, output, source_resistance):
+def network_noise_factor(circuit, single, correlated, source, output, source_resistance):
     """Noise factor with the source resistance at 290 K.
 
-    y holds the source's own conductance at node source. single lists
+    circuit holds the source's own conductance at node source. single lists
     (from, to, PSD) of uncorrelated noise currents, correlated lists MOS
     pairs ((drain source PSD), (gate source PSD)) with the gate noise
     leading the drain noise by GATE_DRAIN_CORRELATION.
     """
-    z = np.linalg.inv(y)
-    out = nodes.index(output)
+    z = np.linalg.inv(circuit.y)
+    out = circuit.index(output)
 
     def transfer(a, b):
         # output voltage for 1 A flowing from node a to node b through the source
         value = 0j
-        if b is not None:
-            value += z[out, nodes.index(b)]
-        if a is not None:
-            value -= z[out, nodes.index(a)]
+        i, j = circuit.index(a), circuit.index(b)
+        if j is not None:
+            value += z[out, j]
+        if i is not None:
+            value -= z[out, i]
         return value
 
     total = sum(abs(transfer(a, b)) ** 2 * psd for a, b, psd in single)

@@ -10,15 +10,27 @@ from pathlib import Path
 
 import numpy as np
 
-from tsuga_lna.model import CENTRE_HZ, EXTRACTED_NETS, Board, Coil, Lna, Mos, cubic_fit, describing_fit
+from tsuga_lna.model import (CENTRE_HZ, CORE_PORTS, EXTRACTED_NETS, LOAD, SOURCE, Admittance, Board, Coil, Decap,
+                             Lna, Mos, polynomial_series)
 from tsuga_lna.nf import noise_factor
 from tsuga_lna.spicedata import MeasurementError, column, read_wrdata
-from tsuga_lna.tone import phasor
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ("bias", "input", "cascode", "buffer", "whole")
+DECKS = ("bias", "input", "cascode", "buffer", "supply", "pads", "decap", "sweep", "whole")
 BAND = (2.11e9, 2.14e9, 2.17e9)
-FOLLOWER_SWINGS = ("0.02", "0.04", "0.08", "0.12", "0.16")
+# the pad deck's sources by the die net each holds
+PAD_SOURCES = {"rfin": "vrfin", "rfout": "vrfout", "en_pad": "ven", "vdd_die": "vvdd", "vss_die": "vvss"}
+# the sweep deck's gate, drain and source columns for each device, and the bias names of its centre
+SWEEPS = {
+    "m1": (("v(g1)", "v(d1)", "v(s1)"), ("bias_vb1", "bias_x", "bias_ls")),
+    "m2": (("v(g2)", "v(d2)", "v(s2)"), ("bias_vb2", "bias_ld", "bias_x")),
+    "m3": (("v(g3)", "v(d3)", "v(xbuffer.src)"), ("bias_ld", "bias_vdd_die", "bias_src")),
+    "m4": (("v(g4)", "v(xbuffer.src)", "source"), ("bias_vb3", "bias_src", None)),
+}
+GRADIENT_TOLERANCE = 0.03
+HELD_LIMIT_UA = 1.0
+SUPPLIES = ("vdd", "vss")
+DECAP_TOLERANCE = 0.02
 MOS_FIELDS = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css",
               "cgsol", "cgdol", "cjs", "cjd", "rg", "sid")
 RF_BLOCKS = ("lna_input", "lna_cascode", "lna_buffer")
@@ -66,30 +78,83 @@ def spice_number(text):
 # the board and the extracted wiring
 
 def read_board(board_path, ports_path):
-    coils, pads = {}, {}
-    for line in Path(board_path).read_text().splitlines():
-        fields = line.split()
+    """The board's passives, couplings and pad devices, and the core's nets, from the fixture."""
+    elements, couplings, pad_devices, coils = [], [], [], {}
+    core = None
+    for number, line in enumerate(Path(board_path).read_text().splitlines(), start=1):
+        fields = line.lower().split()
         if not fields or fields[0].startswith("*"):
             continue
-        settings = dict(field.split("=", 1) for field in fields if "=" in field)
-        if "coil" in fields:
-            coils[fields[0].lower()] = Coil(spice_number(settings["l"]), spice_number(settings["q"]))
-        elif fields[0].lower().startswith("cpad"):
-            pads[fields[0].lower()] = spice_number(fields[3])
+        where = f"{board_path}:{number}"
+        name, letter = fields[0], fields[0][0]
+        if letter in "rlc" and len(fields) == 4:
+            elements.append((name, letter.upper(), fields[1], fields[2], spice_number(fields[3])))
+        elif letter == "k" and len(fields) == 4:
+            couplings.append((fields[1], fields[2], float(fields[3])))
+        elif letter == "x":
+            nets = [field for field in fields[1:] if "=" not in field]
+            settings = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            kind = nets.pop()
+            if kind == "coil":
+                coil = read_coil(settings, where)
+                coils[name] = coil
+                middle = f"{name}.mid"
+                elements.append((f"{name}.l1", "L", nets[0], middle, coil.inductance))
+                elements.append((f"{name}.r1", "R", middle, nets[1], coil.resistance))
+            elif kind == "lna_core":
+                if len(nets) != len(CORE_PORTS):
+                    raise MeasurementError(f"{where}: lna_core has {len(CORE_PORTS)} ports, the instance {len(nets)}")
+                core = dict(zip(CORE_PORTS, nets))
+            else:
+                pad_devices.append(line.strip())
+        else:
+            raise MeasurementError(f"{where}: the model cannot read {line.strip()!r}")
+    if core is None:
+        raise MeasurementError(f"{board_path}: no lna_core instance")
+    inductors = {item[0] for item in elements if item[1] == "L"}
+    for first, second, _ in couplings:
+        if first not in inductors or second not in inductors:
+            raise MeasurementError(f"{board_path}: a coupling names {first} and {second}, not both inductors")
     load = {}
     for line in Path(ports_path).read_text().splitlines():
         fields = line.split()
         if fields and fields[0] in ("Rload", "Cnext"):
             load[fields[0]] = spice_number(fields[3])
+    if set(load) != {"Rload", "Cnext"}:
+        raise MeasurementError(f"{ports_path}: no Rload or Cnext in the load")
+    board = Board(elements=elements, couplings=couplings, core=core, pad_devices=pad_devices, coils=coils,
+                  load_resistance=load["Rload"], load_capacitance=load["Cnext"])
+    for net in (SOURCE, LOAD):
+        if net not in board.nets():
+            raise MeasurementError(f"{board_path}: nothing on the board net {net}")
+    return board
+
+
+def read_coil(settings, where):
+    if "l" not in settings or not {"q", "r"} & set(settings):
+        raise MeasurementError(f"{where}: a coil needs l and either q or r")
+    series = spice_number(settings["r"]) if "r" in settings else None
+    q = spice_number(settings["q"]) if "q" in settings else math.inf
+    return Coil(spice_number(settings["l"]), q, series)
+
+
+def board_parameters(board):
+    """The values of the board that the block decks load their blocks with."""
     try:
-        return Board(lg=coils["xlg"], ls=coils["xls"], ld=coils["xld"], pad_in=pads["cpad_in"],
-                     pad_out=pads["cpad_out"], load_resistance=load["Rload"], load_capacitance=load["Cnext"])
+        tank = board.coils["xld"]
+        pad = board.element("cpad_out")[4]
     except KeyError as missing:
-        raise MeasurementError(f"{board_path} or {ports_path}: no {missing} on the board") from None
+        raise MeasurementError(f"no {missing} on the board") from None
+    return {"tank_l": tank.inductance, "tank_r": tank.resistance, "pad_out_c": pad}
 
 
 def read_parasitics(netlist_path):
-    """Capacitors of the extracted core on the RF nets; any other net is taken as AC ground."""
+    """Capacitors of the extracted core on the RF nets and between the supplies.
+
+    A capacitor from an RF net to any other net is taken to the die's vss. One
+    from a supply to a bias net is left to the supply block's own run, since
+    the bias nets follow either supply.
+    """
     parasitics = []
     seen = set()
     inside = False
@@ -105,10 +170,9 @@ def read_parasitics(netlist_path):
         elif inside and word.startswith("c") and len(fields) >= 4:
             seen.update(fields[1:3])
             a, b = EXTRACTED_NETS.get(fields[1]), EXTRACTED_NETS.get(fields[2])
-            if a is None and b is None:
+            if a == b or None in (a, b) and (a in SUPPLIES or b in SUPPLIES):
                 continue
-            if a == b:
-                continue
+            a, b = a or "vss", b or "vss"
             parasitics.append((a, b, spice_number(fields[3])))
     # an extraction that renamed an RF net would leave its wiring out unnoticed
     missing = sorted(set(EXTRACTED_NETS) - seen)
@@ -139,11 +203,13 @@ def prepare(folder, header, netlist):
     """
     text = Path(netlist).read_text()
     drawn = drawn_fingers(text) if "pre_layout=0" in text else None
-    for path in (ROOT / "spice").glob("*.spice"):
+    blocks = sorted((ROOT / "spice").glob("*.spice"))
+    for path in blocks:
         lines = path.read_text().splitlines()
         if drawn is not None and path.stem in RF_BLOCKS:
             lines = [as_drawn(line, drawn) for line in lines]
         (folder / path.name).write_text("\n".join(lines) + "\n")
+    (folder / "blocks.spice").write_text("".join(f".include {path.name}\n" for path in blocks))
     for path in (ROOT / "fixture").glob("*.spice"):
         shutil.copy(path, folder / path.name)
     for name in DECKS:
@@ -210,45 +276,107 @@ def mos(values, prefix, source):
     return Mos(*need(values, [f"{prefix}_{name}" for name in MOS_FIELDS], source))
 
 
-def follower_series(folder):
-    """c1, c2, c3 of the output voltage against the LD swing, from the 2.14 GHz drive runs."""
-    swings, fundamentals, seconds = [], [], []
-    for swing in FOLLOWER_SWINGS:
-        path = folder / f"buffer_drive_{swing}.dat"
+def device_series(folder, name, bias, device):
+    """Drain-current series of one device from its sweep files, its slope held to the operating point's."""
+    columns, centre_names = SWEEPS[name]
+    paths = sorted(folder.glob(f"{name}_sweep_*.dat"))
+    if not paths:
+        raise MeasurementError(f"{folder}: no sweep files of {name}")
+    voltages, current = [], []
+    for path in paths:
         data = read_wrdata(path)
-        time = column(data, "time", path).real
-        out = column(data, "v(out)", path).real
-        ld = column(data, "v(ld)", path).real
-        start, stop = time[-1] - 5e-9, time[-1]
-        drive = phasor(time, ld, start, stop)
-        if abs(abs(drive) / float(swing) - 1) > 0.02:
-            raise MeasurementError(f"{path}: LD swing {abs(drive):.4f} V where {swing} V was set")
-        fundamental = phasor(time, out, start, stop)
-        second = phasor(time, out, start, stop, harmonic=2)
-        # memoryless view: undo the stage's phase at the tone, twice for the second harmonic
-        rotation = (fundamental / abs(fundamental)) ** 2
-        swings.append(abs(drive))
-        fundamentals.append(abs(fundamental))
-        seconds.append((second / rotation).real)
-    c1, c3 = describing_fit(swings, fundamentals)
-    # second harmonic: c2 A^2 / 2
-    basis = 0.5 * np.asarray(swings) ** 2
-    c2 = float(np.dot(basis, seconds) / np.dot(basis, basis))
-    return c1, c2, c3
+        voltages.append(np.column_stack([column(data, item, path).real for item in columns]))
+        current.append(column(data, "id", path).real)
+    centre = [0.0 if item is None else bias[item] for item in centre_names]
+    series = polynomial_series(np.vstack(voltages), np.concatenate(current), centre)
+    # gate, drain and source slopes of the operating point, where the sweep moved them
+    expected = np.array([device.gm, device.gds, -(device.gm + device.gds + device.gmb)])
+    moved = series.gradient != 0
+    error = np.abs(series.gradient - expected)[moved].max() / device.gm
+    if error > GRADIENT_TOLERANCE:
+        raise MeasurementError(
+            f"{name}: the sweep's slopes {np.round(series.gradient, 5)} miss the operating point's "
+            f"{np.round(expected, 5)} by {100 * error:.1f} % of gm")
+    return series
 
 
-def input_series(folder, gate_bias):
-    path = folder / "input_drive.dat"
+def pad_ring(folder, board):
+    """The pad ring's admittance among the die nets, one column a driven net."""
+    for line in board.pad_devices:
+        nets = [field.lower() for field in line.split()[1:] if "=" not in field][:-1]
+        foreign = sorted(set(nets) - set(PAD_SOURCES))
+        if foreign:
+            raise MeasurementError(f"pad device {line.split()[0]} touches {', '.join(foreign)}, which pads.sp does not hold")
+    nets = tuple(PAD_SOURCES)
+    matrix = np.zeros((len(nets), len(nets)), complex)
+    for column_index, net in enumerate(nets):
+        path = folder / f"pads_{PAD_SOURCES[net]}.dat"
+        data = read_wrdata(path)
+        for row, other in enumerate(nets):
+            values = column(data, f"i({PAD_SOURCES[other]})", path)
+            if len(values) != 1:
+                raise MeasurementError(f"{path}: {len(values)} frequencies where one was run")
+            # a source's current runs from its node through it, so the circuit takes its negative
+            matrix[row, column_index] = -values[0]
+    return Admittance(nets, matrix, CENTRE_HZ)
+
+
+def supply_block(values):
+    """The reference and the mirror between the die's vdd and vss, from the supply deck's figures."""
+    held, real, imaginary = need(values, ("supply_held_ua", "supply_y_re", "supply_y_im"), "supply.sp")
+    if held > HELD_LIMIT_UA:
+        raise MeasurementError(f"supply.sp: the held bias lines carry {held:.3g} uA, so the block is off its bias")
+    admittance = complex(real, imaginary)
+    return Admittance(SUPPLIES, np.array([[admittance, -admittance], [-admittance, admittance]]), CENTRE_HZ)
+
+
+def core_decap(folder):
+    """The lna_decap instance of lna_core in the schematic, by its two core nets, or None."""
+    inside = False
+    for path in sorted(folder.glob("lna_*.spice")):
+        for line in path.read_text().splitlines():
+            fields = line.lower().split()
+            if not fields:
+                continue
+            if fields[0] == ".subckt":
+                inside = len(fields) > 1 and fields[1] == "lna_core"
+            elif fields[0] == ".ends":
+                inside = False
+            elif inside and fields[0].startswith("x") and fields[-1] == "lna_decap":
+                if len(fields) != 4:
+                    raise MeasurementError(f"{path}: lna_decap takes two nets, {line.strip()!r}")
+                return fields[1], fields[2]
+    return None
+
+
+def decap_fit(folder, nets):
+    """Series R and C of the decap block across the band, held to each frequency."""
+    path = folder / "decap.dat"
     data = read_wrdata(path)
-    sweep = column(data, "v-sweep", path).real
-    current = column(data, "id", path).real
-    return cubic_fit(sweep - gate_bias, current)
+    frequency = column(data, "frequency", path).real
+    impedance = column(data, "z", path)
+    omega = 2 * math.pi * frequency
+    resistance = float(np.mean(impedance.real))
+    elastance = float(np.mean(-impedance.imag * omega))
+    if elastance <= 0:
+        raise MeasurementError(f"{path}: the decap is not capacitive across the band")
+    fitted = resistance + 1 / (1j * omega / elastance)
+    worst = float(np.max(np.abs(fitted - impedance) / np.abs(impedance)))
+    if worst > DECAP_TOLERANCE:
+        raise MeasurementError(f"{path}: a series R and C misses the decap by {100 * worst:.1f} % in the band")
+    return Decap(nets[0], nets[1], 1 / elastance, resistance)
 
 
 def build(folder, temperature, environment):
     """The model's parameters from the block runs in folder."""
+    board = read_board(folder / "lna_board.spice", folder / "ports.spice")
+    (folder / "board.spice").write_text(
+        "".join(f".param {name} = {value:.9e}\n" for name, value in board_parameters(board).items()))
+    (folder / "pad_ring.spice").write_text("".join(f"{line}\n" for line in board.pad_devices))
+
     bias = run_deck(folder, "bias", environment)
-    names = ("bias_vb1", "bias_vb2", "bias_vb3", "bias_x", "bias_ls", "bias_id1", "bias_ld")
+    names = ("bias_vb1", "bias_vb2", "bias_vb3", "bias_x", "bias_ls", "bias_id1", "bias_ld", "bias_src",
+             "bias_rfin", "bias_rfout", "bias_en_pad", "bias_vdd_die", "bias_vss_die")
     need(bias, names + ("vb3_filter_c", "vb3_filter_r", "vb3_hold_c"), "bias.sp")
     (folder / "bias.spice").write_text("".join(f".param {name} = {bias[name]:.9e}\n" for name in names))
 
@@ -259,25 +387,38 @@ def build(folder, temperature, environment):
         ("cin", "cin_r", "rb", "cb", "cb_r", "rg", "ct", "ct_r", "rt", "cout", "cout_r"),
         need(block, ("cin_c", "cin_r", "rb_r", "cb_c", "cb_r", "rg_r", "ct_c", "ct_r", "rt_r", "cout_c", "cout_r"),
              "block runs")))
-    lna = Lna(board=read_board(folder / "lna_board.spice", folder / "ports.spice"),
-              m1=mos(block, "m1", "input.sp"), m2=mos(block, "m2", "cascode.sp"),
-              m3=mos(block, "m3", "buffer.sp"), m4=mos(block, "m4", "buffer.sp"),
+    devices = {"m1": mos(block, "m1", "input.sp"), "m2": mos(block, "m2", "cascode.sp"),
+               "m3": mos(block, "m3", "buffer.sp"), "m4": mos(block, "m4", "buffer.sp")}
+
+    rest = supply_block(run_deck(folder, "supply", environment))
+
+    ring = None
+    if board.pad_devices:
+        run_deck(folder, "pads", environment)
+        ring = pad_ring(folder, board)
+    decap = None
+    nets = core_decap(folder)
+    if nets is not None:
+        run_deck(folder, "decap", environment)
+        decap = decap_fit(folder, nets)
+    run_deck(folder, "sweep", environment)
+    series = {name: device_series(folder, name, bias, device) for name, device in devices.items()}
+
+    lna = Lna(board=board, **devices,
               vb3_filter_c=bias["vb3_filter_c"], vb3_filter_r=bias["vb3_filter_r"], vb3_hold_c=bias["vb3_hold_c"],
-              temperature=temperature,
-              parasitics=read_parasitics(folder / "cells.spice"),
-              **passives)
-    checks = block_checks(lna, block)
-    series_in = input_series(folder, bias["bias_vb1"])
-    series_out = follower_series(folder)
-    return lna, checks, series_in, series_out
+              temperature=temperature, parasitics=read_parasitics(folder / "cells.spice"),
+              pad_ring=ring, supply=rest, decap=decap, series=series, **passives)
+    return lna, block_checks(lna, block)
 
 
 def block_checks(lna, block):
     """Each block's own AC run against the same block in the model, in dB."""
     pairs = (
         ("input_block_error_db", lna.input_block(), ("input_gm_re", "input_gm_im"), "input.sp"),
-        ("cascode_block_error_db", lna.cascode_block(), ("cascode_z_re", "cascode_z_im"), "cascode.sp"),
-        ("buffer_block_error_db", lna.buffer_block(), ("buffer_gain_re", "buffer_gain_im"), "buffer.sp"),
+        ("cascode_block_error_db", lna.cascode_block(lna.board.coils["xld"]), ("cascode_z_re", "cascode_z_im"),
+         "cascode.sp"),
+        ("buffer_block_error_db", lna.buffer_block(lna.board.element("cpad_out")[4]),
+         ("buffer_gain_re", "buffer_gain_im"), "buffer.sp"),
     )
     checks = {}
     for name, model_value, parts, deck in pairs:
@@ -315,12 +456,12 @@ def main(argv=None):
         folder = Path(args.folder)
         prepare(folder, args.header, args.netlist)
         environment = spice_environment(folder)
-        lna, checks, series_in, series_out = build(folder, float(args.temperature), environment)
+        lna, checks = build(folder, float(args.temperature), environment)
         whole = run_deck(folder, "whole", environment)
         s21, s11_re, s11_im, inoise = need(whole, ("transistor_s21_2p14_db", "transistor_s11_2p14_re",
                                                    "transistor_s11_2p14_im", "transistor_inoise_2p14"), "whole.sp")
-        cubic = lna.intercept(series_in, series_out)
-    except (MeasurementError, OSError, ValueError, np.linalg.LinAlgError) as error:
+        cubic = lna.intercept()
+    except (MeasurementError, OSError, ValueError, KeyError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -3,12 +3,12 @@
 .include header.spice
 .include coil.spice
 .include ports.spice
-.include lna_input.spice
-.include lna_cascode.spice
-.include lna_buffer.spice
-.include lna_bias.spice
-.include lna_mirror.spice
-.include lna_core.spice
+.include blocks.spice
+
+* With the pad ring's diodes and no decap the operating point at slow_cold found
+* no solution (gmin and source stepping both failed). A 1 Tohm shunt on every node
+* and gmin at 1e-11 let it through, and no bias line moves in its seventh digit.
+.options rshunt=1e12 gmin=1e-11
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -26,7 +26,16 @@ let bias_x = v(xcore.x)
 let bias_ls = v(ls)
 let bias_id1 = i(l.xls.l1)
 let bias_ld = v(ld)
-print bias_vb1 bias_vb2 bias_vb3 bias_x bias_ls bias_id1 bias_ld
+let bias_src = v(xcore.xbuffer.src)
+print bias_vb1 bias_vb2 bias_vb3 bias_x bias_ls bias_id1 bias_ld bias_src
+
+* the die nets that the pad ring touches
+let bias_rfin = v(rfin)
+let bias_rfout = v(rfout)
+let bias_en_pad = v(en_pad)
+let bias_vdd_die = v(vdd_die)
+let bias_vss_die = v(vss_die)
+print bias_rfin bias_rfout bias_en_pad bias_vdd_die bias_vss_die
 
 * the mirror's filter on M4's gate line
 let vb3_filter_c = @c.xcore.xmirror.xcf.c1[capacitance]

@@ -3,17 +3,16 @@
 .include ports.spice
 .include lna_buffer.spice
 .include bias.spice
+.include board.spice
 
 Vdd vdd 0 {vdd}
-Vld ld 0 dc {bias_ld} ac 1 sin({bias_ld} 0 2.14e9)
+Vld ld 0 dc {bias_ld} ac 1
 Vb3 vb3 0 {bias_vb3}
 Xbuffer ld vb3 out vdd 0 lna_buffer
-Cpad_out out 0 100f
+Cpad_out out 0 {pad_out_c}
 Xload out rf_load
 
 .control
-set wr_singlescale
-set wr_vecnames
 op
 let m3_gm = @n.xbuffer.xm3.nsg13_lv_nmos[gm]
 let m3_gmb = @n.xbuffer.xm3.nsg13_lv_nmos[gmb]
@@ -66,14 +65,5 @@ let buffer_gate_re = real(-i(vld))
 let buffer_gate_im = imag(-i(vld))
 print buffer_gain_re buffer_gain_im buffer_gate_re buffer_gate_im
 
-* drive sweep: a 2.14 GHz tone at LD, 10 ns each, the last 5 ns read
-save v(out) v(ld)
-let level = @vld[dc]
-set level = $&level
-foreach swing 0.02 0.04 0.08 0.12 0.16
-  alter @vld[sin] = [ $level $swing 2.14e9 ]
-  tran 2p 10n 0 2p
-  wrdata buffer_drive_{$swing}.dat v(out) v(ld)
-end
 .endc
 .end

@@ -3,9 +3,10 @@
 .include coil.spice
 .include lna_cascode.spice
 .include bias.spice
+.include board.spice
 
 Vdd vdd 0 {vdd}
-Xld vdd ld coil l=4n q=8
+Xld vdd ld coil l={tank_l} r={tank_r}
 
 * M1's current as a sink, with the test current on top
 Isink x 0 dc {bias_id1} ac 1

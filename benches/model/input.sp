@@ -10,8 +10,6 @@ Vrfin rfin 0 dc 0 ac 1
 Xinput rfin vb1 ls x 0 lna_input
 
 .control
-set wr_singlescale
-set wr_vecnames
 op
 let m1_id = -i(vx)
 let m1_gm = @n.xinput.xm1.nsg13_lv_nmos[gm]
@@ -44,12 +42,5 @@ let input_gm_re = real(-i(vx))
 let input_gm_im = imag(-i(vx))
 print input_gm_re input_gm_im
 
-* drive sweep: drain current against gate voltage, 2 mV steps over +-60 mV
-save vx#branch
-let low = @vb1[dc] - 0.06
-let high = @vb1[dc] + 0.0601
-dc vb1 $&low $&high 2m
-let id = -i(vx)
-wrdata input_drive.dat id
 .endc
 .end

@@ -1,0 +1,16 @@
+* tsuga-lna model: the core's supply decoupling across the band
+.include header.spice
+.include blocks.spice
+
+Vdecap top 0 dc {vdd} ac 1
+Xdecap top 0 lna_decap
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 3 2.11e9 2.17e9
+let z = v(top) / (-i(vdecap))
+wrdata decap.dat z
+.endc
+.end
