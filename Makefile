@@ -12,7 +12,7 @@ BENCHES := sparams stability function wake compress startup release power
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid layout plot rules test check signoff model touchstone gain_sweep cycling $(BENCHES)
+.PHONY: venv gmid layout plot rules test check signoff model touchstone gain_sweep two_tone cycling $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -65,6 +65,10 @@ touchstone: venv layout
 
 gain_sweep: venv layout
 	signoff sim $(LONG) gain_sweep --corner $(CORNER) --samples 0 $(AT) $(VIEW) --out build/long/gain_sweep/$(CORNER)
+
+# two tones 10 MHz apart at two levels, IIP3 from the transistors beside the model's
+two_tone: venv layout
+	signoff sim $(LONG) two_tone --corner $(CORNER) --samples 0 $(AT) $(VIEW) --out build/long/two_tone/$(CORNER)
 
 # the model from block runs at the corner, held to the extracted core; its band table after the figures
 model: venv layout

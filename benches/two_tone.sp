@@ -1,0 +1,46 @@
+* tsuga-lna two-tone intermodulation: 2.13 and 2.14 GHz at -35 and -30 dBm a tone
+.include ../fixture/coil.spice
+.include ../fixture/ports.spice
+.options method=gear reltol=1e-4
+
+* peak EMF a tone: -35 dBm is 11.247 mV, -30 dBm is 20.000 mV
+.param tone_emf=11.247m
+
+Vdd vdd 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* the two tones in series behind the source's 50 ohm
+Vtone1 emf tone_mid dc 0 sin(0 {tone_emf} 2.13e9)
+Vtone2 tone_mid 0 dc 0 sin(0 {tone_emf} 2.14e9)
+Xsource emf in rf_source
+.include ../fixture/lna_board.spice
+Xload out rf_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+.include op_report.ctl
+save v(out) v(emf)
+
+* Both tones sit on multiples of 10 MHz, so the last 100 ns hold a whole number
+* of cycles of every product and the reader needs no window.
+tran 5p 150n 0 5p
+let drive_dbm = 0 * time - 35
+let tone1 = 0 * time + 2.13e9
+let tone2 = 0 * time + 2.14e9
+wrdata level_1.dat v(out) v(emf) drive_dbm tone1 tone2
+
+* Reset before the second level. A second transient without it starts from a
+* wrong initial solution (0.26 V on vss_die at slow) and is still settling
+* in the window.
+alterparam tone_emf=20m
+reset
+tran 5p 150n 0 5p
+let drive_dbm = 0 * time - 30
+let tone1 = 0 * time + 2.13e9
+let tone2 = 0 * time + 2.14e9
+wrdata level_2.dat v(out) v(emf) drive_dbm tone1 tone2
+.endc
+.end
