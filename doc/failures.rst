@@ -360,3 +360,43 @@ Start-up bench in one piece
 ---------------------------
 
 The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold on the extracted core (run S) the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held). With both changes the whole CI run took 1272 s (run R of the design review), against 2418 to 2530 s before.
+
+Package, pad ring and antenna
+=============================
+
+Figures here are at slow unless a corner is named. "Schematic with the stand-in decap" means ``make model CORNER=C SCHEMATIC=1`` or ``make two_tone CORNER=slow SCHEMATIC=1`` with an uncommitted stand-in for lna_decap in lna_core (four 58 um MIM plates, each behind a 24 um by 0.5 um rppd strip, 20.2 pF and 2.1 ohm in all at tt), run before the drawn decap landed.
+
+Intercept without M1's source and drain
+---------------------------------------
+
+The model's cubic read -7.74 dBm on the extracted core without the package, where a held-out transistor two-tone (2.13 and 2.14 GHz) read -9.01 dBm at -35 dBm a tone. M1's power series came from a DC sweep of its gate with source and drain held, and M2 was linear. The source coil swings M1's source against its bulk by about 40 % of the gate swing, and at this bias the gate alone is close to a zero of its third order, so the body effect and the drain terms carry most of M1's distortion. With the package and the stand-in decap, M1's gate-only series gives an intercept of -0.7 dBm on its own and the full series -6.6 dBm. M2's own series moves the result as well. Each of M1 to M4 now has a drain-current series in its gate, drain and source voltages, fitted to a DC grid about its bias (benches/model/sweep.sp), and the nonlinear-current method runs every device through the whole network at 2 f1, at f1 - f2 and at 2 f1 - f2, package included. Run by hand on the extracted netlist of ``signoff sim signoff/tsuga_lna.toml model --corner slow`` with the board of commit 22fbffd (no package), the model now reads -8.91 dBm, and -7.94 dBm with M1's gate-only series and no M2, close to the old figure. With the package and the stand-in decap on the schematic it reads -10.62 dBm against -10.89 dBm from the transistors at -35 dBm a tone and -11.02 dBm at -30 dBm (IM3 slope 3.01). On the extracted core in its package without a decap, ``make two_tone CORNER=slow`` reads -8.26 dBm at -35 dBm a tone and -8.28 dBm at -30 dBm (slope 2.99), and the model -8.33 dBm.
+
+Board read as three coils
+-------------------------
+
+Once the package went into the fixture, the model bench still read Lg, Ls and Ld as single coils and took Xls, the 0.1 nH of board at the end of the source path, for the whole of Ls. The bonds, the pad diodes and the supply were left out, and the model sat 1.82 dB above the transistors (schematic with the stand-in decap). The board is now read as a netlist of R, L, C, K and coil lines, so each package element is stamped from the fixture as it stands, with mutual inductance, and any line the model cannot take fails the run. The cascode and buffer block decks take the tank coil and the output pad from the same reading instead of their own copies.
+
+Pad ring deck driven at zero
+----------------------------
+
+The pad ring's admittance is measured by driving each die net in turn. ``alter @vrfin[acmag] = 1`` left the AC magnitude at zero without a message, so the whole matrix read zero and the model lost the diodes (S21 0.64 dB off, S11 0.35 off in reflection). The deck now uses ``alter vrfin ac = 1``, and S21 agrees within 0.02 dB.
+
+Die supply without the reference and the mirror
+-----------------------------------------------
+
+Without a decap the die's vdd and vss are held apart only by what sits between them, and the model had nothing there but the RF path. On the schematic without a decap the model read 0.41 dB high. The reference and the mirror are now run as one block at their bias with their lines held (benches/model/supply.sp), and their admittance between vdd and vss goes into the model, which brings the error to 0.06 dB. On the extracted core without a decap the capacitance from the supplies to the bias nets still moves the result by about 0.35 dB either way, depending on which supply each bias net is taken to follow. The model leaves it to the supply block and reads 0.21 to 0.33 dB high at the four corners. With the stand-in decap appended to the same extracted netlists it agrees within 0.02 to 0.04 dB.
+
+Second two-tone level started off its bias
+------------------------------------------
+
+The two-tone deck first stepped its drive with ``alter`` between two transients. The second transient's initial solution put 0.26 V on vss_die and 0.21 V on ls, with the bonds still carrying the first run's state, so the -30 dBm level was still settling in its window. IM3 moved 2.0 dB when the window ended 10 ns earlier, and the slope read near 4. The reader's settling check stopped it. The deck now uses ``alterparam`` and ``reset`` between the levels, as the compression deck does, and the -30 dBm level moves by 0.002 dB. The gain sweep deck (benches/gain_sweep.sp) still steps its tone with ``alter`` and no reset, and was not rerun through the package.
+
+Drain steps read as one difference
+----------------------------------
+
+``compose drain_steps values -0.1 -0.075 ...`` made ngspice read the leading negative numbers as one difference, so the first drain step was -0.25 V and the last five files held the same step. It was seen in the sweep files before any figure was taken. The values are now in parentheses, as in the gain sweep.
+
+Model bias point lost at slow_cold
+----------------------------------
+
+On the extracted core without a decap the model's operating-point deck found no solution at slow_cold (gmin and source stepping both failed, with the ESD diodes named), although the sign-off benches converged. A 1 Tohm shunt on every node with gmin at 1e-11 lets it through at every corner, with and without the stand-in decap, and no bias line moves in its seventh digit.
