@@ -1,5 +1,6 @@
 # lna_core layout: the kit's PCells placed and wired by hand with gdstk
 import json
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -827,6 +828,108 @@ def draw_supplies_and_pins(sheet, spine, parts, pins, band_top):
         sheet.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
+# supply decoupling: the decap's plates in the free space either side of the buffer's return strap
+
+def decap_units():
+    """(plate, strip) pairs of lna_decap, or none when lna_core leaves the block out."""
+    instances = [device for (owner, name), device in DEVICES.items()
+                 if owner == "lna_core" and device["model"] == "lna_decap"]
+    if not instances:
+        return []
+    if [device["nets"] for device in instances] != [["vdd", "vss"]]:
+        raise SystemExit("layout: lna_decap is drawn once, from vdd to vss")
+    strips = {DEVICES["lna_decap", name]["nets"][0]: name for name in devices_of("lna_decap", model="rppd")}
+    return [(plate, strips[DEVICES["lna_decap", plate]["nets"][1]]) for plate in devices_of("lna_decap", model="cap_cmim")]
+
+
+def extent(sheet, layer, x0, x1, y0, y1):
+    """Bounding boxes of the shapes on layer, subcells included, that reach into the box x0, y0, x1, y1."""
+    number, datatype = LAYERS[layer]
+    boxes = (polygon.bounding_box() for polygon in sheet.cell.get_polygons(layer=number, datatype=datatype))
+    return [box for box in boxes if box[0][0] < x1 and box[1][0] > x0 and box[0][1] < y1 and box[1][1] > y0]
+
+
+def draw_decap_unit(sheet, plate, strip, bus_x, y0):
+    """A plate with its lower edge at y0, and its strip left of it on the vdd bus at bus_x.
+
+    The strip lies across, a quarter turn from the others, so its heads face the bus
+    and the plate: the left head lands on the bus through Metal1 to Metal4, the right
+    one climbs to Metal5 and the bottom plate. Returns the top plate on TopMetal1.
+    """
+    device = DEVICES["lna_decap", strip]
+    width, length = um(device["w"]), um(device["l"])
+    x = bus_x + 4.0
+    top, bottom = place_mim(sheet, "lna_decap", plate, x + length + 3.0, y0)
+    y = (bottom[1] + bottom[3] - width) / 2
+    sheet.place(device_cell("lna_decap", strip), x, y + width, rotation=-math.pi / 2)
+    sheet.rect("m1", bus_x, y + 0.02, x - 0.13, y + width - 0.02)
+    sheet.stack(bus_x, y, bus_x + 3.0, y + width, "m1", "m4")
+    landing = (x + length + 0.6, y, x + length + 2.6, y + width)
+    sheet.rect("m1", x + length + 0.13, y + 0.02, landing[2], y + width - 0.02)
+    sheet.stack(*landing, "m1", "m5")
+    return top
+
+
+def draw_decap(sheet, spine, parts):
+    """lna_decap in two columns either side of the buffer's return strap.
+
+    The middle column fills the space right of the spines, between the bias plates and
+    the RF rows, and the right column the space under Cout. Every top plate joins the
+    strap (vss) on TopMetal1. Each column has a vdd bus on Metal4 at its left, a bar
+    under the strap joins the two buses, and a strap takes the middle one to the vdd spine.
+    """
+    units = decap_units()
+    if not units:
+        return
+
+    # the buffer's return strap, as draw_supplies_and_pins draws it
+    strap_right = parts["m4"].right + 22.0
+    strap_left = strap_right - 10.0
+    middle = max(spine.values()) + 1.5
+    right = strap_right + 1.1
+    core_right = max(box[1][0] for box in extent(sheet, "tm1", strap_right, 1e4, 0.0, 1e4))
+    cout = min(box[0][1] for box in extent(sheet, "m5", strap_right, 1e4, 0.0, 1e4))
+    bias_plates = max(box[1][1] for box in extent(sheet, "m5", middle, strap_left, 0.0, Y1 - 10.0))
+    columns = [(middle, bias_plates + 1.9, Y1 - 4.6, strap_left - 1.0),
+               (right, 2.0, cout - 1.2, core_right - 0.6)]
+
+    # plates up each column in turn, 3 um apart
+    queue = list(units)
+    spans = []
+    for bus_x, floor, ceiling, limit in columns:
+        y = floor
+        placed = []
+        while queue:
+            plate, strip = queue[0]
+            size = DEVICES["lna_decap", plate]
+            x1 = bus_x + 7.0 + um(DEVICES["lna_decap", strip]["l"]) + um(size["w"])
+            if y + um(size["l"]) > ceiling or x1 > limit:
+                break
+            queue.pop(0)
+            placed.append(draw_decap_unit(sheet, plate, strip, bus_x, y))
+            y += um(size["l"]) + 3.0
+        spans.append((bus_x, floor, y - 3.0, placed))
+    if queue:
+        raise SystemExit(f"layout: no room for the decap plates {[plate for plate, _ in queue]}")
+
+    # top plates onto the strap
+    for bus_x, _, _, placed in spans:
+        for x0, y0, x1, y1 in placed:
+            if x1 < strap_left:
+                sheet.rect("tm1", x1 - 1.0, y0, strap_left + 0.5, y1)
+            else:
+                sheet.rect("tm1", strap_right - 0.5, y0, x0 + 1.0, y1)
+
+    # vdd buses, the bar under the strap and the strap to the vdd spine
+    (middle, middle_floor, middle_top, _), (right, right_floor, right_top, _) = spans
+    bar = (middle, middle_floor - 4.0, right + 3.0, middle_floor - 1.0)
+    sheet.rect("m4", *bar)
+    sheet.rect("m4", middle, bar[1], middle + 3.0, middle_top)
+    sheet.rect("m4", right, min(right_floor, bar[1]), right + 3.0, max(right_top, bar[3]))
+    centre = (middle_floor + middle_top) / 2
+    strap(sheet, spine["vdd"], centre - 1.5, middle + 3.0, centre + 1.5, spine["vdd"])
+
+
 def main():
     requests = {}
     for (owner, name), device in DEVICES.items():
@@ -849,6 +952,7 @@ def main():
     set_rows(band_top, spine)
     parts = draw_signal_path(sheet, spine)
     pins = draw_tank_and_output(sheet, parts, spine)
+    draw_decap(sheet, spine, parts)
     draw_supplies_and_pins(sheet, spine, parts, pins, band_top)
     library.add(sheet.cell, *sheet.cell.dependencies(True))
     OUT.mkdir(parents=True, exist_ok=True)

@@ -5,5 +5,6 @@ Xcascode x vb2 ld vdd vss lna_cascode
 Xbuffer ld vb3 rfout vdd vss lna_buffer
 Xbias enb iref pbias vdd vss lna_bias
 Xmirror en iref pbias vb1 vb2 vb3 enb vdd vss lna_mirror
+Xdecap vdd vss lna_decap
 
 .ends lna_core
