@@ -4,10 +4,10 @@
 * MIM plates
 * About 20.7 pF, so that the tank and the follower's drain return to vss on the
 * die rather than through the vdd bondwire. More buys little: with an ideal
-* capacitor, 30 pF moved S21 by under 0.1 dB and K by under 0.07. The top plates
-* sit on vss and join the buffer's return strap on TopMetal1, and each bottom
-* plate reaches vdd through its own strip. The sizes fill the free space beside
-* that strap.
+* capacitor behind 4 ohm, 30 pF moved S21 by under 0.1 dB and K by under 0.08
+* against 20 pF. The top plates sit on vss and join the buffer's return strap on
+* TopMetal1, and each bottom plate reaches vdd through its own strip. The sizes
+* fill the free space beside that strap.
 XC1 vss n1 cap_cmim w=47u l=70u
 XC2 vss n2 cap_cmim w=47u l=70u
 XC3 vss n3 cap_cmim w=60u l=60u
