@@ -360,3 +360,18 @@ Start-up bench in one piece
 ---------------------------
 
 The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold on the extracted core (run S) the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held). With both changes the whole CI run took 1272 s (run R of the design review), against 2418 to 2530 s before.
+
+Package, pad ring and antenna
+=============================
+
+Figures here are from the extracted core in the packaged fixture, from ``signoff sim signoff/tsuga_lna.toml sparams stability --corner C --samples 0`` at commit 4cdeb01 (Lg at 13 nH) unless marked. The frequency of the lowest K comes from a copy of the stability deck that also prints it, run outside CI.
+
+Core without a decap
+--------------------
+
+With the package in the fixture and nothing from vdd to vss on the die (commit 4cdeb01 with the decap instance taken out and the core drawn again), S21 over the band was 10.70 dB at tt and 9.14 dB at slow_cold, and K fell to 0.22 at 3.9 GHz at tt (0.37 at slow_cold). C_T, R_T and the follower's drain return through the vdd bondwire, which detunes the tank and closes a loop through the supply. lna_decap (about 20.7 pF, drawn beside the buffer's return strap) brings S21 over the band back to 13.82 dB at tt and 12.95 dB at slow_cold, and K to 1.44 and 1.82.
+
+Decap without loss
+------------------
+
+An ideal 20 pF with no series resistance, placed beside the extracted core at the board's top level before the block existed (Lg at 13.5 nH), raised K only to 1.11 at tt and 1.04 at fast, both at 0.79 GHz. There the decap resonates in series with the vdd bondwire, the vss downbonds and the board capacitor's ESL, about 1.9 nH in all. Each plate now has an rppd strip in series, about 5 ohm for the whole block, which holds that resonance near a Q of 2. The lowest K then sits just above the band at every corner (1.32 at 2.64 GHz at fast) and no longer depends on the decap's resonance. It is set by the output current on the die supply, which reaches rfin through its pad and ESD diodes. In the same kind of run, with an ideal 20 pF and 3 ohm, returning rfin's pad and diodes to the board's ground instead of the die's supply raised K at tt from 1.38 to 4.4.
