@@ -867,7 +867,19 @@ def draw_decap_unit(sheet, plate, strip, bus_x, y0):
     landing = (x + length + 0.6, y, x + length + 2.6, y + width)
     sheet.rect("m1", x + length + 0.13, y + 0.02, landing[2], y + width - 0.02)
     sheet.stack(*landing, "m1", "m5")
-    return top
+    return top, (y, y + width)
+
+
+def decap_bus(sheet, x0, y0, x1, y1, taken):
+    """Metal2 to Metal4 from x0, y0 to x1, y1, its via arrays 0.5 um inside it and off the spans in taken."""
+    for metal in ("m2", "m3", "m4"):
+        sheet.rect(metal, x0, y0, x1, y1)
+    edges = [y0 - 0.5] + [edge for low, high in sorted(taken) for edge in (low, high)] + [y1 + 0.5]
+    for low, high in zip(edges[::2], edges[1::2]):
+        low, high = max(low + 0.5, y0 + 0.5), min(high - 0.5, y1 - 0.5)
+        if high - low > 1.0:
+            for via in ("via2", "via3"):
+                sheet.vias(via, x0 + 0.5, low, x1 - 0.5, high, 0.19, 0.29, 0.06)
 
 
 def draw_decap(sheet, spine, parts):
@@ -914,20 +926,23 @@ def draw_decap(sheet, spine, parts):
 
     # top plates onto the strap
     for bus_x, _, _, placed in spans:
-        for x0, y0, x1, y1 in placed:
+        for (x0, y0, x1, y1), _ in placed:
             if x1 < strap_left:
                 sheet.rect("tm1", x1 - 1.0, y0, strap_left + 0.5, y1)
             else:
                 sheet.rect("tm1", strap_right - 0.5, y0, x0 + 1.0, y1)
 
-    # vdd buses, the bar under the strap and the strap to the vdd spine
-    (middle, middle_floor, middle_top, _), (right, right_floor, right_top, _) = spans
-    bar = (middle, middle_floor - 4.0, right + 3.0, middle_floor - 1.0)
-    sheet.rect("m4", *bar)
-    sheet.rect("m4", middle, bar[1], middle + 3.0, middle_top)
-    sheet.rect("m4", right, min(right_floor, bar[1]), right + 3.0, max(right_top, bar[3]))
+    # vdd buses, the bar under the strap and the strap to the vdd spine. Extraction has
+    # no resistance, so these are wide and the buses and bar run on Metal2 to Metal4:
+    # their ohms add to the strips' 5 ohm unseen.
+    (middle, middle_floor, middle_top, middle_units), (right, right_floor, right_top, right_units) = spans
+    bar = (middle_floor - 9.0, middle_floor - 1.0)
+    decap_bus(sheet, middle + 3.0, bar[0], right, bar[1], [])
+    decap_bus(sheet, middle, bar[0], middle + 3.0, middle_top, [landing for _, landing in middle_units])
+    decap_bus(sheet, right, min(right_floor, bar[0]), right + 3.0, max(right_top, bar[1]),
+              [landing for _, landing in right_units])
     centre = (middle_floor + middle_top) / 2
-    strap(sheet, spine["vdd"], centre - 1.5, middle + 3.0, centre + 1.5, spine["vdd"])
+    strap(sheet, spine["vdd"], centre - 4.0, middle + 3.0, centre + 4.0, spine["vdd"])
 
 
 def main():
