@@ -849,36 +849,45 @@ def extent(sheet, layer, x0, x1, y0, y1):
     return [box for box in boxes if box[0][0] < x1 and box[1][0] > x0 and box[0][1] < y1 and box[1][1] > y0]
 
 
-def draw_decap_unit(sheet, plate, strip, bus_x, y0):
-    """A plate with its lower edge at y0, and its strip left of it on the vdd bus at bus_x.
+def draw_decap_unit(sheet, plate, strip, bus_x, y0, side):
+    """A plate with its lower edge at y0 and its strip between it and the vdd bus at bus_x.
 
-    The strip lies across, a quarter turn from the others, so its heads face the bus
-    and the plate: the left head lands on the bus through Metal1 to Metal4, the right
-    one climbs to Metal5 and the bottom plate. Returns the top plate on TopMetal1.
+    The plate lies right of the bus for side 1 and left of it for side -1. The strip
+    lies across, a quarter turn from the others, so its heads face the bus and the
+    plate: one lands on the bus through Metal1 to Metal4, the other climbs to Metal5
+    and the bottom plate. Returns the top plate on TopMetal1 and the strip's span.
     """
     device = DEVICES["lna_decap", strip]
     width, length = um(device["w"]), um(device["l"])
-    x = bus_x + 4.0
-    top, bottom = place_mim(sheet, "lna_decap", plate, x + length + 3.0, y0)
+    edge = bus_x + 3.0 if side > 0 else bus_x
+
+    def across(start, stop):
+        # from start to stop um off the bus, towards the plate
+        return tuple(sorted((edge + side * start, edge + side * stop)))
+
+    plate_x = across(4.0 + length, 4.0 + length + um(DEVICES["lna_decap", plate]["w"]))[0]
+    top, bottom = place_mim(sheet, "lna_decap", plate, plate_x, y0)
     y = (bottom[1] + bottom[3] - width) / 2
-    sheet.place(device_cell("lna_decap", strip), x, y + width, rotation=-math.pi / 2)
-    sheet.rect("m1", bus_x, y + 0.02, x - 0.13, y + width - 0.02)
+    body = across(1.0, 1.0 + length)
+    sheet.place(device_cell("lna_decap", strip), body[0], y + width, rotation=-math.pi / 2)
+    bus_side, plate_side = across(-3.0, 0.87), across(1.13 + length, 3.6 + length)
+    sheet.rect("m1", bus_side[0], y + 0.02, bus_side[1], y + width - 0.02)
     sheet.stack(bus_x, y, bus_x + 3.0, y + width, "m1", "m4")
-    landing = (x + length + 0.6, y, x + length + 2.6, y + width)
-    sheet.rect("m1", x + length + 0.13, y + 0.02, landing[2], y + width - 0.02)
-    sheet.stack(*landing, "m1", "m5")
+    sheet.rect("m1", plate_side[0], y + 0.02, plate_side[1], y + width - 0.02)
+    landing = across(1.6 + length, 3.6 + length)
+    sheet.stack(landing[0], y, landing[1], y + width, "m1", "m5")
     return top, (y, y + width)
 
 
 def decap_bus(sheet, x0, y0, x1, y1, taken):
-    """Metal2 to Metal4 from x0, y0 to x1, y1, its via arrays 0.5 um inside it and off the spans in taken."""
-    for metal in ("m2", "m3", "m4"):
+    """Metal2 to Metal5 from x0, y0 to x1, y1, its via arrays 0.5 um inside it and off the spans in taken."""
+    for metal in ("m2", "m3", "m4", "m5"):
         sheet.rect(metal, x0, y0, x1, y1)
     edges = [y0 - 0.5] + [edge for low, high in sorted(taken) for edge in (low, high)] + [y1 + 0.5]
     for low, high in zip(edges[::2], edges[1::2]):
         low, high = max(low + 0.5, y0 + 0.5), min(high - 0.5, y1 - 0.5)
         if high - low > 1.0:
-            for via in ("via2", "via3"):
+            for via in ("via2", "via3", "via4"):
                 sheet.vias(via, x0 + 0.5, low, x1 - 0.5, high, 0.19, 0.29, 0.06)
 
 
@@ -887,8 +896,9 @@ def draw_decap(sheet, spine, parts):
 
     The middle column fills the space right of the spines, between the bias plates and
     the RF rows, and the right column the space under Cout. Every top plate joins the
-    strap (vss) on TopMetal1. Each column has a vdd bus on Metal4 at its left, a bar
-    under the strap joins the two buses, and a strap takes the middle one to the vdd spine.
+    strap (vss) on TopMetal1, which passes over the strips. The columns' vdd buses flank
+    the strap, a bar under it joins them, and a riser on TopMetal1 takes the middle bus
+    over the buffer to the vdd rail beside C_T, where the tank returns.
     """
     units = decap_units()
     if not units:
@@ -897,28 +907,30 @@ def draw_decap(sheet, spine, parts):
     # the buffer's return strap, as draw_supplies_and_pins draws it
     strap_right = parts["m4"].right + 22.0
     strap_left = strap_right - 10.0
-    middle = max(spine.values()) + 1.5
+    middle = strap_left - 4.1
     right = strap_right + 1.1
+    spines_end = max(spine.values()) + 2.2
     core_right = max(box[1][0] for box in extent(sheet, "tm1", strap_right, 1e4, 0.0, 1e4))
     cout = min(box[0][1] for box in extent(sheet, "m5", strap_right, 1e4, 0.0, 1e4))
-    bias_plates = max(box[1][1] for box in extent(sheet, "m5", middle, strap_left, 0.0, Y1 - 10.0))
-    columns = [(middle, bias_plates + 1.9, Y1 - 4.6, strap_left - 1.0),
-               (right, 2.0, cout - 1.2, core_right - 0.6)]
+    bias_plates = max(box[1][1] for box in extent(sheet, "m5", spines_end, strap_left, 0.0, Y1 - 10.0))
+    columns = [(middle, -1, bias_plates + 1.9, Y1 - 4.6, spines_end),
+               (right, 1, 2.0, cout - 1.2, core_right - 0.6)]
 
     # plates up each column in turn, 3 um apart
     queue = list(units)
     spans = []
-    for bus_x, floor, ceiling, limit in columns:
+    for bus_x, side, floor, ceiling, limit in columns:
         y = floor
         placed = []
         while queue:
             plate, strip = queue[0]
             size = DEVICES["lna_decap", plate]
-            x1 = bus_x + 7.0 + um(DEVICES["lna_decap", strip]["l"]) + um(size["w"])
-            if y + um(size["l"]) > ceiling or x1 > limit:
+            reach_x = 4.0 + um(DEVICES["lna_decap", strip]["l"]) + um(size["w"])
+            far = bus_x + 3.0 + reach_x if side > 0 else bus_x - reach_x
+            if y + um(size["l"]) > ceiling or side * (far - limit) > 0:
                 break
             queue.pop(0)
-            placed.append(draw_decap_unit(sheet, plate, strip, bus_x, y))
+            placed.append(draw_decap_unit(sheet, plate, strip, bus_x, y, side))
             y += um(size["l"]) + 3.0
         spans.append((bus_x, floor, y - 3.0, placed))
     if queue:
@@ -932,17 +944,23 @@ def draw_decap(sheet, spine, parts):
             else:
                 sheet.rect("tm1", strap_right - 0.5, y0, x0 + 1.0, y1)
 
-    # vdd buses, the bar under the strap and the strap to the vdd spine. Extraction has
-    # no resistance, so these are wide and the buses and bar run on Metal2 to Metal4:
-    # their ohms add to the strips' 5 ohm unseen.
-    (middle, middle_floor, middle_top, middle_units), (right, right_floor, right_top, right_units) = spans
+    # vdd buses and the bar under the strap. Extraction has no resistance, so they are
+    # wide and on four metals, since their ohms would add to the strips' 5 ohm unseen.
+    (middle, middle_floor, _, middle_units), (right, right_floor, right_top, right_units) = spans
     bar = (middle_floor - 9.0, middle_floor - 1.0)
+    riser_foot = (middle - 2.3, Y1 - 4.16, strap_left - 1.8, Y1 - 0.56)
     decap_bus(sheet, middle + 3.0, bar[0], right, bar[1], [])
-    decap_bus(sheet, middle, bar[0], middle + 3.0, middle_top, [landing for _, landing in middle_units])
+    decap_bus(sheet, middle, bar[0], middle + 3.0, riser_foot[1], [landing for _, landing in middle_units])
     decap_bus(sheet, right, min(right_floor, bar[0]), right + 3.0, max(right_top, bar[1]),
               [landing for _, landing in right_units])
-    centre = (middle_floor + middle_top) / 2
-    strap(sheet, spine["vdd"], centre - 4.0, middle + 3.0, centre + 4.0, spine["vdd"])
+
+    # riser: up from the middle bus on TopMetal1, over the buffer's return and src, and
+    # down onto a Metal4 piece that joins M3's drain bus to the vdd rail
+    sheet.stack(*riser_foot, "m2", "tm1")
+    head = (middle - 7.0, RAIL_VDD[1] - 6.0, riser_foot[2], RAIL_VDD[1] - 0.5)
+    sheet.rect("tm1", head[0], riser_foot[1], head[2], head[3])
+    sheet.stack(*head, "m4", "tm1")
+    sheet.rect("m4", head[0], parts["m3"].y + 0.3, head[2], RAIL_VDD[1])
 
 
 def main():

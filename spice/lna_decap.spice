@@ -2,14 +2,14 @@
 .subckt lna_decap vdd vss
 
 * MIM plates
-* About 20.7 pF, so that the tank and the follower's drain return to vss on the
+* About 20.5 pF, so that the tank and the follower's drain return to vss on the
 * die rather than through the vdd bondwire. More buys little: with an ideal
 * capacitor behind 4 ohm, 30 pF moved S21 by under 0.1 dB and K by under 0.08
 * against 20 pF. The top plates sit on vss and join the buffer's return strap on
 * TopMetal1, and each bottom plate reaches vdd through its own strip. The sizes
 * fill the free space beside that strap.
-XC1 vss n1 cap_cmim w=47u l=70u
-XC2 vss n2 cap_cmim w=47u l=70u
+XC1 vss n1 cap_cmim w=46u l=70u
+XC2 vss n2 cap_cmim w=46u l=70u
 XC3 vss n3 cap_cmim w=60u l=60u
 XC4 vss n4 cap_cmim w=60u l=60u
 
@@ -21,9 +21,9 @@ XC4 vss n4 cap_cmim w=60u l=60u
 * K then sits just above the band (2.3 to 2.65 GHz), where the output current on
 * the die supply reaches rfin through its pad and diodes. There each ohm buys
 * about 0.035 of K at fast for 0.08 dB of S21.
-XR1 n1 vdd vss rppd w=16u l=1u b=0
-XR2 n2 vdd vss rppd w=16u l=1u b=0
-XR3 n3 vdd vss rppd w=17u l=1u b=0
-XR4 n4 vdd vss rppd w=17u l=1u b=0
+XR1 n1 vdd vss rppd w=15.5u l=1u b=0
+XR2 n2 vdd vss rppd w=15.5u l=1u b=0
+XR3 n3 vdd vss rppd w=17.5u l=1u b=0
+XR4 n4 vdd vss rppd w=17.5u l=1u b=0
 
 .ends lna_decap
