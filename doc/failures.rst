@@ -364,14 +364,19 @@ The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from 
 Package, pad ring and antenna
 =============================
 
-Figures here are from the extracted core in the packaged fixture, from ``signoff sim signoff/tsuga_lna.toml sparams stability --corner C --samples 0`` at commit 4cdeb01 (Lg at 13 nH) unless marked. The frequency of the lowest K comes from a copy of the stability deck that also prints it, run outside CI.
+Figures here are from the extracted core in the packaged fixture with Lg at 13 nH, from ``signoff sim signoff/tsuga_lna.toml sparams stability --corner C --samples 0`` at commit 6a06f93 unless marked. The frequency of the lowest K comes from a copy of the stability deck that also prints it, run outside CI.
 
 Core without a decap
 --------------------
 
-With the package in the fixture and nothing from vdd to vss on the die (commit 4cdeb01 with the decap instance taken out and the core drawn again), S21 over the band was 10.70 dB at tt and 9.14 dB at slow_cold, and K fell to 0.22 at 3.9 GHz at tt (0.37 at slow_cold). C_T, R_T and the follower's drain return through the vdd bondwire, which detunes the tank and closes a loop through the supply. lna_decap (about 20.7 pF, drawn beside the buffer's return strap) brings S21 over the band back to 13.82 dB at tt and 12.95 dB at slow_cold, and K to 1.44 and 1.82.
+With the package in the fixture and nothing from vdd to vss on the die (commit 4cdeb01 with the decap instance taken out and the core drawn again, which draws the same core as 6a06f93 does without the instance), S21 over the band was 10.70 dB at tt and 9.14 dB at slow_cold, and K fell to 0.22 at 3.9 GHz at tt (0.37 at slow_cold). C_T, R_T and the follower's drain return through the vdd bondwire, which detunes the tank and closes a loop through the supply. lna_decap (about 20.5 pF, drawn beside the buffer's return strap) brings S21 over the band back to 13.82 dB at tt and 12.95 dB at slow_cold, and K to 1.44 and 1.82.
 
 Decap without loss
 ------------------
 
 An ideal 20 pF with no series resistance, placed beside the extracted core at the board's top level before the block existed (Lg at 13.5 nH), raised K only to 1.11 at tt and 1.04 at fast, both at 0.79 GHz. There the decap resonates in series with the vdd bondwire, the vss downbonds and the board capacitor's ESL, about 1.9 nH in all. Each plate now has an rppd strip in series, about 5 ohm for the whole block, which holds that resonance near a Q of 2. The lowest K then sits just above the band at every corner (1.32 at 2.64 GHz at fast) and no longer depends on the decap's resonance. It is set by the output current on the die supply, which reaches rfin through its pad and ESD diodes. In the same kind of run, with an ideal 20 pF and 3 ohm, returning rfin's pad and diodes to the board's ground instead of the die's supply raised K at tt from 1.38 to 4.4.
+
+Decap's vdd taken from the vdd spine
+------------------------------------
+
+The first drawing of the decap (commit e20f70c) took its vdd from the vdd spine on a 3 um Metal4 strap and 3 um Metal4 buses. Estimated from the drawn geometry with the sheet resistances of the layout note (Metal2 to Metal5 88 mohm, TopMetal1 18 mohm a square), the path from the vdd pin along the 3 um rail, down the spine and out to the strips came to about 4.7 ohm for the middle column and 5.9 ohm for the right column. That is as much again as the strips' 5 ohm, and the capacitance-only extraction cannot show it. Both buses now flank the buffer's return strap on Metal2 to Metal5, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. From there the estimate is 0.3 to 1.5 ohm to the strips, plus about 0.5 ohm on the vss side through the strap and the rail, so the decap's loss is nearer 5.5 to 6 ohm than 5 ohm. By the slope measured on the strips, that is worth about 0.07 dB of S21 and 0.03 of K at fast.
