@@ -379,4 +379,4 @@ An ideal 20 pF with no series resistance, placed beside the extracted core at th
 Decap's vdd taken from the vdd spine
 ------------------------------------
 
-The first drawing of the decap (commit e20f70c) took its vdd from the vdd spine on a 3 um Metal4 strap and 3 um Metal4 buses. Estimated from the drawn geometry with the sheet resistances of the layout note (Metal2 to Metal5 88 mohm, TopMetal1 18 mohm a square), the path from the vdd pin along the 3 um rail, down the spine and out to the strips came to about 6 ohm for the middle column and 10 to 11 ohm for the right one. That is more than the strips' own 5 ohm, and the capacitance-only extraction cannot show it. Both buses now flank the buffer's return strap on Metal2 to Metal5, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. From the vdd pin the estimate is now 0.7 ohm to the nearest strip and 1.9 ohm to the farthest, plus about 0.5 ohm on the vss side through the strap and the rail, so the decap's loss is nearer 6 ohm than 5 ohm. By the slope measured on the strips, the extra ohm costs about 0.08 dB of S21 and adds about 0.035 to K at fast.
+The first drawing of the decap (commit e20f70c) took its vdd from the vdd spine on a 3 um Metal4 strap and 3 um Metal4 buses. Estimated from the drawn geometry with the sheet resistances given under "Route resistance" in "Layout of lna_core" (Metal2 to Metal5 88 mohm, TopMetal1 18 mohm a square), the path from the vdd pin along the 3 um rail, down the spine and out to the strips came to about 6 ohm for the middle column and 10 to 11 ohm for the right one. That is more than the strips' own 5 ohm, and the capacitance-only extraction cannot show it. Both buses now flank the buffer's return strap on Metal2 to Metal5, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. From the vdd pin the estimate is now 0.7 ohm to the nearest strip and 1.9 ohm to the farthest, plus about 0.5 ohm on the vss side through the strap and the rail, so the decap's loss is nearer 6 ohm than 5 ohm. By the slope measured on the strips, the extra ohm costs about 0.08 dB of S21 and adds about 0.035 to K at fast.
