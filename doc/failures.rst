@@ -364,7 +364,24 @@ The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from 
 Package, pad ring and antenna
 =============================
 
-Figures here are at slow unless a corner is named. "Schematic with the stand-in decap" means ``make model CORNER=C SCHEMATIC=1`` or ``make two_tone CORNER=slow SCHEMATIC=1`` with an uncommitted stand-in for lna_decap in lna_core (four 58 um MIM plates, each behind a 24 um by 0.5 um rppd strip, 20.2 pF and 2.1 ohm in all at tt), run before the drawn decap landed.
+Figures here are from the extracted core in the packaged fixture with Lg at 13 nH, from ``signoff sim signoff/tsuga_lna.toml sparams stability --corner C --samples 0`` at commit 6a06f93 unless marked. The frequency of the lowest K comes from a copy of the stability deck that also prints it, run outside CI.
+
+Core without a decap
+--------------------
+
+With the package in the fixture and nothing from vdd to vss on the die (commit 4cdeb01 with the decap instance taken out and the core drawn again, which draws the same core as 6a06f93 does without the instance), S21 over the band was 10.70 dB at tt and 9.14 dB at slow_cold, and K fell to 0.22 at 3.9 GHz at tt (0.37 at slow_cold). C_T, R_T and the follower's drain return through the vdd bondwire, which detunes the tank and closes a loop through the supply. lna_decap (about 20.5 pF, drawn beside the buffer's return strap) brings S21 over the band back to 13.82 dB at tt and 12.95 dB at slow_cold, and K to 1.44 and 1.82.
+
+Decap without loss
+------------------
+
+An ideal 20 pF with no series resistance, placed beside the extracted core at the board's top level before the block existed (Lg at 13.5 nH), raised K only to 1.11 at tt and 1.04 at fast, both at 0.79 GHz. There the decap resonates in series with the vdd bondwire, the vss downbonds and the board capacitor's ESL, about 1.9 nH in all. Each plate now has an rppd strip in series, about 5 ohm for the whole block, which holds that resonance near a Q of 2. The lowest K then sits just above the band at every corner (1.32 at 2.64 GHz at fast) and no longer depends on the decap's resonance. It is set by the output current on the die supply, which reaches rfin through its pad and ESD diodes. In the same kind of run, with an ideal 20 pF and 3 ohm, returning rfin's pad and diodes to the board's ground instead of the die's supply raised K at tt from 1.38 to 4.4.
+
+Decap's vdd taken from the vdd spine
+------------------------------------
+
+The first drawing of the decap (commit e20f70c) took its vdd from the vdd spine on a 3 um Metal4 strap and 3 um Metal4 buses. Estimated from the drawn geometry with the sheet resistances given under "Route resistance" in "Layout of lna_core" (Metal2 to Metal5 88 mohm, TopMetal1 18 mohm a square), the path from the vdd pin along the 3 um rail, down the spine and out to the strips came to about 6 ohm for the middle column and 10 to 11 ohm for the right one. That is more than the strips' own 5 ohm, and the capacitance-only extraction cannot show it. Both buses now flank the buffer's return strap on Metal2 to Metal5, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. From the vdd pin the estimate is now 0.7 ohm to the nearest strip and 1.9 ohm to the farthest, plus about 0.5 ohm on the vss side through the strap and the rail, so the decap's loss is nearer 6 ohm than 5 ohm. By the slope measured on the strips, the extra ohm costs about 0.08 dB of S21 and adds about 0.035 to K at fast.
+
+The model's entries below are at slow unless a corner is named. "Schematic with the stand-in decap" means ``make model CORNER=C SCHEMATIC=1`` or ``make two_tone CORNER=slow SCHEMATIC=1`` with an uncommitted stand-in for lna_decap in lna_core (four 58 um MIM plates, each behind a 24 um by 0.5 um rppd strip, 20.2 pF and 2.1 ohm in all at tt), run before the drawn decap landed.
 
 Intercept without M1's source and drain
 ---------------------------------------

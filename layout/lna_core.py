@@ -1,5 +1,6 @@
 # lna_core layout: the kit's PCells placed and wired by hand with gdstk
 import json
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -827,6 +828,141 @@ def draw_supplies_and_pins(sheet, spine, parts, pins, band_top):
         sheet.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
+# supply decoupling: the decap's plates in the free space either side of the buffer's return strap
+
+def decap_units():
+    """(plate, strip) pairs of lna_decap, or none when lna_core leaves the block out."""
+    instances = [device for (owner, name), device in DEVICES.items()
+                 if owner == "lna_core" and device["model"] == "lna_decap"]
+    if not instances:
+        return []
+    if [device["nets"] for device in instances] != [["vdd", "vss"]]:
+        raise SystemExit("layout: lna_decap is drawn once, from vdd to vss")
+    strips = {DEVICES["lna_decap", name]["nets"][0]: name for name in devices_of("lna_decap", model="rppd")}
+    return [(plate, strips[DEVICES["lna_decap", plate]["nets"][1]]) for plate in devices_of("lna_decap", model="cap_cmim")]
+
+
+def extent(sheet, layer, x0, x1, y0, y1):
+    """Bounding boxes of the shapes on layer, subcells included, that reach into the box x0, y0, x1, y1."""
+    number, datatype = LAYERS[layer]
+    boxes = (polygon.bounding_box() for polygon in sheet.cell.get_polygons(layer=number, datatype=datatype))
+    return [box for box in boxes if box[0][0] < x1 and box[1][0] > x0 and box[0][1] < y1 and box[1][1] > y0]
+
+
+def draw_decap_unit(sheet, plate, strip, bus_x, y0, side):
+    """A plate with its lower edge at y0 and its strip between it and the vdd bus at bus_x.
+
+    The plate lies right of the bus for side 1 and left of it for side -1. The strip
+    lies across, a quarter turn from the others, so its heads face the bus and the
+    plate: one lands on the bus through Metal1 to Metal4, the other climbs to Metal5
+    and the bottom plate. Returns the top plate on TopMetal1 and the strip's span.
+    """
+    device = DEVICES["lna_decap", strip]
+    width, length = um(device["w"]), um(device["l"])
+    edge = bus_x + 3.0 if side > 0 else bus_x
+
+    def across(start, stop):
+        # from start to stop um off the bus, towards the plate
+        return tuple(sorted((edge + side * start, edge + side * stop)))
+
+    plate_x = across(4.0 + length, 4.0 + length + um(DEVICES["lna_decap", plate]["w"]))[0]
+    top, bottom = place_mim(sheet, "lna_decap", plate, plate_x, y0)
+    y = (bottom[1] + bottom[3] - width) / 2
+    body = across(1.0, 1.0 + length)
+    sheet.place(device_cell("lna_decap", strip), body[0], y + width, rotation=-math.pi / 2)
+    bus_side, plate_side = across(-3.0, 0.87), across(1.13 + length, 3.6 + length)
+    sheet.rect("m1", bus_side[0], y + 0.02, bus_side[1], y + width - 0.02)
+    sheet.stack(bus_x, y, bus_x + 3.0, y + width, "m1", "m4")
+    sheet.rect("m1", plate_side[0], y + 0.02, plate_side[1], y + width - 0.02)
+    landing = across(1.6 + length, 3.6 + length)
+    sheet.stack(landing[0], y, landing[1], y + width, "m1", "m5")
+    return top, (y, y + width)
+
+
+def decap_bus(sheet, x0, y0, x1, y1, taken):
+    """Metal2 to Metal5 from x0, y0 to x1, y1, its via arrays 0.5 um inside it and off the spans in taken."""
+    for metal in ("m2", "m3", "m4", "m5"):
+        sheet.rect(metal, x0, y0, x1, y1)
+    edges = [y0 - 0.5] + [edge for low, high in sorted(taken) for edge in (low, high)] + [y1 + 0.5]
+    for low, high in zip(edges[::2], edges[1::2]):
+        low, high = max(low + 0.5, y0 + 0.5), min(high - 0.5, y1 - 0.5)
+        if high - low > 1.0:
+            for via in ("via2", "via3", "via4"):
+                sheet.vias(via, x0 + 0.5, low, x1 - 0.5, high, 0.19, 0.29, 0.06)
+
+
+def draw_decap(sheet, spine, parts):
+    """lna_decap in two columns either side of the buffer's return strap.
+
+    The middle column fills the space right of the spines, between the bias plates and
+    the RF rows, and the right column the space under Cout. Every top plate joins the
+    strap (vss) on TopMetal1, which passes over the strips. The columns' vdd buses flank
+    the strap, a bar under it joins them, and a riser on TopMetal1 takes the middle bus
+    over the buffer to the vdd rail beside C_T, where the tank returns.
+    """
+    units = decap_units()
+    if not units:
+        return
+
+    # the buffer's return strap, as draw_supplies_and_pins draws it
+    strap_right = parts["m4"].right + 22.0
+    strap_left = strap_right - 10.0
+    middle = strap_left - 4.1
+    right = strap_right + 1.1
+    spines_end = max(spine.values()) + 2.2
+    core_right = max(box[1][0] for box in extent(sheet, "tm1", strap_right, 1e4, 0.0, 1e4))
+    cout = min(box[0][1] for box in extent(sheet, "m5", strap_right, 1e4, 0.0, 1e4))
+    bias_plates = max(box[1][1] for box in extent(sheet, "m5", spines_end, strap_left, 0.0, Y1 - 10.0))
+    columns = [(middle, -1, bias_plates + 1.9, Y1 - 4.6, spines_end),
+               (right, 1, 2.0, cout - 1.2, core_right - 0.6)]
+
+    # plates up each column in turn, 3 um apart
+    queue = list(units)
+    spans = []
+    for bus_x, side, floor, ceiling, limit in columns:
+        y = floor
+        placed = []
+        while queue:
+            plate, strip = queue[0]
+            size = DEVICES["lna_decap", plate]
+            reach_x = 4.0 + um(DEVICES["lna_decap", strip]["l"]) + um(size["w"])
+            far = bus_x + 3.0 + reach_x if side > 0 else bus_x - reach_x
+            if y + um(size["l"]) > ceiling or side * (far - limit) > 0:
+                break
+            queue.pop(0)
+            placed.append(draw_decap_unit(sheet, plate, strip, bus_x, y, side))
+            y += um(size["l"]) + 3.0
+        spans.append((bus_x, floor, y - 3.0, placed))
+    if queue:
+        raise SystemExit(f"layout: no room for the decap plates {[plate for plate, _ in queue]}")
+
+    # top plates onto the strap
+    for bus_x, _, _, placed in spans:
+        for (x0, y0, x1, y1), _ in placed:
+            if x1 < strap_left:
+                sheet.rect("tm1", x1 - 1.0, y0, strap_left + 0.5, y1)
+            else:
+                sheet.rect("tm1", strap_right - 0.5, y0, x0 + 1.0, y1)
+
+    # vdd buses and the bar under the strap. Extraction has no resistance, so they are
+    # wide and on four metals, since their ohms would add to the strips' 5 ohm unseen.
+    (middle, middle_floor, _, middle_units), (right, right_floor, right_top, right_units) = spans
+    bar = (middle_floor - 9.0, middle_floor - 1.0)
+    riser_foot = (middle - 2.3, Y1 - 4.16, strap_left - 1.8, Y1 - 0.56)
+    decap_bus(sheet, middle + 3.0, bar[0], right, bar[1], [])
+    decap_bus(sheet, middle, bar[0], middle + 3.0, riser_foot[1], [landing for _, landing in middle_units])
+    decap_bus(sheet, right, min(right_floor, bar[0]), right + 3.0, max(right_top, bar[1]),
+              [landing for _, landing in right_units])
+
+    # riser: up from the middle bus on TopMetal1, over the buffer's return and src, and
+    # down onto a Metal4 piece that joins M3's drain bus to the vdd rail
+    sheet.stack(*riser_foot, "m2", "tm1")
+    head = (middle - 7.0, RAIL_VDD[1] - 6.0, riser_foot[2], RAIL_VDD[1] - 0.5)
+    sheet.rect("tm1", head[0], riser_foot[1], head[2], head[3])
+    sheet.stack(*head, "m4", "tm1")
+    sheet.rect("m4", head[0], parts["m3"].y + 0.3, head[2], RAIL_VDD[1])
+
+
 def main():
     requests = {}
     for (owner, name), device in DEVICES.items():
@@ -849,6 +985,7 @@ def main():
     set_rows(band_top, spine)
     parts = draw_signal_path(sheet, spine)
     pins = draw_tank_and_output(sheet, parts, spine)
+    draw_decap(sheet, spine, parts)
     draw_supplies_and_pins(sheet, spine, parts, pins, band_top)
     library.add(sheet.cell, *sheet.cell.dependencies(True))
     OUT.mkdir(parents=True, exist_ok=True)
