@@ -7,7 +7,8 @@ Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
-Vsource emf 0 dc 0 sin(0 6.3246m 2.14e9)
+.param tone_emf=6.3246m
+Vsource emf 0 dc 0 sin(0 {tone_emf} 2.14e9)
 Xsource emf in rf_source
 .include ../fixture/lna_board.spice
 Xload out rf_load
@@ -31,7 +32,10 @@ save v(out)
 foreach file tone_01.dat tone_02.dat tone_03.dat tone_04.dat tone_05.dat tone_06.dat tone_07.dat tone_08.dat tone_09.dat tone_10.dat tone_11.dat tone_12.dat
   let dbm = input_dbm[step]
   let emf = 2 * sqrt(2 * 50 * 1e-3 * 10^(dbm / 10))
-  alter @vsource[sin] = [ 0 $&emf 2.14e9 ]
+  * Reset for each power. A transient that follows another without it starts
+  * from the last one's end state, which the package's bonds and supply hold.
+  alterparam tone_emf = $&emf
+  reset
   * 120 ns leaves the gate's 20 ns bias feed 3.5 time constants before the 50 ns window
   tran 10p 120n 0 10p
   let drive_dbm = 0 * time + dbm
