@@ -92,6 +92,164 @@ The plan was read against the specification in independent readings, each workin
      - R_T interleaved with R_ref puts the route from LD in series with R_T's 92 ohm, which the capacitance-only extraction cannot see, and a VSS shared by MB1, M4 and the reference (3.8 mA) shifts M1's current by 3.6 % per ohm.
      - R_T sits at the tank and R_ref at the reference, the same unit strip in the same orientation, each group with end dummies. MB1 returns to the VSS pin on a TopMetal1 strap of its own, M4 on another, and the LS, VSS and RF routes are wide and short. Measuring the drawn geometry also found R_ref's own wiring (about 80 ohm through the spine column) and M1's gate fed from one end (6.4 ohm), both now joined locally (doc/failures.rst).
      - core_s21 on the extracted core, run K: 12.43 dB at worst (slow_cold), with DRC, LVS and extraction passing. Every row of run J on the extracted core. The layout note gives the route resistances from the drawn geometry: LS 0.07 ohm, MB1 return 0.49 ohm, rfout 0.7 ohm, M1's gate feed 3.2 ohm.
+   * - R4-1
+     - high
+     - Every bench tied the core's vdd and vss straight to the board. With one 1 nH bondwire on vdd and 0.3 nH on vss, S21 at 2.14 GHz fell from 13.24 to 11.11 dB at tt (10.82 dB over the band) and from 12.62 to 9.89 dB at slow_cold, because C_T, R_T and the follower's drain return through the vdd bond while Ld returns to the board's supply.
+     - The board model now holds the package and the pad ring, and every bench, the model bench and the benches outside CI run through it (table "Package and pad ring" below). lna_core gained lna_decap, four cap_cmim plates of 20.5 pF in all, each behind its own rppd strip (about 5 ohm for the block), drawn beside the buffer's return strap. Lg went from 13.5 to 13 nH for the pad ring.
+     - Run Y (table "Package on the extracted core" below): S21 over the band 13.82 dB at tt and 12.95 dB at slow_cold with the decap, 10.70 and 9.14 dB without it. Every row of both configurations through the package in run AC. The planted fault tests/faults/decap_left_out_of_core.patch (the decap's instance left out of lna_core, drawing and schematic still agreeing) is caught by s21_band, whose band minimum it takes to 10.70, 9.32 and 9.14 dB at tt, slow and slow_cold in run Y.
+   * - R4-2
+     - medium
+     - The kit's antenna rules, which signoff does not run, fail on the drawn core: Ant.b at the enable buffer's input gates, whose net en reaches only gates and the pin's metal.
+     - ANTENNA_FIX
+     - ANTENNA_RUN
+   * - R4-3
+     - medium
+     - IIP3 was the model's alone (-7.74 dBm at slow), while a transistor two-tone on the extracted core read -9.01 dBm, so the model was 1.3 dB optimistic.
+     - The model took M1's nonlinearity from a sweep of its gate alone and held M2 linear. The source coil swings M1's source by about 40 % of the gate swing, and at this bias the gate term alone is near a zero of its third order, so the body effect and the drain carry most of the distortion. Each of M1 to M4 now has a drain-current series in its gate, drain and source voltages from a DC grid about its bias, and the nonlinear-current method runs them through the whole network with the package. The two-tone bench (make two_tone) runs outside CI.
+     - Run Z at slow, extracted, through the package: model -10.44 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.65 dBm at -30 dBm (IM3 slope 2.98), 0.15 dB apart. On the board without the package the corrected model reads -8.91 dBm against -9.01 dBm (Design failures, "Intercept without M1's source and drain"). The IIP3 stretch row is now missed at slow (signoff/pending).
+   * - R4-4
+     - medium
+     - The single-ended spec runs took about 8,300 CPU seconds, about 70 minutes on a 2-core machine, before a differential configuration adds about as much again.
+     - The function bench runs 100 ns instead of 200 ns, and it and the compress bench run at a 25 ps step with trapezoidal integration. The wake bench steps at 40 ps, the start-up bench's ramp at 10 us and its enable step at 2 ns, and the release bench at 2 ns. Each change was compared with the old setting at the same corner (table "CI cost" below). Every analysis now logs its CPU time (ngspice's rusage), so a run's cost can be summed from its logs.
+     - Run X for the comparisons, run AC for the CPU seconds of each bench in CI.
+   * - R4-6
+     - medium
+     - Ls (0.7 nH) was shorter than the one 1 nH bondwire the package would give it, so wT Ls would go from 50 to 71 ohm and S21 would lose about 1.1 dB, and three vss downbonds with their mutual coupling are near 0.5 nH, not 0.3 nH, which moves the decap's series resonance down.
+     - ls has two downbonds of 1 nH coupled 0.2 (0.6 nH, 0.05 ohm) inside Ls, and the board adds the last 0.1 nH with the rest of Ls's Q 10 loss. vss has three downbonds of 1 nH coupled 0.25 to each other (0.5 nH, 0.05 ohm). The decap's loss is sized at the resonance with these bonds (near 0.8 GHz), where K fell to 1.04 at fast with an ideal 20 pF and no loss.
+     - Run Y: K at least 1.32 (fast, at 2.64 GHz) and \|Delta\| at most 0.927 (fast, at 0.1 GHz) from 0.1 to 10 GHz at the four corners, and the same rows in run AC.
+   * - R4-9
+     - low
+     - The kit's KLayout LVS (run_lvs.py) on the drawn core matched every device and net but the two R_T end dummies, drawn with both ends on ld, which netgen drops as shorted dummies and KLayout's deck reports as an extra device.
+     - RT_FIX
+     - RT_RUN
+   * - R4-11
+     - low
+     - The function bench's cut alone left CI near 110 minutes on 2 cores once the differential configuration comes.
+     - The compress runs also go to a 25 ps step. With gear integration that step hid most of the gain loss (0.04 against 0.33 dB at slow_cold), so both the compress and the function bench use trapezoidal integration, which reads within 0.03 dB of the old 10 ps gear runs.
+     - Run X: compress at slow_cold 0.309 against 0.333 dB and at tt 0.171 against 0.190 dB. Run AC for the whole CI time.
+
+Package and pad ring
+--------------------
+
+The board model (fixture/lna_board.spice) puts the core in a package, and every bench drives it through that. The coils keep their total value and Q, and the bondwires that run to rfin and ld are part of Lg and Ld.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Pin
+     - Between the board and the die
+   * - vdd
+     - The regulator reaches the vdd pin through 5 nH and 0.2 ohm of trace. The pin is decoupled by 100 nF (0402, 0.4 nH and 30 mohm), and Ld returns there. One bondwire of 1 nH and 0.1 ohm runs to the die.
+   * - vss
+     - Three downbonds of 1 nH and 0.15 ohm, coupled 0.25 to each other, so 0.5 nH and 0.05 ohm together
+   * - ls
+     - Two downbonds of 1 nH, coupled 0.2 (0.6 nH, 0.05 ohm), then 0.1 nH of board carrying the rest of Ls's loss, so Ls is 0.7 nH at Q 10 in all
+   * - rfin
+     - Lg (13 nH, Q 10) from the 50 ohm input. A 100 fF pad and the kit's diodevdd_2kv and diodevss_2kv to the die's vdd and vss.
+   * - rfout
+     - The same pad and diodes, then one 1 nH, 0.1 ohm bondwire to the output pin
+   * - en
+     - The same pad and diodes, and one 1 nH, 0.1 ohm bondwire from the pin
+   * - ld
+     - Ld (4 nH, Q 8) from the vdd pin
+
+Package on the extracted core
+-----------------------------
+
+Run Y took the table of the plan again with lna_decap drawn and Lg at 13 nH, at tt and slow_cold. "Without" is the same core with the decap's instance left out and the core drawn again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Case
+     - S21 at 2.14 GHz (dB)
+     - S21 over the band (dB)
+     - S11 over the band (dB)
+     - K min, 0.1 to 10 GHz
+   * - tt, with lna_decap
+     - 13.94
+     - 13.82
+     - -13.04
+     - 1.44 at 2.48 GHz
+   * - tt, without
+     - 11.08
+     - 10.70
+     - -13.33
+     - 0.22 at 3.89 GHz
+   * - slow_cold, with lna_decap
+     - 13.15
+     - 12.95
+     - -11.51
+     - 1.82 at 2.32 GHz
+   * - slow_cold, without
+     - 9.61
+     - 9.14
+     - -12.57
+     - 0.37 at 3.81 GHz
+
+With the decap, K is least just above the band at every corner (1.62 at 2.34 GHz at slow, 1.32 at 2.64 GHz at fast). There the output current on the die's supply reaches rfin through its pad and ESD diodes. The decap's own series resonance with the supply bonds (near 0.8 GHz) sets K only when the decap has no loss (1.04 at fast with an ideal 20 pF), and its rppd strips hold it at a Q near 2.
+
+CI cost
+-------
+
+Run X compared each cheaper bench with its old setting at the same corner, on the extracted core of commit 22fbffd (no package), one run each. CPU is the sum of the run log's "Total analysis time" lines (ngspice's rusage after each analysis). The old function and compress figures at tt and fast are from run W.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 9 22 22 12 24
+
+   * - Bench
+     - Corner
+     - Old setting and figure
+     - New setting and figure
+     - CPU s, old to new
+     - Note
+   * - function
+     - slow_cold
+     - 200 ns, 10 ps, gear: 12.4996 dB
+     - 100 ns, 25 ps, trapezoidal: 12.502 dB
+     - 359.8 to 128.6
+     - At 25 ps, gear read 12.191 dB (100 ns or 200 ns alike) and 15 ps gear 12.336 dB, so the loss is gear's damping, not the shorter run.
+   * - function
+     - tt, fast
+     - 13.1469 and 13.2191 dB
+     - 13.152 and 13.227 dB
+     - 93.6 and 97.1 new
+     -
+   * - compress
+     - slow_cold
+     - 10 ps, gear: 0.3326 dB (12.5065 and 12.1740 dB)
+     - 25 ps, trapezoidal: 0.3093 dB (12.505 and 12.196 dB)
+     - 374.6 to 209.0
+     - 25 ps gear read 0.042 dB for 367.8 s.
+   * - compress
+     - tt
+     - 0.1897 dB (13.1510 and 12.9613 dB)
+     - 0.1714 dB (13.155 and 12.984 dB)
+     - 209.3 new
+     -
+   * - wake
+     - slow_cold
+     - 25 ps, gear: 137.54 ns
+     - 40 ps, gear: 138.01 ns
+     - 448.3 to 309.6
+     - Trapezoidal read 138.75 ns at 40 ps and 137.19 ns at 50 ps. The EN-low current (a few nA of leakage) read 3.57 and 5.43 nA, which no row judges.
+   * - startup
+     - slow_cold
+     - ramp cap 1 us, step cap 1 ns: 6.828057 mA, ratio 1.0000
+     - 10 us and 2 ns: 6.8281 mA, ratio 1
+     - 263.4 to 71.7
+     -
+   * - release
+     - slow_cold
+     - 1 ns: 6.828057 mA after release, 505.729 uA held
+     - 2 ns: 6.8281 mA, 505.73 uA
+     - 165.7 to 64.7
+     -
+
+The power, sparams and stability benches are unchanged. Run W, the whole signoff run of 22fbffd on four cores beside three other workers, spent 1756, 1422, 1483, 1022 and 571 s of wall time in the wake, function, compress, startup and release runs (four corners each) and 652 s in the 84 sparams runs. CI_TOTALS
 
 Crossings
 ---------
