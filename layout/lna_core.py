@@ -59,14 +59,15 @@ def device_width(block, name):
 
 # kit PCells, made by KLayout one at a time and read back
 
-PCELL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+PCELL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim", "dantenna": "dantenna"}
 _pcells = {}
 
 
 def pcell_name(block, name):
     device = DEVICES[block, name]
     kind = PCELL_KIND[device["model"]]
-    keys = {"nmos": ("w", "l", "ng"), "pmos": ("w", "l", "ng"), "rppd": ("w", "l", "b"), "cmim": ("w", "l")}[kind]
+    keys = {"nmos": ("w", "l", "ng"), "pmos": ("w", "l", "ng"), "rppd": ("w", "l", "b"), "cmim": ("w", "l"),
+            "dantenna": ("w", "l")}[kind]
     params = {key: device.get(key, "1") for key in keys}
     label = kind + "_" + "_".join(f"{key}{params[key]}" for key in keys).replace(".", "p")
     return label, kind, params
@@ -715,6 +716,25 @@ def join_reference(sheet, ref, array_tracks, source):
             sheet.vias("via2", x0, y, x1, y + StripRow.HEIGHT, 0.19, 0.29, 0.06)
 
 
+def draw_antenna_diode(sheet, block, name, row, x0):
+    """The kit's dantenna left of an NMOS row, on Metal1 to the via pad of its cathode net's gate.
+
+    That gate is the row's first device at x0, so the Metal1 link passes only
+    under the row's left tap. The link sits at the diffusion's level, which holds
+    the gate's own Metal2 track (Ant.b) as well as every metal above it.
+    """
+    net = DEVICES[block, name]["nets"][1]
+    size = um(DEVICES[block, name]["w"])
+    gate_x, centre = row.start[False, net], row.tracks_down[net] + 0.15
+    if gate_x > min(x for (up, _), x in row.start.items() if not up):
+        raise ValueError(f"{name}: the link to {net} would cross the gates of other devices")
+    x, y = x0 - 3.1, centre - size / 2
+    sheet.place(device_cell(block, name), x, y)
+    # the PCell's Metal1 ends flush with its contacts: 0.05 um more all round for M1.c1
+    sheet.rect("m1", x + 0.09, y + 0.09, x + size - 0.09, y + size - 0.09)
+    sheet.rect("m1", x + size - 0.09, centre - 0.145, gate_x, centre + 0.145)
+
+
 def draw_bias_band(sheet, spine):
     """The reference's unit array and R_ref, then rows of the other bias and mirror devices.
 
@@ -766,6 +786,11 @@ def draw_bias_band(sheet, spine):
             y0 = y + 1.2 + len(gates) * 0.6 + 1.0
             built = DeviceRow(sheet, block, names, left + 1.6, y0, spine, pmos=pmos)
             y = built.top + 1.0 + (1.0 if pmos else 0.0)
+            # an antenna diode beside the first NMOS row whose gates take its net
+            for diode in devices_of(block, model="dantenna"):
+                if not pmos and diode not in taken and DEVICES[block, diode]["nets"][1] in built.tracks_down:
+                    draw_antenna_diode(sheet, block, diode, built, left + 1.6)
+                    taken.add(diode)
 
     # bias MIM plates right of the spines, top plates on Metal4 straps to their spines
     x = max(spine.values()) + 6.0
