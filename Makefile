@@ -12,7 +12,7 @@ BENCHES := sparams stability function wake compress startup release power
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid layout plot rules test check signoff model touchstone gain_sweep cycling $(BENCHES)
+.PHONY: venv gmid layout plot rules antenna test check signoff model touchstone gain_sweep cycling $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -43,6 +43,20 @@ plot: layout
 # LU.b and the wide-metal spacing rules, measured on the drawn core
 rules: layout
 	$(PYTHON) -m tsuga_lna.layout_rules $(GDS) --cell lna_core
+
+# the kit's antenna rules (which signoff does not run) on the drawn core, one thread, in build/antenna;
+# tsuga_lna.antenna reads the deck's report and log and fails on any violation or on a run it cannot read
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+ANTENNA_RUN := build/antenna/$(basename $(notdir $(GDS)))_lna_core_antenna
+antenna: venv layout
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	$(PYTHON) $(ANTENNA_DECK) --path=$(GDS) --topcell=lna_core --run_dir=build/antenna \
+		--antenna_only --mp=1 --density_thr=1 > build/antenna/run_drc.out 2>&1; \
+	status=$$?; \
+	$(PYTHON) -m tsuga_lna.antenna $(ANTENNA_RUN).lyrdb --cell lna_core --deck-log $(ANTENNA_RUN).log \
+		--log build/antenna/run_drc.out --status $$status || \
+		{ echo "antenna: the deck's output is in build/antenna/run_drc.out" >&2; exit 1; }
 
 # the extracted core unless SCHEMATIC=1
 $(BENCHES): venv layout
