@@ -645,14 +645,22 @@ def draw_tank_and_output(sheet, parts, spine):
 
     # R_T: vdd heads at the foot onto the rail, ld heads along the top
     strips = devices_of("lna_cascode", "XRT")
-    heads = draw_strips(sheet, "lna_cascode", strips, BUFFER_X + 1.0, TOP_BAND + 0.6)
+    dummies = []
+    heads = draw_strips(sheet, "lna_cascode", strips, BUFFER_X + 1.0, TOP_BAND + 0.6, dummies)
     for low, _ in heads:
         sheet.stack(low[0], RAIL_VDD[3] - 1.0, low[2], low[3], "m1", "m4")
     top = heads[0][1]
-    # the ld bar also runs over both dummies' Metal1, which puts them on ld
+    # the ld bar joins the strips' heads on Metal1 and crosses the left dummy on Metal2
     bar = (BUFFER_X - 2.0, top[1], heads[-1][1][2] + 3.0, top[1] + 1.4)
-    sheet.rect("m1", *bar)
+    sheet.rect("m1", top[0], bar[1], heads[-1][1][2], bar[3])
+    sheet.rect("m2", bar[0], bar[1], heads[-1][1][2], bar[3])
+    sheet.vias("via1", top[0], bar[1], heads[-1][1][2], bar[3], 0.19, 0.29, 0.06)
     sheet.stack(BUFFER_X - 2.0, bar[1], BUFFER_X, bar[3], "m1", "m5")
+    # the dummies on vss, as R_ref's are, each through a substrate tie under its foot: on ld,
+    # with its body on the substrate, a dummy is a device that the kit's KLayout LVS keeps
+    for low, _ in dummies:
+        sheet.ptap(low[0] + 0.38, TOP_BAND - 1.3, low[2] - 0.38, TOP_BAND - 0.7)
+        sheet.rect("m1", low[0] + 0.38, TOP_BAND - 0.7, low[2] - 0.38, low[1])
 
     # ld climbs on Metal5 beside the strips from M3's gate strap
     sheet.rect("m5", BUFFER_X - 2.0, ld[1], BUFFER_X, bar[3])
