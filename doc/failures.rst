@@ -360,3 +360,18 @@ Start-up bench in one piece
 ---------------------------
 
 The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold on the extracted core (run S) the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held). With both changes the whole CI run took 1272 s (run R of the design review), against 2418 to 2530 s before.
+
+The kit's antenna and KLayout LVS decks
+=======================================
+
+Figures here are from commits cae6a8b and ded89ba on branch antenna, 2026-12-25.
+
+Enable input with gates only
+----------------------------
+
+The kit's antenna deck (``run_drc.py --antenna_only --mp=1``), which signoff does not run, found 11 violations of Ant.b (cumulative metal over gate area at most 200 with no diode), on Metal2 to TopMetal2, at the enable buffer's input gates XI1N (1 um, at x = 7 um, y = 106 um) and XI1P (2 um, y = 172 um). The net en reached only those gates and the pin's Metal4: XI1N's 124 um Metal2 track alone gave a ratio of 285, and the pin's strap and the spine took both gates to 583 and 727 at TopMetal2. lna_mirror now has the kit's dantenna (0.78 um square, under 1 fF and 0.09 nA at 1.2 V and 27 C) from en to vss, drawn left of XI1N and joined on Metal1 to its gate's via pad, so that the diode holds the net from Metal1 up. The deck reports no violation of its 31 rules, signoff's LVS matches the diode (74 devices, 37 nets), and ``make antenna`` runs the deck on the core and fails on any violation.
+
+R_T end dummies on ld
+---------------------
+
+The two dummy strips at R_T's ends lay under the ld bar, so both heads were on ld and the body on the substrate. netgen drops a shorted dummy, but the kit's KLayout LVS (``run_lvs.py --run_mode=deep``) kept them as an rppd from ld to ld, and ld failed to match. They are now on vss through a substrate tie under each foot, as R_ref's are, and the ld bar crosses the left one on Metal2. Against the block files alone, that deck still reports every end dummy of the core as an extra device, since all of their terminals sit on vss (R_ref's, R_T's, the mirror strips' and the units' NMOS dummies): 67 devices and 36 of 37 nets match, and vss does not. With those dummies entered as vss-to-vss devices in the schematic that the deck reads, it matches all 71 devices and 37 nets. On the drawing before the change, the same schematic still left the R_T pair on ld.
