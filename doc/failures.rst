@@ -369,7 +369,7 @@ Figures here are from commits cae6a8b and ded89ba on branch antenna, 2026-12-25.
 Enable input with gates only
 ----------------------------
 
-The kit's antenna deck (``run_drc.py --antenna_only --mp=1``), which signoff does not run, found 11 violations of Ant.b (cumulative metal over gate area at most 200 with no diode), on Metal2 to TopMetal2, at the enable buffer's input gates XI1N (1 um, at x = 7 um, y = 106 um) and XI1P (2 um, y = 172 um). The net en reached only those gates and the pin's Metal4: XI1N's 124 um Metal2 track alone gave a ratio of 285, and the pin's strap and the spine took both gates to 583 and 727 at TopMetal2. lna_mirror now has the kit's dantenna (0.78 um square, under 1 fF and 0.09 nA at 1.2 V and 27 C) from en to vss, drawn left of XI1N and joined on Metal1 to its gate's via pad, so that the diode holds the net from Metal1 up. The deck reports no violation of its 31 rules, signoff's LVS matches the diode (74 devices, 37 nets), and ``make antenna`` runs the deck on the core and fails on any violation.
+The kit's antenna deck (``run_drc.py --antenna_only --mp=1``), which signoff does not run, found 11 violations of Ant.b (cumulative metal over gate area at most 200 with no diode), on Metal2 to TopMetal2, at the enable buffer's input gates XI1N (1 um, at x = 7 um, y = 106 um) and XI1P (2 um, y = 172 um). The net en reached only those gates and the pin's Metal4: XI1N's 124 um Metal2 track alone gave a ratio of 285, and the pin's strap and the spine took the sum at TopMetal2 to 727 for XI1N and 583 for XI1P. lna_mirror now has the kit's dantenna (0.78 um square, under 1 fF and 0.09 nA at 1.2 V and 27 C) from en to vss, drawn left of XI1N and joined on Metal1 to its gate's via pad, so that the diode holds the net from Metal1 up. The deck reports no violation of its 31 rules, signoff's LVS matches the diode (74 devices, 37 nets), and ``make antenna`` runs the deck on the core and fails on any violation.
 
 R_T end dummies on ld
 ---------------------

@@ -11,7 +11,7 @@ XI2N enbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * antenna diode: en reaches only XI1P's and XI1N's gates and the pin's metal,
 * which the kit's antenna rule Ant.b (metal over gate area at most 200 with no
 * diode) refuses. The kit's n+ diode to the substrate, drawn beside XI1N, is
-* reverse biased: under 1 fF and about 0.1 nA at 1.2 V.
+* reverse biased: under 1 fF, and 0.09 nA at 1.2 V and 27 C (0.36 nA at 85 C).
 XDEN vss en dantenna w=0.78u l=0.78u
 
 * MB2, replica of the M2 cascode
