@@ -59,15 +59,14 @@ def device_width(block, name):
 
 # kit PCells, made by KLayout one at a time and read back
 
-PCELL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim", "dantenna": "dantenna"}
+PCELL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 _pcells = {}
 
 
 def pcell_name(block, name):
     device = DEVICES[block, name]
     kind = PCELL_KIND[device["model"]]
-    keys = {"nmos": ("w", "l", "ng"), "pmos": ("w", "l", "ng"), "rppd": ("w", "l", "b"), "cmim": ("w", "l"),
-            "dantenna": ("w", "l")}[kind]
+    keys = {"nmos": ("w", "l", "ng"), "pmos": ("w", "l", "ng"), "rppd": ("w", "l", "b"), "cmim": ("w", "l")}[kind]
     params = {key: device.get(key, "1") for key in keys}
     label = kind + "_" + "_".join(f"{key}{params[key]}" for key in keys).replace(".", "p")
     return label, kind, params
@@ -656,8 +655,7 @@ def draw_tank_and_output(sheet, parts, spine):
     sheet.rect("m2", bar[0], bar[1], heads[-1][1][2], bar[3])
     sheet.vias("via1", top[0], bar[1], heads[-1][1][2], bar[3], 0.19, 0.29, 0.06)
     sheet.stack(BUFFER_X - 2.0, bar[1], BUFFER_X, bar[3], "m1", "m5")
-    # the dummies on vss, as R_ref's are, each through a substrate tie under its foot: on ld,
-    # with its body on the substrate, a dummy is a device that the kit's KLayout LVS keeps
+    # the dummies on vss, as R_ref's are, each through a substrate tie under its foot
     for low, _ in dummies:
         sheet.ptap(low[0] + 0.38, TOP_BAND - 1.3, low[2] - 0.38, TOP_BAND - 0.7)
         sheet.rect("m1", low[0] + 0.38, TOP_BAND - 0.7, low[2] - 0.38, low[1])
@@ -724,23 +722,25 @@ def join_reference(sheet, ref, array_tracks, source):
             sheet.vias("via2", x0, y, x1, y + StripRow.HEIGHT, 0.19, 0.29, 0.06)
 
 
-def draw_antenna_diode(sheet, block, name, row, x0):
-    """The kit's dantenna left of an NMOS row, on Metal1 to the via pad of its cathode net's gate.
+def draw_antenna_nmos(sheet, block, name, row, x0):
+    """An NMOS held off left of an NMOS row, its drain the diffusion of a gate net of the row.
 
-    That gate is the row's first device at x0, so the Metal1 link passes only
-    under the row's left tap. The link sits at the diffusion's level, which holds
-    the gate's own Metal2 track (Ant.b) as well as every metal above it.
+    The drain goes on Metal1 to the via pad of that net's gate, which is the row's
+    first device at x0, so the link passes only under the row's left tap, and it
+    holds the gate from Metal1 up. The gate bar, below, and the source go on
+    Metal1 to that tap, which is on vss.
     """
-    net = DEVICES[block, name]["nets"][1]
-    size = um(DEVICES[block, name]["w"])
+    net = DEVICES[block, name]["nets"][0]
     gate_x, centre = row.start[False, net], row.tracks_down[net] + 0.15
     if gate_x > min(x for (up, _), x in row.start.items() if not up):
         raise ValueError(f"{name}: the link to {net} would cross the gates of other devices")
-    x, y = x0 - 3.1, centre - size / 2
-    sheet.place(device_cell(block, name), x, y)
-    # the PCell's Metal1 ends flush with its contacts: 0.05 um more all round for M1.c1
-    sheet.rect("m1", x + 0.09, y + 0.09, x + size - 0.09, y + size - 0.09)
-    sheet.rect("m1", x + size - 0.09, centre - 0.145, gate_x, centre + 0.145)
+    mos = Mos(sheet, block, name, x0 - 3.0, centre - um(DEVICES[block, name]["w"]) / 2, gate="below")
+    drain, source = mos.strip(1), mos.strip(0)
+    sheet.rect("m1", drain - 0.08, centre - 0.145, gate_x, centre + 0.145)
+    gx0, gy0, gx1, gy1 = mos.gate_box
+    sheet.rect("m1", source - 0.08, gy0, gx0, gy1)
+    sheet.rect("m1", source - 0.08, gy0, source + 0.08, mos.top + 0.55)
+    sheet.rect("m1", source - 0.08, mos.top + 0.25, x0 - 1.3, mos.top + 0.55)
 
 
 def draw_bias_band(sheet, spine):
@@ -779,7 +779,8 @@ def draw_bias_band(sheet, spine):
     join_reference(sheet, strip_rows[0], array_tracks, source)
 
     # every other device in rows, NMOS first
-    taken = set(ones + kx + devices_of("lna_mirror", "XMB1_") + ["XMB2"])
+    taken = set(ones + kx + devices_of("lna_mirror", "XMB1_") + ["XMB2"] + devices_of("lna_mirror", "XANT"))
+    nmos_rows = []
     for model, pmos in (("sg13_lv_nmos", False), ("sg13_lv_pmos", True)):
         queue = [(block, name) for block in ("lna_bias", "lna_mirror") for name in devices_of(block, model=model)
                  if name not in taken]
@@ -794,11 +795,14 @@ def draw_bias_band(sheet, spine):
             y0 = y + 1.2 + len(gates) * 0.6 + 1.0
             built = DeviceRow(sheet, block, names, left + 1.6, y0, spine, pmos=pmos)
             y = built.top + 1.0 + (1.0 if pmos else 0.0)
-            # an antenna diode beside the first NMOS row whose gates take its net
-            for diode in devices_of(block, model="dantenna"):
-                if not pmos and diode not in taken and DEVICES[block, diode]["nets"][1] in built.tracks_down:
-                    draw_antenna_diode(sheet, block, diode, built, left + 1.6)
-                    taken.add(diode)
+            if not pmos:
+                nmos_rows.append((block, built))
+
+    # each antenna device beside the first NMOS row whose gates take its drain's net
+    for name in devices_of("lna_mirror", "XANT"):
+        net = DEVICES["lna_mirror", name]["nets"][0]
+        row = next(row for block, row in nmos_rows if block == "lna_mirror" and net in row.tracks_down)
+        draw_antenna_nmos(sheet, "lna_mirror", name, row, left + 1.6)
 
     # bias MIM plates right of the spines, top plates on Metal4 straps to their spines
     x = max(spine.values()) + 6.0

@@ -30,7 +30,7 @@ XRT5 ld vdd vss rppd w=2u l=4u b=0
 XRT6 ld vdd vss rppd w=2u l=4u b=0
 * six R_ref unit strips in parallel (92 ohm) give R_eff near 74 ohm and a loaded Q near 1.4
 * A dummy strip at each end of the group has its heads and its body on vss (a
-* substrate tie under its foot) and is not entered, like R_ref's: netgen and the
-* kit's KLayout LVS both drop a device whose every terminal is on one net.
+* substrate tie under its foot) and is not entered, like R_ref's: netgen drops a
+* shorted dummy, and the kit's KLayout LVS keeps every end dummy of the core.
 
 .ends lna_cascode

@@ -8,11 +8,12 @@ XI1P enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XI1N enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XI2P enbuf enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XI2N enbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* antenna diode: en reaches only XI1P's and XI1N's gates and the pin's metal,
+* Antenna device: en reaches only XI1P's and XI1N's gates and the pin's metal,
 * which the kit's antenna rule Ant.b (metal over gate area at most 200 with no
-* diode) refuses. The kit's n+ diode to the substrate, drawn beside XI1N, is
-* reverse biased: under 1 fF, and 0.09 nA at 1.2 V and 27 C (0.36 nA at 85 C).
-XDEN vss en dantenna w=0.78u l=0.78u
+* diode) refuses. The drain of this NMOS, held off and drawn beside XI1N at its
+* size, is the diode. The kit's dantenna, tried first, stopped the wake bench's
+* transient at the enable edge (timestep too small) at three corners.
+XANT en vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * MB2, replica of the M2 cascode
 * gm/ID 9.6, 24.5 uA/um at L 0.13 (nmos_l0p13). MB2 sits at 0.25 V of VDS and

@@ -1,7 +1,5 @@
 * lna_bias and lna_mirror with stand-in loads
 .include bias_corner.inc
-* the antenna diode on en (XDEN in lna_mirror); its reverse leakage has no corners that matter here
-.lib cornerDIO.lib dio_tt
 .include ../../spice/lna_bias.spice
 .include ../../spice/lna_mirror.spice
 
