@@ -364,14 +364,24 @@ The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from 
 The kit's antenna and KLayout LVS decks
 =======================================
 
-Figures here are from commits cae6a8b and ded89ba on branch antenna, 2026-12-25.
+Figures here are from branch antenna, 2026-12-25: the antenna fix at commit 17029da, the dantenna at cae6a8b.
 
 Enable input with gates only
 ----------------------------
 
-The kit's antenna deck (``run_drc.py --antenna_only --mp=1``), which signoff does not run, found 11 violations of Ant.b (cumulative metal over gate area at most 200 with no diode), on Metal2 to TopMetal2, at the enable buffer's input gates XI1N (1 um, at x = 7 um, y = 106 um) and XI1P (2 um, y = 172 um). The net en reached only those gates and the pin's Metal4: XI1N's 124 um Metal2 track alone gave a ratio of 285, and the pin's strap and the spine took the sum at TopMetal2 to 727 for XI1N and 583 for XI1P. lna_mirror now has the kit's dantenna (0.78 um square, under 1 fF and 0.09 nA at 1.2 V and 27 C) from en to vss, drawn left of XI1N and joined on Metal1 to its gate's via pad, so that the diode holds the net from Metal1 up. The deck reports no violation of its 31 rules, signoff's LVS matches the diode (74 devices, 37 nets), and ``make antenna`` runs the deck on the core and fails on any violation.
+The kit's antenna deck (``run_drc.py --antenna_only --mp=1``), which signoff does not run, found 11 violations of Ant.b (cumulative metal over gate area at most 200 with no diode), on Metal2 to TopMetal2, at the enable buffer's input gates XI1N (1 um, at x = 7 um, y = 106 um) and XI1P (2 um, y = 172 um). The net en reached only those gates and the pin's Metal4: XI1N's 124 um Metal2 track alone gave a ratio of 285, and the pin's strap and the spine took the sum at TopMetal2 to 727 for XI1N and 583 for XI1P. lna_mirror now has XANT, an NMOS of XI1N's size held off (gate, source and bulk on vss) with its drain on en, drawn left of XI1N. Its drain diffusion (0.34 um2) is the diode, joined on Metal1 to XI1N's gate pad, so it holds the net from Metal1 up. The deck reports no violation of its 31 rules, signoff's LVS matches (74 devices, 37 nets), and ``make antenna`` runs the deck on the core and fails on any violation.
+
+Antenna diode stopping the enable step
+--------------------------------------
+
+The first fix was the kit's dantenna (0.78 um square) in the same place. signoff's LVS matched it, but the bias block bench (``ngspice -b benches/blocks/bias_tb.sp``, which also needs ``cornerDIO.lib`` for it) stopped at tt with 'timestep too small' 0.06 ns after the enable edge, and the wake bench on the extracted core stopped the same way 0.13 to 0.16 ns after the edge at tt, slow and slow_cold. With the NMOS in its place the block bench runs at tt (t_enb 100.14 ns). Both failures were at nodes away from en (the bench's M4 stand-in, the supply bondwire), so the diode may only have tipped benches that were close to failing; see the next entry.
+
+Transient run time set by the solver's ordering
+-----------------------------------------------
+
+On the packaged fixture the wake bench at tt took 8 minutes on commit e7e9244 and did not finish in 30 minutes (signoff's limit) on either of two drawings with the NMOS (R_T's dummies on vss, or on vdd). Over its first 100 ns the second had the same 4103 time points and about 10,900 iterations as e7e9244, and each iteration cost three times as much (267 s against 92 s). Adding or removing one device in the extracted netlist gave 102 s to over 900 s for the first 150 ns. The likely cause is the order in which ngspice's default solver (Sparse 1.3) eliminates the matrix, which follows the netlist, and the extraction orders the netlist anew at every change of the drawing. With ``.options klu`` the same 100 ns took 65 to 71 s for every version tried, with the same figures. The notes keep KLU out because it breaks ``.noise``; the transient benches have no noise analysis.
 
 R_T end dummies on ld
 ---------------------
 
-The two dummy strips at R_T's ends lay under the ld bar, so both heads were on ld and the body on the substrate. netgen drops a shorted dummy, but the kit's KLayout LVS (``run_lvs.py --run_mode=deep``) kept them as an rppd from ld to ld, and ld failed to match. They are now on vss through a substrate tie under each foot, as R_ref's are, and the ld bar crosses the left one on Metal2. Against the block files alone, that deck still reports every end dummy of the core as an extra device, since all of their terminals sit on vss (R_ref's, R_T's, the mirror strips' and the units' NMOS dummies): 67 devices and 36 of 37 nets match, and vss does not. With those dummies entered as vss-to-vss devices in the schematic that the deck reads, it matches all 71 devices and 37 nets. On the drawing before the change, the same schematic still left the R_T pair on ld.
+The two dummy strips at R_T's ends lay under the ld bar, so both heads were on ld and the body on the substrate. netgen drops a shorted dummy, but the kit's KLayout LVS (``run_lvs.py --run_mode=deep``) kept them as an rppd from ld to ld, and ld failed to match. They are now on vss through a substrate tie under each foot, as R_ref's are, and the ld bar crosses the left one on Metal2. That deck keeps every end dummy of the core as a device, all of whose terminals sit on vss (R_ref's, R_T's, the mirror strips' and the units' NMOS dummies), so against the block files alone it matches 67 devices and 36 of 37 nets, and vss does not match. With those dummies entered as vss-only devices in the schematic that it reads, it matches all 71 devices and 37 nets. On the drawing before the change, that schematic still left the R_T pair on ld.

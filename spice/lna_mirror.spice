@@ -11,8 +11,8 @@ XI2N enbuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Antenna device: en reaches only XI1P's and XI1N's gates and the pin's metal,
 * which the kit's antenna rule Ant.b (metal over gate area at most 200 with no
 * diode) refuses. The drain of this NMOS, held off and drawn beside XI1N at its
-* size, is the diode. The kit's dantenna, tried first, stopped the wake bench's
-* transient at the enable edge (timestep too small) at three corners.
+* size, is the diode. With the kit's dantenna, tried first, the bias block bench
+* and the wake bench stopped at the enable edge (timestep too small).
 XANT en vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * MB2, replica of the M2 cascode
