@@ -645,14 +645,21 @@ def draw_tank_and_output(sheet, parts, spine):
 
     # R_T: vdd heads at the foot onto the rail, ld heads along the top
     strips = devices_of("lna_cascode", "XRT")
-    heads = draw_strips(sheet, "lna_cascode", strips, BUFFER_X + 1.0, TOP_BAND + 0.6)
+    dummies = []
+    heads = draw_strips(sheet, "lna_cascode", strips, BUFFER_X + 1.0, TOP_BAND + 0.6, dummies)
     for low, _ in heads:
         sheet.stack(low[0], RAIL_VDD[3] - 1.0, low[2], low[3], "m1", "m4")
     top = heads[0][1]
-    # the ld bar also runs over both dummies' Metal1, which puts them on ld
+    # the ld bar joins the strips' heads on Metal1 and crosses the left dummy on Metal2
     bar = (BUFFER_X - 2.0, top[1], heads[-1][1][2] + 3.0, top[1] + 1.4)
-    sheet.rect("m1", *bar)
+    sheet.rect("m1", top[0], bar[1], heads[-1][1][2], bar[3])
+    sheet.rect("m2", bar[0], bar[1], heads[-1][1][2], bar[3])
+    sheet.vias("via1", top[0], bar[1], heads[-1][1][2], bar[3], 0.19, 0.29, 0.06)
     sheet.stack(BUFFER_X - 2.0, bar[1], BUFFER_X, bar[3], "m1", "m5")
+    # the dummies on vss, as R_ref's are, each through a substrate tie under its foot
+    for low, _ in dummies:
+        sheet.ptap(low[0] + 0.38, TOP_BAND - 1.3, low[2] - 0.38, TOP_BAND - 0.7)
+        sheet.rect("m1", low[0] + 0.38, TOP_BAND - 0.7, low[2] - 0.38, low[1])
 
     # ld climbs on Metal5 beside the strips from M3's gate strap
     sheet.rect("m5", BUFFER_X - 2.0, ld[1], BUFFER_X, bar[3])
@@ -716,6 +723,27 @@ def join_reference(sheet, ref, array_tracks, source):
             sheet.vias("via2", x0, y, x1, y + StripRow.HEIGHT, 0.19, 0.29, 0.06)
 
 
+def draw_antenna_nmos(sheet, block, name, row, x0):
+    """An NMOS held off left of an NMOS row, its drain the diffusion of a gate net of the row.
+
+    The drain goes on Metal1 to the via pad of that net's gate, which is the row's
+    first device at x0, so the link passes only under the row's left tap, and it
+    holds the gate from Metal1 up. The gate bar, below, and the source go on
+    Metal1 to that tap, which is on vss.
+    """
+    net = DEVICES[block, name]["nets"][0]
+    gate_x, centre = row.start[False, net], row.tracks_down[net] + 0.15
+    if gate_x > min(x for (up, _), x in row.start.items() if not up):
+        raise ValueError(f"{name}: the link to {net} would cross the gates of other devices")
+    mos = Mos(sheet, block, name, x0 - 3.0, centre - um(DEVICES[block, name]["w"]) / 2, gate="below")
+    drain, source = mos.strip(1), mos.strip(0)
+    sheet.rect("m1", drain - 0.08, centre - 0.145, gate_x, centre + 0.145)
+    gx0, gy0, gx1, gy1 = mos.gate_box
+    sheet.rect("m1", source - 0.08, gy0, gx0, gy1)
+    sheet.rect("m1", source - 0.08, gy0, source + 0.08, mos.top + 0.55)
+    sheet.rect("m1", source - 0.08, mos.top + 0.25, x0 - 1.3, mos.top + 0.55)
+
+
 def draw_bias_band(sheet, spine):
     """The reference's unit array and R_ref, then rows of the other bias and mirror devices.
 
@@ -752,7 +780,8 @@ def draw_bias_band(sheet, spine):
     join_reference(sheet, strip_rows[0], array_tracks, source)
 
     # every other device in rows, NMOS first
-    taken = set(ones + kx + devices_of("lna_mirror", "XMB1_") + ["XMB2"])
+    taken = set(ones + kx + devices_of("lna_mirror", "XMB1_") + ["XMB2"] + devices_of("lna_mirror", "XANT"))
+    nmos_rows = []
     for model, pmos in (("sg13_lv_nmos", False), ("sg13_lv_pmos", True)):
         queue = [(block, name) for block in ("lna_bias", "lna_mirror") for name in devices_of(block, model=model)
                  if name not in taken]
@@ -767,6 +796,14 @@ def draw_bias_band(sheet, spine):
             y0 = y + 1.2 + len(gates) * 0.6 + 1.0
             built = DeviceRow(sheet, block, names, left + 1.6, y0, spine, pmos=pmos)
             y = built.top + 1.0 + (1.0 if pmos else 0.0)
+            if not pmos:
+                nmos_rows.append((block, built))
+
+    # each antenna device beside the first NMOS row whose gates take its drain's net
+    for name in devices_of("lna_mirror", "XANT"):
+        net = DEVICES["lna_mirror", name]["nets"][0]
+        row = next(row for block, row in nmos_rows if block == "lna_mirror" and net in row.tracks_down)
+        draw_antenna_nmos(sheet, "lna_mirror", name, row, left + 1.6)
 
     # bias MIM plates right of the spines, top plates on Metal4 straps to their spines
     x = max(spine.values()) + 6.0
