@@ -2,7 +2,9 @@
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
 * trapezoidal, because gear's damping at a 25 ps step hides most of the gain loss
-.options method=trap reltol=1e-4
+* KLU, because the default solver's cost on the packaged core swings with the
+* extracted netlist's order, past 30 minutes for the wake-up at tt
+.options method=trap reltol=1e-4 klu
 
 * peak EMF: -45 dBm is 3.557 mV, -25 dBm is 35.57 mV
 .param drive=3.5566m
@@ -22,12 +24,12 @@ set wr_vecnames
 op
 .include op_report.ctl
 save v(out)
-tran 25p 100n 0 25p
+tran 25p 80n 0 25p
 rusage time
 wrdata small.dat v(out)
 alterparam drive=35.566m
 reset
-tran 25p 100n 0 25p
+tran 25p 80n 0 25p
 rusage time
 wrdata large.dat v(out)
 .endc

@@ -2,7 +2,9 @@
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
 * trapezoidal, because gear's damping at a 25 ps step reads the gain 0.3 dB low
-.options method=trap reltol=1e-4
+* KLU, because the default solver's cost on the packaged core swings with the
+* extracted netlist's order, past 30 minutes for the wake-up at tt
+.options method=trap reltol=1e-4 klu
 
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}

@@ -26,9 +26,9 @@ save vdd#branch
 op
 let idd_held_ua = -i(vdd) * 1e6
 set held = $curplot
-tran 2n 10u 0 2n
+tran 2n 6u 0 2n
 rusage time
-meas tran idd_release avg i(vdd) from=5u to=10u
+meas tran idd_release avg i(vdd) from=4u to=6u
 set release = $curplot
 
 * operating point with nothing held

@@ -3,7 +3,9 @@
 .include ../fixture/ports.spice
 * default reltol: at 1e-4 the operating points at slow_cold found no solution
 * (startup) or only through the transient fallback (wake)
-.options method=gear
+* A 1 Tohm shunt on every node, because the packaged core's 10 ms ramp stopped
+* at 3.4 ms on rfin's ESD diode (timestep too small) at slow_cold without it.
+.options method=gear rshunt=1e12
 
 * run 1, 10 ms supply ramp with EN rising beside it (the defaults below);
 * supply_start and en_start are fractions of vdd
@@ -27,16 +29,16 @@ rusage time
 meas tran idd_ramp avg i(vdd) from=10.5m to=11m
 set ramp = $curplot
 
-* run 2, static supply, EN steps at 2 us; the wake-up takes under 300 ns
+* run 2, static supply, EN steps at 1 us; the wake-up takes under 300 ns
 alterparam supply_start=1
 alterparam ramp_end=1n
-alterparam en_from=2u
-alterparam en_to=2.0001u
+alterparam en_from=1u
+alterparam en_to=1.0001u
 reset
-tran 2n 8u 0 2n
+tran 2n 5u 0 2n
 rusage time
-meas tran idd_off avg i(vdd) from=1u to=1.9u
-meas tran idd_step avg i(vdd) from=5u to=8u
+meas tran idd_off avg i(vdd) from=0.5u to=0.95u
+meas tran idd_step avg i(vdd) from=3u to=5u
 set step = $curplot
 
 * operating point, static supply, EN high

@@ -3,7 +3,9 @@
 .include ../fixture/ports.spice
 * default reltol: at 1e-4 the operating points at slow_cold found no solution
 * (startup) or only through the transient fallback (wake)
-.options method=gear
+* KLU, because the default solver's cost on the packaged core swings with the
+* extracted netlist's order, past 30 minutes for the wake-up at tt
+.options method=gear klu
 
 Vdd vdd 0 {vdd}
 Ven en_drive 0 pulse(0 {vdd} 50n 100p 100p 1 2)
@@ -20,15 +22,17 @@ set wr_vecnames
 op
 .include op_report.ctl
 save v(out) vdd#branch v(xcore.xbias.ksource)
-* a 40 ps step reads the wake-up within 0.5 ns of a 25 ps one in two thirds of the time
-tran 40p 650n 0 40p
+* At 40 ps the packaged core read the wake-up 8 ns later than at 25 ps. The
+* envelope is within 0.001 dB of its final level from 350 ns, so the settled
+* windows end at 450 ns.
+tran 25p 450n 0 25p
 rusage time
 meas tran idd_off_avg avg i(vdd) from=10n to=45n
 let idd_off_ua = -idd_off_avg * 1e6
 
 * reference awake: the voltage across R_ref, which carries the reference current,
 * reaching 90% of its level at the end of the run
-meas tran vref_end avg v(xcore.xbias.ksource) from=600n to=650n
+meas tran vref_end avg v(xcore.xbias.ksource) from=400n to=450n
 let vref_90 = 0.9 * vref_end
 meas tran t_ref_90 when v(xcore.xbias.ksource)=vref_90 rise=1
 let ref_90_ns = (t_ref_90 - 50n) * 1e9
