@@ -9,14 +9,14 @@
 * peak EMF: -45 dBm is 3.557 mV, -25 dBm is 35.57 mV
 .param drive=3.5566m
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
-Vsource emf 0 dc 0 sin(0 {drive} 2.14e9)
-Xsource emf in rf_source
+Vsource emf board_gnd dc 0 sin(0 {drive} 2.14e9)
+Xsource emf in_pin rf_source
 .include ../fixture/lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 .control
 set wr_singlescale
@@ -24,12 +24,14 @@ set wr_vecnames
 op
 .include op_report.ctl
 save v(out)
-tran 25p 80n 0 25p
+* Each gain is read over the last 50 ns. Read from the four corners' 80 ns runs,
+* windows ending at 60 ns give the gain loss of 80 ns within 0.001 dB.
+tran 25p 60n 0 25p
 rusage time
 wrdata small.dat v(out)
 alterparam drive=35.566m
 reset
-tran 25p 80n 0 25p
+tran 25p 60n 0 25p
 rusage time
 wrdata large.dat v(out)
 .endc

@@ -3,15 +3,15 @@
 .include ../fixture/ports.spice
 .options method=gear reltol=1e-4
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
 .param tone_emf=6.3246m
-Vsource emf 0 dc 0 sin(0 {tone_emf} 2.14e9)
-Xsource emf in rf_source
+Vsource emf board_gnd dc 0 sin(0 {tone_emf} 2.14e9)
+Xsource emf in_pin rf_source
 .include ../fixture/lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 .control
 set wr_singlescale

@@ -5,28 +5,30 @@
 .options method=gear
 
 * static supply, EN high, gate lines held off until 1 us
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
-Vsource emf 0 dc 0
-Xsource emf in rf_source
+Vsource emf board_gnd dc 0
+Xsource emf in_pin rf_source
 .include ../fixture/lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 * bench switches that hold the reference's gate lines off, then let go
 .param hold=1
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 Vhold hold_control 0 pwl(0 {hold} 1u {hold} 1.001u 0)
 Shold_p xcore.pbias vdd_die hold_control 0 hold_switch
-Shold_n xcore.xbias.nbias vss_die hold_control 0 hold_switch
+Shold_n xcore.xbias.nbias 0 hold_control 0 hold_switch
 
 .control
 save vdd#branch
 op
 let idd_held_ua = -i(vdd) * 1e6
 set held = $curplot
-tran 2n 6u 0 2n
+* the figure is an average over 4 to 6 us: at fast a 10 ns cap reads it as a
+* 2 ns cap does to seven digits, in half the time
+tran 10n 6u 0 10n
 rusage time
 meas tran idd_release avg i(vdd) from=4u to=6u
 set release = $curplot

@@ -2,14 +2,14 @@
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
-Vsource emf 0 dc 0 ac 1
-Xsource emf in rf_source
+Vsource emf board_gnd dc 0 ac 1
+Xsource emf in_pin rf_source
 .include ../fixture/lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 .control
 * no save list, because .noise drops its per-device vectors under one

@@ -1,13 +1,13 @@
 * tsuga-lna stability: Rollett K and |Delta| from 0.1 to 10 GHz
 .include ../fixture/coil.spice
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
-Vport1 in 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
-Cnext out 0 0.2p
+Vport1 in_pin board_gnd dc 0 ac 1 portnum 1 z0 50
+Vport2 out_pin board_gnd dc 0 ac 0 portnum 2 z0 50
+Cnext out_pin board_gnd 0.2p
 .include ../fixture/lna_board.spice
 
 .control

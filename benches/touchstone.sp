@@ -1,8 +1,8 @@
 * tsuga-lna two-port for a Touchstone file: S-parameters and noise parameters, 0.1 to 10 GHz
 .include ../fixture/coil.spice
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
 * Reference planes at the board's in and out, 50 ohm at both. The next stage's

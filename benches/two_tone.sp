@@ -6,16 +6,18 @@
 * peak EMF a tone: -35 dBm is 11.247 mV, -30 dBm is 20.000 mV
 .param tone_emf=11.247m
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
 * the two tones in series behind the source's 50 ohm
-Vtone1 emf tone_mid dc 0 sin(0 {tone_emf} 2.13e9)
-Vtone2 tone_mid 0 dc 0 sin(0 {tone_emf} 2.14e9)
-Xsource emf in rf_source
+Vtone1 source tone_mid dc 0 sin(0 {tone_emf} 2.13e9)
+Vtone2 tone_mid board_gnd dc 0 sin(0 {tone_emf} 2.14e9)
+Xsource source in_pin rf_source
+* emf: the two tones' EMF against the board's ground, for the reader
+Eprobe_emf emf 0 source board_gnd 1
 .include ../fixture/lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 .control
 set wr_singlescale
@@ -33,7 +35,7 @@ let tone2 = 0 * time + 2.14e9
 wrdata level_1.dat v(out) v(emf) drive_dbm tone1 tone2
 
 * Reset before the second level. A second transient without it starts from a
-* wrong initial solution (0.26 V on vss_die at slow) and is still settling
+* wrong initial solution (0.26 V on the die's vss at slow) and is still settling
 * in the window.
 alterparam tone_emf=20m
 reset

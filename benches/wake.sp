@@ -7,14 +7,14 @@
 * extracted netlist's order, past 30 minutes for the wake-up at tt
 .options method=gear klu
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 pulse(0 {vdd} 50n 100p 100p 1 2)
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd pulse(0 {vdd} 50n 100p 100p 1 2)
 Ren en_drive en 1k
 
-Vsource emf 0 dc 0 sin(0 6.3246m 2.14e9)
-Xsource emf in rf_source
+Vsource emf board_gnd dc 0 sin(0 6.3246m 2.14e9)
+Xsource emf in_pin rf_source
 .include ../fixture/lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 .control
 set wr_singlescale

@@ -361,6 +361,31 @@ Start-up bench in one piece
 
 The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from a forced dead state in one deck, so the planted start-up fault, which only needs the release, paid for all three (632 s of CI in run P). The release now has a deck of its own (benches/release.sp, rows startup_release and startup_held), and the enable step is 8 us long with the edge at 2 us, since the wake-up takes under 300 ns. At slow_cold on the extracted core (run S) the figures are unchanged (6.828 mA after the ramp, after the step and after the release; 506 uA held). With both changes the whole CI run took 1272 s (run R of the design review), against 2418 to 2530 s before.
 
+Trapezoidal integration for the tone benches
+--------------------------------------------
+
+Gear's damping (above) had kept the function and compression benches at 10 ps. Trapezoidal integration does not damp the tone, and at a 25 ps step it reads the whole-circuit gain within 0.01 dB and the gain loss at -25 dBm within 0.03 dB of the 10 ps gear runs (run X of the design review), where gear at 25 ps read the gain 0.31 dB low and a gain loss of 0.04 dB instead of 0.33 dB. Both benches now use trapezoidal integration at 25 ps, the function bench over 100 ns, which reads the same gain as 200 ns.
+
+Wake-up step on the packaged core
+---------------------------------
+
+A 40 ps step read the wake-up within 0.5 ns of 25 ps on the core without its package (run X), but on the packaged core at slow_cold it read 152.22 ns against 144.48 ns (run AB). The wake bench went back to 25 ps. It now ends at 450 ns, because from 350 ns on the envelope lies within 0.001 dB of its final level, and it reads 144.31 ns there.
+
+Default solver on the packaged core
+-----------------------------------
+
+With the package the die's vss is a node of its own that nearly every device touches, where before it was the ground node. On the release bench at slow_cold the default solver's fill-in grew from 591 to 9723 entries, and on the wake bench at tt it ran into signoff's 30-minute limit (run AB, and "Transient run time set by the solver's ordering" below), while KLU took 414 s. The tone benches (wake, function, compress) now use KLU, which reads the same figures (13.056 dB of gain, 0.4335 against 0.4333 dB of gain loss at slow_cold). On the quiet benches KLU took twice the Newton iterations (release 24132 against 12283, 157 s against 103 s, and power 197 s against 45 s at tt), so those keep the default solver.
+
+The die's vss as a node of its own
+----------------------------------
+
+KLU did not end the solver's cost. The whole CI run of commit 7a1460d took 1481 s, and its spec runs about 5,650 CPU s against the 5,400 s that 45 minutes on two cores allow: one sparams mismatch sample (slow, -40 C) took 100 s of its operating points' gmin steps where the others took 5 to 15 s, and the release bench at fast 415 s, four times the other corners, on the critical path of the run. The die's vss is now the simulator's node 0 and the board's ground a net of its own, board_gnd, to which the benches' sources, the source port and the load return; unit-gain probes give in and out as the pins' voltages against board_gnd, so the figures and files keep their names. With the default solver a trial of the slow sample's deck took 11 s, and the release bench at fast 90 s with the same figures (10.17657 mA released); at tt the band table, K and |Delta|, the currents, the function gain (13.8815 dB) and the gain loss (0.2596 against 0.2597 dB) are unchanged, and the wake, function and compression benches with KLU take 20 % less. Voltages on the die are now read on the die's vss, so the reference voltage that sparams prints moved from 169.09 to 168.82 mV, the drop across the vss bonds.
+
+Start-up ramp stopped at an ESD diode
+-------------------------------------
+
+On the packaged core at slow_cold the start-up bench's 10 ms supply ramp stopped at 3.4 ms (timestep too small at rfin's diodevdd_2kv) with the default solver, so its rows could not be read. A 1 Tohm shunt on every node (rshunt) takes it through in 75 s of CPU, KLU in 270 s and reltol at 1e-4 in 136 s, all with the same currents (6.833 mA after the ramp and after the enable step). The bench uses the shunts, which add about 1 nA to the EN-low current that it prints and no row judges.
+
 Package, pad ring and antenna
 =============================
 
@@ -417,6 +442,12 @@ Model bias point lost at slow_cold
 ----------------------------------
 
 On the extracted core without a decap the model's operating-point deck found no solution at slow_cold (gmin and source stepping both failed, with the ESD diodes named), although the sign-off benches converged. A 1 Tohm shunt on every node with gmin at 1e-11 lets it through at every corner, with and without the stand-in decap, and no bias line moves in its seventh digit.
+
+
+Model operating point after the antenna device
+----------------------------------------------
+
+The CI run of commit 7a1460d failed its model row at tt and slow_cold: the model's operating point (benches/model/bias.sp) found no solution, with gmin and source stepping and the transient fallback all failing. Its 1 Tohm shunt and gmin of 1e-11, added when the pad ring without the decap would not converge at slow_cold, now failed in that one combination: with either alone, or with neither, it converged at all four corners to the same bias (0.6306038 V on VB1 at tt). The antenna device on en was the change that set it off; without it the same options converged. The options are gone, since with the decap on the die the plain operating point converges at every corner; the model at tt and slow_cold then ran through (gain 13.95 and 13.17 dB, within 0.01 and 0.02 dB of the transistors).
 
 The kit's antenna and KLayout LVS decks
 =======================================

@@ -269,6 +269,7 @@ def test_garbled_sweep_fails(tmp_path):
 # the package and the pad ring
 
 def test_board_file_gives_its_package():
+    # in the model's names: the board's ground is 0, the die's vss vss_die, the probed pins in and out
     board = model_bench.read_board(CASES / "board_package.spice", PORTS)
     assert ("lbond_vss2", "L", "vss_die", "bond_vss2", pytest.approx(1e-9)) in board.elements
     assert ("xls.r1", "R", "xls.mid", "0", 0.5) in board.elements
@@ -311,17 +312,18 @@ def test_fixture_source_coil_is_0p7_nh_at_q_10():
 
 
 @pytest.mark.parametrize("line, message", [
-    ("Xcore rfin ls ld rfout en_pad vdd_die vss_die lna_core", "no lna_core instance"),
+    ("Xcore rfin ls ld rfout en_pad vdd_die 0 lna_core", "no lna_core instance"),
     ("Kbond_vss14 Lbond_vss1 Lbond_vss4 0.25", "not both inductors"),
     ("Ebuffer out 0 rfout 0 2", "cannot read"),
-    ("Xls ls 0 coil l=0.7n", "needs l and either q or r"),
+    ("Xls ls board_gnd coil l=0.7n", "needs l and either q or r"),
+    ("Eprobe_out out 0 out_pin board_gnd 1", "nothing on the board net out"),
 ])
 def test_board_the_model_cannot_take_fails(tmp_path, line, message):
     text = (CASES / "board_package.spice").read_text()
-    if line.startswith("Xcore"):
+    if line.startswith(("Xcore", "Eprobe")):
         text = text.replace(line + "\n", "")
     elif line.startswith("Xls"):
-        text = text.replace("Xls ls 0 coil l=0.7n r=0.5", line)
+        text = text.replace("Xls ls board_gnd coil l=0.7n r=0.5", line)
     else:
         text += line + "\n"
     board = tmp_path / "lna_board.spice"

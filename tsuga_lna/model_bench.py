@@ -77,16 +77,46 @@ def spice_number(text):
 
 # the board and the extracted wiring
 
+# The fixture runs with the die's vss as the simulator's node 0 and the board's ground as
+# board_gnd, which only the solver cares about. The model's nodal equations are referred to
+# the board's ground as the ports are: board_gnd is its ground 0 and the die's vss its node
+# vss_die. A probe (E... out 0 pin board_gnd 1) names the pin whose voltage it reads.
+FIXTURE_NETS = {"board_gnd": "0", "0": "vss_die"}
+
+
+def board_probes(lines, board_path):
+    """{pin: probe} of the fixture's probe lines: unit-gain VCVS from a pin against board_gnd to node 0."""
+    probes = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.lower().split()
+        if not fields or fields[0][0] != "e":
+            continue
+        if len(fields) == 6 and fields[2] == "0" and fields[4] == "board_gnd" and spice_number(fields[5]) == 1:
+            probes[fields[3]] = fields[1]
+        else:
+            raise MeasurementError(f"{board_path}:{number}: the model cannot read {line.strip()!r}")
+    return probes
+
+
 def read_board(board_path, ports_path):
-    """The board's passives, couplings and pad devices, and the core's nets, from the fixture."""
+    """The board's passives, couplings and pad devices, and the core's nets, from the fixture.
+
+    Nets come out in the model's names (FIXTURE_NETS, and each probed pin as its probe).
+    """
     elements, couplings, pad_devices, coils = [], [], [], {}
     core = None
-    for number, line in enumerate(Path(board_path).read_text().splitlines(), start=1):
+    lines = Path(board_path).read_text().splitlines()
+    rename = dict(FIXTURE_NETS, **board_probes(lines, board_path))
+    for number, line in enumerate(lines, start=1):
         fields = line.lower().split()
-        if not fields or fields[0].startswith("*"):
+        if not fields or fields[0].startswith("*") or fields[0][0] == "e":
             continue
         where = f"{board_path}:{number}"
         name, letter = fields[0], fields[0][0]
+        nodes = {"r": (1, 2), "l": (1, 2), "c": (1, 2), "x": tuple(
+            index for index, field in enumerate(fields) if index and "=" not in field)[:-1]}.get(letter, ())
+        for index in nodes:
+            fields[index] = rename.get(fields[index], fields[index])
         if letter in "rlc" and len(fields) == 4:
             elements.append((name, letter.upper(), fields[1], fields[2], spice_number(fields[3])))
         elif letter == "k" and len(fields) == 4:
@@ -106,7 +136,9 @@ def read_board(board_path, ports_path):
                     raise MeasurementError(f"{where}: lna_core has {len(CORE_PORTS)} ports, the instance {len(nets)}")
                 core = dict(zip(CORE_PORTS, nets))
             else:
-                pad_devices.append(line.strip())
+                original = line.split()
+                pad_devices.append(" ".join(fields[index] if index in nodes else original[index]
+                                            for index in range(len(original))))
         else:
             raise MeasurementError(f"{where}: the model cannot read {line.strip()!r}")
     if core is None:
@@ -124,9 +156,10 @@ def read_board(board_path, ports_path):
         raise MeasurementError(f"{ports_path}: no Rload or Cnext in the load")
     board = Board(elements=elements, couplings=couplings, core=core, pad_devices=pad_devices, coils=coils,
                   load_resistance=load["Rload"], load_capacitance=load["Cnext"])
+    connected = {net for _, _, a, b, _ in elements for net in (a, b)}
     for net in (SOURCE, LOAD):
-        if net not in board.nets():
-            raise MeasurementError(f"{board_path}: nothing on the board net {net}")
+        if net not in connected:
+            raise MeasurementError(f"{board_path}: nothing on the board net {net} (is its probe there?)")
     return board
 
 
@@ -376,7 +409,7 @@ def build(folder, temperature, environment):
 
     bias = run_deck(folder, "bias", environment)
     names = ("bias_vb1", "bias_vb2", "bias_vb3", "bias_x", "bias_ls", "bias_id1", "bias_ld", "bias_src",
-             "bias_rfin", "bias_rfout", "bias_en_pad", "bias_vdd_die", "bias_vss_die")
+             "bias_rfin", "bias_rfout", "bias_en_pad", "bias_vdd_die")
     need(bias, names + ("vb3_filter_c", "vb3_filter_r", "vb3_hold_c"), "bias.sp")
     (folder / "bias.spice").write_text("".join(f".param {name} = {bias[name]:.9e}\n" for name in names))
 

@@ -5,17 +5,18 @@
 .include ports.spice
 .include blocks.spice
 
-* With the pad ring's diodes and no decap the operating point at slow_cold found
-* no solution (gmin and source stepping both failed). A 1 Tohm shunt on every node
-* and gmin at 1e-11 let it through, and no bias line moves in its seventh digit.
-.options rshunt=1e12 gmin=1e-11
+* No solver options: with the decap on the die the operating point converges at
+* the four corners as it stands. The 1 Tohm shunt and gmin of 1e-11 that the pad
+* ring without the decap needed at slow_cold made it fail at tt and slow_cold
+* once the antenna device was on en (failure notes, "Model operating point after
+* the antenna device").
 
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsource emf 0 0
-Xsource emf in rf_source
+Vdd vdd board_gnd {vdd}
+Ven en board_gnd {vdd}
+Vsource emf board_gnd 0
+Xsource emf in_pin rf_source
 .include lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 .control
 op
@@ -29,13 +30,12 @@ let bias_ld = v(ld)
 let bias_src = v(xcore.xbuffer.src)
 print bias_vb1 bias_vb2 bias_vb3 bias_x bias_ls bias_id1 bias_ld bias_src
 
-* the die nets that the pad ring touches
+* the die nets that the pad ring touches, on the die's vss (node 0)
 let bias_rfin = v(rfin)
 let bias_rfout = v(rfout)
 let bias_en_pad = v(en_pad)
 let bias_vdd_die = v(vdd_die)
-let bias_vss_die = v(vss_die)
-print bias_rfin bias_rfout bias_en_pad bias_vdd_die bias_vss_die
+print bias_rfin bias_rfout bias_en_pad bias_vdd_die
 
 * the mirror's filter on M4's gate line
 let vb3_filter_c = @c.xcore.xmirror.xcf.c1[capacitance]

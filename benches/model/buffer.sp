@@ -10,7 +10,7 @@ Vld ld 0 dc {bias_ld} ac 1
 Vb3 vb3 0 {bias_vb3}
 Xbuffer ld vb3 out vdd 0 lna_buffer
 Cpad_out out 0 {pad_out_c}
-Xload out rf_load
+Xload out 0 rf_load
 
 .control
 op

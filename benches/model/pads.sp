@@ -3,11 +3,12 @@
 .include bias.spice
 .include pad_ring.spice
 
+* each die net on its own source, at its bias on the die's vss (vss_die here)
 Vrfin rfin 0 dc {bias_rfin} ac 0
 Vrfout rfout 0 dc {bias_rfout} ac 0
 Ven en_pad 0 dc {bias_en_pad} ac 0
 Vvdd vdd_die 0 dc {bias_vdd_die} ac 0
-Vvss vss_die 0 dc {bias_vss_die} ac 0
+Vvss vss_die 0 dc 0 ac 0
 
 .control
 set wr_singlescale

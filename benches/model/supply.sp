@@ -4,11 +4,11 @@
 .include bias.spice
 
 * the bias lines and EN held where the whole circuit puts them, so that none carries current
-Vsupply vdd 0 dc {bias_vdd_die - bias_vss_die} ac 1
-Ven en 0 {bias_en_pad - bias_vss_die}
-Vb1 vb1 0 {bias_vb1 - bias_vss_die}
-Vb2 vb2 0 {bias_vb2 - bias_vss_die}
-Vb3 vb3 0 {bias_vb3 - bias_vss_die}
+Vsupply vdd 0 dc {bias_vdd_die} ac 1
+Ven en 0 {bias_en_pad}
+Vb1 vb1 0 {bias_vb1}
+Vb2 vb2 0 {bias_vb2}
+Vb3 vb3 0 {bias_vb3}
 Xbias enb iref pbias vdd 0 lna_bias
 Xmirror en iref pbias vb1 vb2 vb3 enb vdd 0 lna_mirror
 

@@ -4,14 +4,14 @@
 .include ports.spice
 .include cells.spice
 
-Vdd vdd 0 {vdd}
-Ven en_drive 0 {vdd}
+Vdd vdd board_gnd {vdd}
+Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
-Vsource emf 0 dc 0 ac 1
-Xsource emf in rf_source
+Vsource emf board_gnd dc 0 ac 1
+Xsource emf in_pin rf_source
 .include lna_board.spice
-Xload out rf_load
+Xload out_pin board_gnd rf_load
 
 .control
 * no save list, because .noise drops inoise_spectrum under one

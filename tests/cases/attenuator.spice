@@ -6,7 +6,7 @@ Xsource emf in rf_source
 Rshunt1 in 0 96.248
 Rseries in out 71.151
 Rshunt2 out 0 96.248
-Xload out rf_load
+Xload out 0 rf_load
 
 .control
 set wr_singlescale
