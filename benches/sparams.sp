@@ -1,6 +1,10 @@
 * tsuga-lna small signal: S21, S11 and NF across the band
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
+* gmin at 1e-11: with the die's vss as node 0 the operating point of one mismatch
+* sample (slow, -40 C, sample 1) found no solution at the default 1e-12, with every
+* fallback failing; at 1e-11 it converges with S21 unchanged to 0.0001 dB
+.options gmin=1e-11
 
 Vdd vdd board_gnd {vdd}
 Ven en_drive board_gnd {vdd}
