@@ -106,4 +106,4 @@ signoff: venv layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test rules antenna
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; begin=$$(date +%s); signoff run $$config || exit 1; echo "$$config: $$(( $$(date +%s) - begin )) s"; done

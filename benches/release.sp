@@ -2,7 +2,10 @@
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
 * default reltol: at 1e-4 the operating points at slow_cold found no solution
-.options method=gear
+* gmin at 1e-11: with the die's vss as node 0 the run at tt took 106 s at the
+* default 1e-12 and 25 s at 1e-11, the other corners 20 to 35 s either way, and
+* every current is the same to six digits
+.options method=gear gmin=1e-11
 
 * static supply, EN high, gate lines held off until 1 us
 Vdd vdd board_gnd {vdd}

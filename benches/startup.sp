@@ -5,7 +5,10 @@
 * (startup) or only through the transient fallback (wake)
 * A 1 Tohm shunt on every node, because the packaged core's 10 ms ramp stopped
 * at 3.4 ms on rfin's ESD diode (timestep too small) at slow_cold without it.
-.options method=gear rshunt=1e12
+* gmin at 1e-11, because with the die's vss as node 0 it stopped there again,
+* shunt or not, until each junction had that much beside it; the currents after
+* the ramp and the step are unchanged at all four corners.
+.options method=gear rshunt=1e12 gmin=1e-11
 
 * run 1, 10 ms supply ramp with EN rising beside it (the defaults below);
 * supply_start and en_start are fractions of vdd

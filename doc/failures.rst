@@ -381,10 +381,14 @@ The die's vss as a node of its own
 
 KLU did not end the solver's cost. The whole CI run of commit 7a1460d took 1481 s, and its spec runs about 5,650 CPU s against the 5,400 s that 45 minutes on two cores allow: one sparams mismatch sample (slow, -40 C) took 100 s of its operating points' gmin steps where the others took 5 to 15 s, and the release bench at fast 415 s, four times the other corners, on the critical path of the run. The die's vss is now the simulator's node 0 and the board's ground a net of its own, board_gnd, to which the benches' sources, the source port and the load return; unit-gain probes give in and out as the pins' voltages against board_gnd, so the figures and files keep their names. With the default solver a trial of the slow sample's deck took 11 s, and the release bench at fast 90 s with the same figures (10.17657 mA released); at tt the band table, K and |Delta|, the currents, the function gain (13.8815 dB) and the gain loss (0.2596 against 0.2597 dB) are unchanged, and the wake, function and compression benches with KLU take 20 % less. Voltages on the die are now read on the die's vss, so the reference voltage that sparams prints moved from 169.09 to 168.82 mV, the drop across the vss bonds.
 
+The new order of the matrix moved one convergence case: the operating point of a mismatch sample (slow, -40 C, sample 1), which had taken 100 s of gmin steps, found no solution at all, every fallback failing. At gmin 1e-11 instead of 1e-12 it converges in 10 s with S21 at 2.14 GHz within 0.0001 dB of the old run, and the 21 runs at slow and at slow_cold all converge, so the sparams bench runs at that gmin (a 1 Tohm shunt on every node also converged, 0.00004 dB off). The release bench at tt then took 106 s where the other corners took 20 to 35 s; at gmin 1e-11 it takes 25 s, and 22 to 35 s at the others, with every current the same to six digits.
+
 Start-up ramp stopped at an ESD diode
 -------------------------------------
 
 On the packaged core at slow_cold the start-up bench's 10 ms supply ramp stopped at 3.4 ms (timestep too small at rfin's diodevdd_2kv) with the default solver, so its rows could not be read. A 1 Tohm shunt on every node (rshunt) takes it through in 75 s of CPU, KLU in 270 s and reltol at 1e-4 in 136 s, all with the same currents (6.833 mA after the ramp and after the enable step). The bench uses the shunts, which add about 1 nA to the EN-low current that it prints and no row judges.
+
+With the die's vss as node 0 and the ramp's step cap at 50 us, the CI run of commit d1ddc7d stopped at 3.35 ms on the same diode at slow_cold. With the shunts, a 10 us cap, trapezoidal integration, itl4 at 100 or abstol at 1e-10 it still stopped there (each tried once at slow_cold), and so did KLU's operating point later in the deck; a 20 us cap, or no shunts at 10 us, went through. gmin at 1e-11, beside the shunts, went through at all four corners with the same currents (6.832927 mA at slow_cold), so the bench runs at that gmin: the tiny reverse currents of the diodes' 1e-17 A junctions are what the step control tripped on, and a conductance of 1e-11 beside each junction holds them.
 
 Package, pad ring and antenna
 =============================
