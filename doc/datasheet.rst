@@ -3,7 +3,7 @@ tsuga-lna datasheet
 
 tsuga-lna is a low-noise amplifier for the WCDMA receive band (2.11 to 2.17 GHz) in IHP SG13G2, built from sg13_lv MOS for a 1.2 V supply. It is an inductively degenerated cascode (M1 under M2) with a parallel LC tank at LD and a source-follower output (M3 over the sink M4). Its bias comes from a constant-gm reference, so M1's gm, and with it the gain and the input match, follows one rppd resistor rather than the process. A gated mirror powers the IP down when EN is low and wakes it within 300 ns.
 
-The three coils are off the die. The core ``lna_core`` holds every other part (transistors, cap_cmim and rppd only) and is drawn, extracted and simulated again. Every figure below comes from ngspice with the kit's models, on the extracted core (capacitance only) in its board model unless marked schematic or model. No silicon has been measured.
+The three coils are off the die. The core ``lna_core`` holds every other part (transistors, cap_cmim and rppd only), among them a 20.5 pF supply decap, and is drawn, extracted and simulated again in its package, with a pad ring of the kit's ESD diodes. Every figure below comes from ngspice with the kit's models, on the extracted core (capacitance only) in its board model unless marked schematic or model. No silicon has been measured.
 
 Pins
 ----
@@ -17,27 +17,27 @@ Pins
      - Use
    * - rfin
      - RF input
-     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run R). The board's Lg (13.5 nH) runs from the 50 ohm input to this pin.
+     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run R). The board's Lg (13 nH, with the pin's bondwire) runs from the 50 ohm input to this pad, which carries 100 fF and the kit's diodevdd_2kv and diodevss_2kv.
    * - ls
      - RF
-     - M1's source. The board's Ls (0.7 nH) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm.
+     - M1's source. Ls (0.7 nH in all, two downbonds of 0.6 nH together and 0.1 nH of board) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm.
    * - ld
      - RF
-     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH) runs from here to VDD and carries M1's DC current (3.1 to 4.6 mA over the corners in run R, extracted).
+     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH, with the pin's bondwire) runs from here to the board's VDD pin and carries M1's DC current (3.1 to 4.6 mA over the corners in run R, extracted).
    * - rfout
      - RF output
-     - The follower through Cout (10.8 pF at tt, same block run), for a 50 ohm next stage with up to 0.2 pF beside it. No DC path.
+     - The follower through Cout (10.8 pF at tt, same block run), for a 50 ohm next stage with up to 0.2 pF beside it, through a 1 nH bondwire. The pad carries 100 fF and the two ESD diodes. No DC path.
    * - en
      - input
-     - Enable, 1.2 V CMOS, high to run. Buffered by two inverters on the die. The benches drive it through 1 kohm with 100 ps edges.
+     - Enable, 1.2 V CMOS, high to run. Buffered by two inverters on the die, with an off NMOS's drain on the net for the antenna rules. The pad carries 100 fF and the two ESD diodes behind a 1 nH bondwire. The benches drive it through 1 kohm with 100 ps edges.
    * - vdd
      - supply
-     - 1.08 to 1.32 V.
+     - 1.08 to 1.32 V, through one 1 nH, 0.1 ohm bondwire from a board pin decoupled by 100 nF. The die's own 20.5 pF decap (lna_decap) keeps the tank's return off the bondwire.
    * - vss
      - ground
-     - Substrate and RF ground.
+     - Substrate and RF ground, through three downbonds (0.5 nH and 0.05 ohm together).
 
-The board model (``fixture/lna_board.spice``) is the reference application. Its coils are a lumped L with the series loss that gives Q 10 (Lg, Ls) and Q 8 (Ld) at 2.14 GHz, and the pads are 100 fF each on rfin and rfout. A board whose coils differ must retune Lg for the input match and Ld for the band, and the figures below then no longer hold as they stand.
+The board model (``fixture/lna_board.spice``) is the reference application, with the package and the pad ring in it. Its coils are a lumped L with the series loss that gives Q 10 (Lg, Ls) and Q 8 (Ld) at 2.14 GHz, and the bondwires on rfin, ld and ls are part of them. A board or package whose parts differ must retune Lg for the input match and Ld for the band, and the figures below then no longer hold as they stand. A package with more inductance on vdd and vss moves the decap's series resonance (near 0.8 GHz here) and must be checked for K.
 
 Operating conditions
 --------------------

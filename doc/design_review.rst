@@ -100,8 +100,8 @@ The plan was read against the specification in independent readings, each workin
    * - R4-2
      - medium
      - The kit's antenna rules, which signoff does not run, fail on the drawn core: Ant.b at the enable buffer's input gates, whose net en reaches only gates and the pin's metal.
-     - ANTENNA_FIX
-     - ANTENNA_RUN
+     - lna_mirror has XANT, an NMOS of XI1N's size held off (gate, source and bulk on vss) with its drain on en, drawn beside XI1N, so its drain diffusion is the diode. The kit's dantenna, tried first, matched in signoff's LVS but stopped the enable-step transients just after the edge (Design failures, "Antenna diode stopping the enable step"). ``make antenna`` runs the kit's antenna deck on the core with one thread in CI and fails on any violation or on a report or log it cannot read (tsuga_lna/antenna.py).
+     - Before the fix the deck found 11 Ant.b violations, on Metal2 to TopMetal2. With XANT it finds none of its 31 rules violated (run AA), signoff's LVS matches 74 devices and 37 nets, and ``make antenna`` passes in run AC.
    * - R4-3
      - medium
      - IIP3 was the model's alone (-7.74 dBm at slow), while a transistor two-tone on the extracted core read -9.01 dBm, so the model was 1.3 dB optimistic.
@@ -120,8 +120,8 @@ The plan was read against the specification in independent readings, each workin
    * - R4-9
      - low
      - The kit's KLayout LVS (run_lvs.py) on the drawn core matched every device and net but the two R_T end dummies, drawn with both ends on ld, which netgen drops as shorted dummies and KLayout's deck reports as an extra device.
-     - RT_FIX
-     - RT_RUN
+     - The R_T dummies are on vss through a substrate tie under each foot, as R_ref's are, and the ld bar crosses the left one on Metal2.
+     - Run AA found that the deck keeps every shorted end dummy of the core as a device, not only R_T's (R_ref's, the mirror strips', and the unit array's and MB1's NMOS dummies, all on vss). Against the block files it matches 67 devices and 36 of 37 nets, and vss does not match. With those dummies entered as vss-only devices in the netlist it reads, it matches all 71 devices and 37 nets. The block files do not enter the dummies, so the drawing passes that deck only with them added, which stays open in signoff/pending.
    * - R4-11
      - low
      - The function bench's cut alone left CI near 110 minutes on 2 cores once the differential configuration comes.
@@ -153,6 +153,8 @@ The board model (fixture/lna_board.spice) puts the core in a package, and every 
      - The same pad and diodes, and one 1 nH, 0.1 ohm bondwire from the pin
    * - ld
      - Ld (4 nH, Q 8) from the vdd pin
+
+In the benches the die's vss is the simulator's node 0 and the board's ground is a net of its own, board_gnd, to which the sources, the source port and the load return. The nodes in and out are unit-gain probes of the RF pins against board_gnd, so every figure is read as an instrument on the board would read it. The first form, with the board's ground as node 0, made the default solver several times slower (Design failures, "The die's vss as a node of its own").
 
 Package on the extracted core
 -----------------------------

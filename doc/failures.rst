@@ -388,7 +388,7 @@ Start-up ramp stopped at an ESD diode
 
 On the packaged core at slow_cold the start-up bench's 10 ms supply ramp stopped at 3.4 ms (timestep too small at rfin's diodevdd_2kv) with the default solver, so its rows could not be read. A 1 Tohm shunt on every node (rshunt) takes it through in 75 s of CPU, KLU in 270 s and reltol at 1e-4 in 136 s, all with the same currents (6.833 mA after the ramp and after the enable step). The bench uses the shunts, which add about 1 nA to the EN-low current that it prints and no row judges.
 
-With the die's vss as node 0 and the ramp's step cap at 50 us, the CI run of commit d1ddc7d stopped at 3.35 ms on the same diode at slow_cold. With the shunts, a 10 us cap, trapezoidal integration, itl4 at 100 or abstol at 1e-10 it still stopped there (each tried once at slow_cold), and so did KLU's operating point later in the deck; a 20 us cap, or no shunts at 10 us, went through. gmin at 1e-11, beside the shunts, went through at all four corners with the same currents (6.832927 mA at slow_cold), so the bench runs at that gmin: the tiny reverse currents of the diodes' 1e-17 A junctions are what the step control tripped on, and a conductance of 1e-11 beside each junction holds them.
+With the die's vss as node 0 and the ramp's step cap at 50 us, the CI run of commit d1ddc7d stopped at 3.35 ms on the same diode at slow_cold. With the shunts, a 10 us cap, trapezoidal integration, itl4 at 100 or abstol at 1e-10 it still stopped there (each tried once at slow_cold), and so did KLU's operating point later in the deck; a 20 us cap, or no shunts at 10 us, went through. gmin at 1e-11, beside the shunts, went through at all four corners with the same currents (6.832927 mA at slow_cold), so the bench runs at that gmin, the conductance that ngspice sets beside each junction. Why the step control trips at that point of the ramp was not traced.
 
 Package, pad ring and antenna
 =============================

@@ -60,7 +60,19 @@ The reference's 8 units of 1x and 256 of Kx (each w = 2 um, L = 0.13 um, one fin
 
 MB1's 15 units are drawn in their own row beside M1's fingers, in the same orientation and with the gate bar on the same side, plus one dummy at each end. Their sources go to a bus of their own, stacked up to TopMetal1, and a 10 um TopMetal1 strap takes it straight down to the VSS rail. M4's return has its own 10 um TopMetal1 strap down the right side, and the bias band returns through the vss spine and the vss riser. The riser lands on the rail at its left end, so about 0.5 mA of the reference's current shares the rail with MB1's return from x = 67 um to the pin (0.14 ohm). That moves MB1's source by about 0.07 mV, which is below 0.1 % of M1's current.
 
-R_T (six strips at the tank) and R_ref (five strips at the reference) are the same unit rppd strip, 2 um by 4 um, drawn upright at a 3 um pitch in the same orientation. Each group has a dummy strip at each end. The R_ref dummies are tied to vss, and the R_T dummies lie under the ld bar, so they are on ld.
+R_T (six strips at the tank) and R_ref (five strips at the reference) are the same unit rppd strip, 2 um by 4 um, drawn upright at a 3 um pitch in the same orientation. Each group has a dummy strip at each end, tied to vss through a substrate tie under its foot. The ld bar covers only the six real strips' heads and crosses the left R_T dummy on Metal2.
+
+Supply decap
+------------
+
+lna_decap's four MIM plates fill the free space either side of the buffer's return strap, two 46 um by 70 um plates in the middle column (x = 165.8 to 211.8 um, y = 42.5 to 185.5 um) and two 60 um by 60 um plates under Cout (x = 240 to 300 um, y = 2 to 125 um). Their top plates sit on vss and join the strap on TopMetal1, which passes over the strips. Each bottom plate reaches vdd through its own rppd strip (1 um long, 15.5 um and 17.5 um wide, about 5 ohm for the block), laid across between the plate and a vdd bus. The two buses run on Metal2 to Metal5 beside the strap, a bar under the strap joins them, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. The core's outline did not change.
+
+Estimated from the drawn widths (the extraction has no resistance), the route adds 0.7 ohm from the vdd pin to the nearest strip and 1.9 ohm to the farthest, and about 0.5 ohm on the vss side through the strap and the rail, so the decap's loss is nearer 6 ohm than the strips' 5 ohm. By the slope measured on the strips, that ohm costs about 0.08 dB of S21 and adds about 0.035 to K at fast.
+
+Antenna device
+--------------
+
+The net en reaches only the enable buffer's gates, so the kit's antenna rules need a diffusion on it. XANT, an NMOS of XI1N's size held off, sits left of XI1N (Activ at x = 3.60 to 4.41 um, y = 104.51 to 105.51 um). Its drain joins XI1N's gate pad on Metal1, and its gate and source run on Metal1 to the row's left tie on vss. ``make antenna`` runs the kit's antenna deck on the core.
 
 Route resistance
 ----------------

@@ -7,9 +7,9 @@ tsuga-lna is a low-noise amplifier for the WCDMA receive band (2.11 to 2.17 GHz)
                                                                        |
                                                                  Ld || C_T || R_T
                                                                        |
- 50 ohm --Lg--+ rfin --Cin--+ g --[M1]-- x --[M2]----------------------+ ld --[M3 follower, M4 sink]--Cout--+ rfout -- 50 ohm || 0.2 pF
+ 50 ohm --Lg--+ rfin --Cin--+ g --[M1]-- x --[M2]----------------------+ ld --[M3 follower, M4 sink]--Cout--+ rfout --bond-- 50 ohm || 0.2 pF
               |             |      |           |                                           |              |
-           100 fF          R_B     + ls        R_G (gate stopper)                         vb3           100 fF
+         pad ring          R_B     + ls        R_G (gate stopper)                         vb3         pad ring
                             |        |         |                                           |
                             |       Ls        vb2 --C_B-- vss                              |
                             |        |         |                                           |
@@ -18,22 +18,40 @@ tsuga-lna is a low-noise amplifier for the WCDMA receive band (2.11 to 2.17 GHz)
                             +--------------- lna_mirror -----------------------------------+
                                  (enable buffer, MB1 under MB2, VB2 stack, M4 replica, VB3 filter)
                                         |  ^ iref  ^ pbias  | enb
- EN --1 kohm-- en ----------------------+  +--- lna_bias ----+
+ EN --1 kohm-- en ----------------------+  +--- lna_bias ----+        vdd --lna_decap (20.5 pF, 5 ohm)-- vss
                                             (cascoded constant-gm reference with start-up)
 ```
 
-Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, and it is drawn (`layout/lna_core.py`, see the layout note in `doc/`). The coils, with Q 10, 10 and 8 at 2.14 GHz, and 100 fF pads sit on the board model in `fixture/`.
+Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, and it is drawn (`layout/lna_core.py`, see the layout note in `doc/`). The coils, with Q 10, 10 and 8 at 2.14 GHz, the package and the pad ring sit on the board model in `fixture/`, and every bench drives the core through them.
+
+### Package and pad ring
+
+```
+ board                                   package                       die
+ 50 ohm --- Lg 13 nH (with rfin's bond) ------------------------------ rfin:  100 fF pad, ESD to vdd and vss
+ vdd pin -- Ld 4 nH (with ld's bond) --------------------------------- ld
+ ground --- 0.1 nH of board --- two downbonds, 0.6 nH ---------------- ls     (Ls 0.7 nH at Q 10 in all)
+ out, 50 ohm || 0.2 pF ---------- bondwire 1 nH ---------------------- rfout: 100 fF pad, ESD
+ EN --1 kohm-------------------- bondwire 1 nH ---------------------- en:    100 fF pad, ESD
+ regulator --5 nH-- vdd pin ---- bondwire 1 nH, 0.1 ohm -------------- vdd ---+
+                      |                                                       lna_decap
+                    100 nF                                                    |
+ ground ------------------------ three downbonds, 0.5 nH, 0.05 ohm --- vss ---+
+```
+
+The ESD devices are the kit's diodevdd_2kv and diodevss_2kv. The decap on the die keeps the tank's and the follower's return off the vdd bondwire; without it S21 at slow_cold falls to 9.1 dB over the band. The values are given once, in `fixture/lna_board.spice`, with where each comes from.
 
 ### Ports
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `lna_core` | rfin ls ld rfout en vdd vss | the whole IP below; rfin, ls and ld go to the board's Lg, Ls and Ld |
+| `lna_core` | rfin ls ld rfout en vdd vss | the whole IP below; rfin, ls and ld go to the board's Lg, Ls and Ld through the package |
 | `lna_input` | rfin vb1 ls x vss | M1, Cin, R_B |
 | `lna_cascode` | x vb2 ld vdd vss | M2 with its gate stopper and VB2 bypass, C_T, R_T |
 | `lna_buffer` | ld vb3 rfout vdd vss | follower M3, sink M4, Cout |
 | `lna_bias` | enb iref pbias vdd vss | cascoded beta-multiplier reference (K = 32) with start-up; iref carries fifteen unit currents (a unit is near 50 uA), and pbias, its PMOS mirror gate, for the mirror's own PMOS sources |
-| `lna_mirror` | en iref pbias vb1 vb2 vb3 enb vdd vss | enable buffer, MB1 (15 units) and MB2 for vb1, the VB2 stack, the M4 replica loop and VB3 filter, off switches |
+| `lna_mirror` | en iref pbias vb1 vb2 vb3 enb vdd vss | enable buffer with an off NMOS's drain on en for the antenna rules, MB1 (15 units) and MB2 for vb1, the VB2 stack, the M4 replica loop and VB3 filter, off switches |
+| `lna_decap` | vdd vss | supply decap, four cap_cmim plates (20.5 pF) each behind an rppd strip (about 5 ohm in all) that damps its resonance with the supply bonds |
 
 ## Results
 
@@ -72,7 +90,7 @@ make sparams CORNER=tt
 make check
 ```
 
-Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, release, power) take the same arguments. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once). `make touchstone CORNER=slow` writes the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz to `build/touchstone/tsuga_lna_slow.s2p`. `make gain_sweep` steps a 2.14 GHz tone from -40 to -5 dBm and prints the gain at each step and the input 1 dB compression point. These three run from `benches/long.toml`, which CI does not run; a cycling run takes well over an hour a corner.
+Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, release, power) take the same arguments. `make sparams` ends with a table of S21, S11 and NF at 2.11, 2.14 and 2.17 GHz after the bench's line of figures. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, `make antenna` runs the kit's antenna deck on it (signoff does not run antenna rules) and fails on any violation, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once). `make touchstone CORNER=slow` writes the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz to `build/touchstone/tsuga_lna_slow.s2p`. `make gain_sweep` steps a 2.14 GHz tone from -40 to -5 dBm and prints the gain at each step and the input 1 dB compression point. `make two_tone CORNER=slow` drives two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone and prints IIP3 at each level with the IM3 slope, for holding the model's intercept against the transistors. These four run from `benches/long.toml`, which CI does not run; a cycling run takes well over an hour a corner, the gain sweep about 100 minutes and the two-tone about 20.
 
 ## Tools
 
