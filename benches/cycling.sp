@@ -2,7 +2,8 @@
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
 * default reltol, as in the wake-up bench, whose slow_cold operating point fails at 1e-4
-.options method=gear
+* KLU, for the reason given in the wake-up bench
+.options method=gear klu
 
 Vdd vdd board_gnd {vdd}
 Ven en_drive board_gnd pulse(0 {vdd} 100n 100p 100p 399.9n 800n)
@@ -20,10 +21,12 @@ op
 .include op_report.ctl
 save v(out) vdd#branch
 
-* 40 ps step: one 650 ns wake-up run at slow_cold on the extracted core read
-* 138.01 ns in 408 s, against 137.67 ns in about 17 min at 10 ps. The 8.1 us
-* here still takes well over an hour a corner.
-tran 40p 8.1u 0 40p
+* 25 ps step, as in the wake-up bench. In its package the core read the wake-up
+* 8 ns late at 40 ps (152.22 against 144.48 ns at slow_cold), and at 40 ps the
+* first cycle at fast still moved by 0.13 dB over its last 200 ns, which the
+* reader refuses. At 25 ps the 8.1 us should take about two hours a corner; that
+* run has not been made yet.
+tran 25p 8.1u 0 25p
 wrdata cycling.dat v(out) i(vdd)
 .endc
 .end

@@ -1,13 +1,4 @@
-"""Reads the report of the kit's antenna deck (run_drc.py --antenna_only) and judges it.
-
-The deck writes a KLayout report database (.lyrdb, XML) with one category a rule
-and one item a violation. This prints the count of each rule's violations as
-figures, lists every violation's place, and exits 0 when the report is clean,
-1 when any rule is violated, and 2 when the run cannot be judged: a missing or
-unparsable report, a report that is not the antenna deck's or not of the cell
-asked for, an error in a log of the run, or run_drc.py exiting non-zero on a
-clean report.
-"""
+"""Violations of the kit's antenna deck (run_drc.py --antenna_only) on one cell."""
 import argparse
 import re
 import sys
