@@ -17,13 +17,13 @@ Pins
      - Use
    * - rfin
      - RF input
-     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run R). The board's Lg (13 nH, with the pin's bondwire) runs from the 50 ohm input to this pad, which carries 100 fF and the kit's diodevdd_2kv and diodevss_2kv.
+     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run AC). The board's Lg (13 nH, with the pin's bondwire) runs from the 50 ohm input to this pad, which carries 100 fF and the kit's diodevdd_2kv and diodevss_2kv.
    * - ls
      - RF
      - M1's source. Ls (0.7 nH in all, two downbonds of 0.6 nH together and 0.1 nH of board) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm.
    * - ld
      - RF
-     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH, with the pin's bondwire) runs from here to the board's VDD pin and carries M1's DC current (3.1 to 4.6 mA over the corners in run R, extracted).
+     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH, with the pin's bondwire) runs from here to the board's VDD pin and carries M1's DC current (3.06 to 4.57 mA over the corners in run AC, extracted).
    * - rfout
      - RF output
      - The follower through Cout (10.8 pF at tt, same block run), for a 50 ohm next stage with up to 0.2 pF beside it, through a 1 nH bondwire. The pad carries 100 fF and the two ESD diodes. No DC path.
@@ -38,6 +38,8 @@ Pins
      - Substrate and RF ground, through three downbonds (0.5 nH and 0.05 ohm together).
 
 The board model (``fixture/lna_board.spice``) is the reference application, with the package and the pad ring in it. Its coils are a lumped L with the series loss that gives Q 10 (Lg, Ls) and Q 8 (Ld) at 2.14 GHz, and the bondwires on rfin, ld and ls are part of them. A board or package whose parts differ must retune Lg for the input match and Ld for the band, and the figures below then no longer hold as they stand. A package with more inductance on vdd and vss moves the decap's series resonance (near 0.8 GHz here) and must be checked for K.
+
+In the benches the die's vss is the simulator's node 0 and the board's ground a net of its own (board_gnd); the sources, the source port and the load return to it, and every RF figure is read at the pins against it.
 
 Operating conditions
 --------------------
@@ -70,7 +72,7 @@ Beyond the four corners, the crossings of process, passives, supply and temperat
 Results
 -------
 
-The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run of commit 20899ea (run R of the design review, 2026-12-25), which ends SIGNOFF PASS. The enable-cycling, compression-point and S22 lines come from runs outside CI and name them. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
+The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run of commit 5479b64 (run AC of the design review, 2026-12-25), which ends SIGNOFF PASS, on the extracted core in its package and pad ring. The enable-cycling, compression-point, two-tone, S22 and S12 lines come from runs outside CI and name them. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
 
 .. list-table::
    :header-rows: 1
@@ -84,85 +86,85 @@ The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run 
      - From
    * - S21, 2.11 to 2.17 GHz
      - at least 11 dB
-     - 13.10 dB
-     - 12.43 dB
+     - 13.83 dB
+     - 12.96 dB
      - slow_cold
      - extracted
    * - S11, 2.11 to 2.17 GHz
      - at most -8 dB (stretch -10 dB)
-     - -24.3 dB
-     - -21.1 dB
-     - slow_cold
+     - -13.1 dB
+     - -11.4 dB
+     - slow
      - extracted
    * - NF, 2.11 to 2.17 GHz
      - at most 4.5 dB
-     - 2.30 dB
-     - 2.69 dB
+     - 2.31 dB
+     - 2.73 dB
      - slow
      - extracted
    * - S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and 85 C
      - at least 11 dB, spread at most 3 dB
      -
-     - 12.18 to 13.59 dB, spread 1.40 dB
+     - 12.61 to 14.41 dB, spread 1.80 dB
      - slow at -40 C, fast at -40 C
      - extracted
    * - Wake-up to within 1 dB, -40 dBm tone
      - at most 300 ns
-     - 102.5 ns
-     - 137.5 ns
+     - 109.3 ns
+     - 144.3 ns
      - slow_cold
      - extracted
    * - Longest wake-up of ten enable cycles
      - at most 300 ns (own row)
      -
-     - 139.0 ns
+     - 151.8 ns at slow_cold, 40 ps step; no figure at fast
      - slow_cold
-     - extracted (run T)
+     - extracted (run AK)
    * - Gain loss at -25 dBm
      - at most 1 dB
-     - 0.19 dB
-     - 0.33 dB
+     - 0.26 dB
+     - 0.43 dB
      - slow_cold
      - extracted
    * - Input 1 dB compression point
      -
-     - -18.5 dBm
+     - -19.7 dBm
      -
      -
-     - extracted (run V)
+     - extracted (run AG)
    * - Power, EN high, no signal
      - at most 14 mW
-     - 11.61 mW
+     - 11.62 mW
      -
      - tt only
      - extracted
    * - Supply current 300 to 400 ns after EN falls
      - at most 10 uA (own row)
      -
-     - 0.92 uA
+     - 3.09 uA at slow_cold; no figure at fast
      - slow_cold
-     - extracted (run T)
+     - extracted (run AK)
    * - Transient gain, -40 dBm tone
      - at least 11 dB
-     - 13.15 dB
-     - 12.50 dB
+     - 13.88 dB
+     - 13.06 dB
      - slow_cold
      - extracted
    * - Rollett K, 0.1 to 10 GHz
      - above 1
-     - 96.8
-     - 92.7
-     - slow
+     - 1.44
+     - 1.32
+     - fast
      - extracted
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
-     - 0.910
-     - 0.928
+     - 0.908
+     - 0.927
      - fast
      - extracted
    * - Supply current after a 10 ms supply ramp
      - at least 1 mA
-     - 9.67 mA
+     - 9.68 mA
      - 6.83 mA
      - slow_cold
      - extracted
@@ -174,7 +176,7 @@ The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run 
      - extracted
    * - Supply current after release from a forced dead state
      - at least 1 mA (own row)
-     - 9.67 mA
+     - 9.68 mA
      - 6.83 mA
      - slow_cold
      - extracted
@@ -186,24 +188,36 @@ The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run 
      - extracted
    * - S22 at 2.14 GHz, 50 ohm load
      -
-     - -7.75 dB
-     - -6.93 dB
+     - -9.50 dB
+     - -9.29 dB
      - fast
-     - extracted (run U)
+     - extracted (run AG)
+   * - S12 at 2.14 GHz
+     -
+     - -24.9 dB
+     - -24.9 dB
+     - fast
+     - extracted (run AG)
    * - Model against transistors, S21 at 2.14 GHz
      - within 0.5 dB
-     - 0.022 dB
-     - 0.030 dB
+     - 0.007 dB
+     - 0.016 dB
      - slow_cold
      - model
    * - IIP3
      - at least -10 dBm at slow (stretch)
-     - -7.3 dBm
-     - -7.7 dBm at slow
+     - -9.8 dBm
+     - -10.45 dBm at slow, missed
      - slow
      - model
+   * - IIP3, two tones at 2.13 and 2.14 GHz, -35 dBm a tone
+     -
+     -
+     - -10.59 dBm at slow
+     - slow
+     - extracted (run AG)
 
-The IP has no output-match row, and S22 at 50 ohm is only -6.9 to -9.3 dB over the corners. A next stage that needs better than that must add its own match. In the band, S21 falls by about 0.25 dB from 2.11 to 2.17 GHz at every corner, because the gain peaks near 2.0 GHz.
+The IP has no output-match row, and S22 at 50 ohm is only -9.3 to -10.6 dB over the corners (run AG). A next stage that needs better than that must add its own match. S12 of about -25 dB at every corner is set by the package: the output current returns through the die's supply, and rfin's pad and ESD diodes sit on that supply. In the band, S21 falls by 0.11 to 0.33 dB from 2.11 to 2.17 GHz over the corners, because the gain peaks near 2.0 GHz.
 
 Curves
 ------
@@ -213,27 +227,27 @@ The curves are drawn by ``doc/curves.py`` from the runs named under each.
 .. image:: sparams_curves.png
    :width: 100%
 
-S21, S11 and NF of the board two-port at the four corners, from ``make touchstone`` on the extracted core (run U, commit 4656fab). The two-port leaves out the next stage's 0.2 pF, so S21 here is about 0.09 dB above the sign-off bench's. The grey bar is the band and the dashed lines are the limits.
+S21, S11 and NF of the board two-port at the four corners, from ``make touchstone`` on the extracted core in its package (run AG, tree of commit 0a177f8). The two-port leaves out the next stage's 0.2 pF, so S21 here is about 0.05 dB above the sign-off bench's. The grey bar is the band and the dashed lines are the limits.
 
 .. image:: wake_curve.png
    :width: 100%
 
-The output at slow_cold after EN rises at 50 ns, from the wake bench of the CI run of commit 709f560 (run P, 10 ps step), which reads 137.7 ns to within 1 dB of the settled level.
+The output at slow_cold after EN rises at 50 ns, from the wake bench of the CI run of commit 5479b64 (run AC, 25 ps step), which reads 144.3 ns to within 1 dB of the settled level. The output reaches half its settled swing 105 ns after the edge, once the reference and the mirror have charged the bias lines.
 
 .. image:: gain_curve.png
    :width: 100%
 
-Gain against input power at tt, from ``make gain_sweep`` on the extracted core (run V). The input 1 dB compression point is -18.5 dBm, and the gain loss at the -25 dBm row is 0.19 dB.
+Gain against input power at tt, from ``make gain_sweep`` on the extracted core in its package (run AG). The input 1 dB compression point is -19.7 dBm (output -6.8 dBm), and the gain loss at the -25 dBm row is 0.25 dB.
 
 .. image:: layout.png
    :width: 100%
 
-The drawn core, rendered by ``layout/plot.py`` from the layout of commit 17d9139.
+The drawn core, rendered by ``layout/plot.py`` from the layout of commit 7a1460d, which later commits have not changed.
 
 Model
 -----
 
-``tsuga_lna/model.py`` is a nodal model of the RF path on its board, for a quick look at a corner and for what the transistors are too slow to give (the intercept). Each device is a small-signal two-port with its drain noise and induced gate noise, each passive is its kit value, and the wiring is the extraction's own capacitance on the RF nets. The model bench takes every parameter from block runs at the same corner (the operating point of each RF block at the bias of the core, each block's AC response, M1's drain current against its gate voltage, and the follower driven at 2.14 GHz), then compares the model's S21 at 2.14 GHz with one run of the whole extracted circuit. ``make model CORNER=slow`` prints the model's gain, S11 and NF across the band and its IIP3.
+``tsuga_lna/model.py`` is a nodal model of the RF path on its board, for a quick look at a corner and for what the transistors are too slow to give (the intercept). Each device is a small-signal two-port with its drain noise and induced gate noise, each passive is its kit value, and the wiring is the extraction's own capacitance on the RF nets. The model bench takes every parameter from runs at the same corner: the operating point of each RF block at the bias of the core, each block's AC response, a DC grid of each of M1 to M4's drain current about its bias, the pad ring's admittance among the die's nets, the reference and the mirror as an admittance across the die's supply, and the decap as a series R and C. The board, the package and the pad ring's passives are read from the fixture itself. It then compares the model's S21 at 2.14 GHz with one run of the whole extracted circuit. ``make model CORNER=slow`` prints the model's gain, S11 and NF across the band and its IIP3.
 
 .. list-table::
    :header-rows: 1
@@ -247,50 +261,52 @@ Model
      - NF error
      - S11 error (reflection)
    * - tt
-     - 13.27 dB
-     - 2.32 dB
-     - -7.3 dBm
-     - 0.022 dB
-     - 0.03 dB
-     - 0.010
+     - 13.95 dB
+     - 2.28 dB
+     - -9.82 dBm
+     - 0.007 dB
+     - 0.009 dB
+     - 0.014
    * - slow
-     - 12.90 dB
-     - 2.71 dB
-     - -7.7 dBm
-     - 0.029 dB
-     - 0.04 dB
-     - 0.010
-   * - slow_cold
-     - 12.66 dB
-     - 1.97 dB
-     - -10.0 dBm
-     - 0.030 dB
-     - 0.03 dB
-     - 0.010
-   * - fast
-     - 13.32 dB
-     - 1.88 dB
-     - -7.1 dBm
+     - 13.44 dB
+     - 2.69 dB
+     - -10.45 dBm
      - 0.015 dB
-     - 0.02 dB
-     - 0.009
+     - 0.009 dB
+     - 0.015
+   * - slow_cold
+     - 13.17 dB
+     - 1.95 dB
+     - -11.88 dBm
+     - 0.016 dB
+     - 0.010 dB
+     - 0.015
+   * - fast
+     - 14.03 dB
+     - 1.84 dB
+     - -9.34 dBm
+     - 0.002 dB
+     - 0.008 dB
+     - 0.013
 
-These are from the model bench of run R, which gave the same figures as ``make model`` at each corner on commit 4155bfe (run Q). The errors are against the whole extracted circuit at 2.14 GHz. The intercept treats M1's drain current and the follower as power series and the rest as linear networks, and sends M1's second-order current back through the network at twice the tone and at the tone spacing, so the source coil's feedback on M1's own distortion is kept. It has been held against the transistors only through the gain loss at -25 dBm (0.17 dB from the model's cubic at slow, 0.21 dB measured).
+These are from the model bench of run AC. The errors are against the whole extracted circuit at 2.14 GHz. For the intercept each of M1 to M4 is a power series in its gate, drain and source voltages, fitted to its DC grid, and the rest of the circuit, package included, is linear. Each device's second-order current is sent through the whole network at twice the tone and at the tone spacing and mixes with the tones again in every device (the nonlinear-current method), so the feedback of the source coil and of the supply on each device's distortion is kept. At slow the model's IIP3 lies 0.14 dB above a transistor two-tone on the extracted core in its package (run AG: -10.59 dBm at -35 dBm a tone, IM3 slope 2.98).
 
 A Touchstone file of the board two-port (S-parameters and the four noise parameters, 0.1 to 10 GHz, transistors on the extracted core) is written by ``make touchstone CORNER=tt`` into ``build/touchstone/``. It is built, never committed.
 
 Area
 ----
 
-The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in run R). The layout note (``doc/layout.rst``) gives the floorplan and the pin positions.
+The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in run AC). The layout note (``doc/layout.rst``) gives the floorplan and the pin positions.
 
 What was not run
 ----------------
 
-- IIP3 comes from the model alone. No two-tone transient was run on the transistors, and the model's cubic is checked against them only through the gain loss at -25 dBm.
+- IIP3 is the model's, held against a transistor two-tone at slow only (run AG: -10.59 dBm at -35 dBm a tone, -10.64 dBm at -30 dBm, IM3 slope 2.98, against the model's -10.45 dBm). The two-tone runs outside CI; the other corners' intercepts are the model's alone.
 - Noise figures come from .noise, the small-signal noise at the operating point. The IP has no clocked part, so no periodic noise applies.
-- The extraction is capacitance only. Wire resistance, the coils' own capacitance and any coupling between the coils are not modelled, and the pads are a 100 fF estimate.
-- There is no ESD protection on the pins and none was simulated.
+- The extraction is capacitance only. Wire resistance, the coils' own capacitance and any coupling between the coils or the bondwires other than the ones listed under Pins are not modelled. The pads are a 100 fF estimate beside the kit's ESD diode models, and no ESD event was simulated: the diodes are in every bench only as the loads and leakage they put on the pins.
+- The package is a lumped model of bondwires and downbonds (values under Pins), not a measured or field-solved package.
 - The IP has no clocked or synthesised logic (the enable buffer is two transistor-level inverters), so there is no OpenROAD flow, timing or logic bench.
-- Mismatch was run at tt with 50 samples (sigma) and at every corner with ten samples (spread). sigma(S21) at -40 C misses the 0.15 dB design target that the spread budget assumed (see ``signoff/pending``); the spread itself is well inside its 3 dB.
-- The enable-cycling, gain-against-power and Touchstone runs are outside CI, made once on the commits named with them.
+- Mismatch was run at tt with 50 samples (sigma, before the package) and at every corner with ten samples (spread). sigma(S21) at -40 C misses the 0.15 dB design target that the spread budget assumed (see ``signoff/pending``); the spread itself is well inside its 3 dB.
+- The enable-cycling, gain-against-power, two-tone and Touchstone runs are outside CI, made once on the commits named with them.
+- The enable cycling through the package ran at a 40 ps step (run AK). At slow_cold it read the wake-up of every cycle (a 40 ps step reads it about 8 ns late); at fast the reader refused the first cycle, whose output still moved by 0.13 dB over its last 200 ns. The bench now steps at 25 ps and has not been run there (``signoff/pending``).
+- The kit's KLayout LVS was run once outside CI (run AA): it keeps the core's end dummies as devices, so it matches only with them added to its netlist (``signoff/pending``). signoff's LVS, which CI runs, passes.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, run O is the CI run on 17d9139, and run R, the CI run on 20899ea, is the one the README and the datasheet cite.
+The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, run O is the CI run on 17d9139, and run R was the CI run on 20899ea. Findings R4-1 to R4-11 come from held-out runs and readings of the plan for the package and the differential version; R4-5, R4-7, R4-8 and R4-10 belong to the differential version and are not in this table yet. Runs W to AK are of the core in its package, extracted, unless marked otherwise, and run AC, the CI run on 5479b64, is the one the README and the datasheet cite.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was read against the specification in independent readings, each workin
    * - DR5
      - medium
      - A dead or never-sleeping IP reads wake_ns = 0 and passes.
-     - The wake run lasts 650 ns with the edge at 50 ns, the settled level must agree over its last two 100 ns windows within 0.1 dB, and the output before the edge must be 20 dB down. The bench prints the supply current with EN low.
-     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run L: off isolation 62.0 to 63.2 dB, EN-low current 2 to 88 nA, wake 80.0 to 137.7 ns. That EN-low current is the operating point before any power-down. After one, the current decays slowly (on the schematic 16 uA 25 ns after EN falls, 3.2 uA at 100 ns), and the enable-cycling run T reads at most 0.92 uA at slow_cold and 0.86 uA at fast over the last 100 ns of each 400 ns EN-low window, against the project's own 10 uA row, with the wake-up of all ten cycles within 139.04 ns (slow_cold) and 80.88 ns (fast).
+     - The wake run lasts 450 ns with the edge at 50 ns (650 ns until run AB), the settled level must agree over its last two 100 ns windows within 0.1 dB, and the output before the edge must be 20 dB down. The bench prints the supply current with EN low.
+     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run L: off isolation 62.0 to 63.2 dB, EN-low current 2 to 88 nA, wake 80.0 to 137.7 ns. That EN-low current is the operating point before any power-down. After one, the current decays slowly (on the schematic 16 uA 25 ns after EN falls, 3.2 uA at 100 ns), and the enable-cycling run T reads at most 0.92 uA at slow_cold and 0.86 uA at fast over the last 100 ns of each 400 ns EN-low window, against the project's own 10 uA row, with the wake-up of all ten cycles within 139.04 ns (slow_cold) and 80.88 ns (fast). Through the package at a 40 ps step (run AK), slow_cold reads at most 3.09 uA and 151.76 ns, and at fast the reader refuses the first cycle as still settling (signoff/pending).
    * - DR6
      - medium
      - At slow_cold node x sits near 0.3 V, so M1 has little room above VDSAT, and MB1 at a higher VDS no longer copies M1.
@@ -106,12 +106,12 @@ The plan was read against the specification in independent readings, each workin
      - medium
      - IIP3 was the model's alone (-7.74 dBm at slow), while a transistor two-tone on the extracted core read -9.01 dBm, so the model was 1.3 dB optimistic.
      - The model took M1's nonlinearity from a sweep of its gate alone and held M2 linear. The source coil swings M1's source by about 40 % of the gate swing, and at this bias the gate term alone is near a zero of its third order, so the body effect and the drain carry most of the distortion. Each of M1 to M4 now has a drain-current series in its gate, drain and source voltages from a DC grid about its bias, and the nonlinear-current method runs them through the whole network with the package. The two-tone bench (make two_tone) runs outside CI.
-     - Run Z at slow, extracted, through the package: model -10.44 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.65 dBm at -30 dBm (IM3 slope 2.98), 0.15 dB apart. On the board without the package the corrected model reads -8.91 dBm against -9.01 dBm (Design failures, "Intercept without M1's source and drain"). The IIP3 stretch row is now missed at slow (signoff/pending).
+     - Run Z at slow, extracted, through the package: model -10.44 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.65 dBm at -30 dBm (IM3 slope 2.98), 0.15 dB apart. On the board without the package the corrected model reads -8.91 dBm against -9.01 dBm (Design failures, "Intercept without M1's source and drain"). Run AG, on the final benches: model -10.45 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.64 dBm at -30 dBm (IM3 slope 2.98), 0.14 dB apart. The IIP3 stretch row is now missed at slow (signoff/pending).
    * - R4-4
      - medium
      - The single-ended spec runs took about 8,300 CPU seconds, about 70 minutes on a 2-core machine, before a differential configuration adds about as much again.
-     - The function bench runs 100 ns instead of 200 ns, and it and the compress bench run at a 25 ps step with trapezoidal integration. The wake bench steps at 40 ps, the start-up bench's ramp at 10 us and its enable step at 2 ns, and the release bench at 2 ns. Each change was compared with the old setting at the same corner (table "CI cost" below). Every analysis now logs its CPU time (ngspice's rusage), so a run's cost can be summed from its logs.
-     - Run X for the comparisons, run AC for the CPU seconds of each bench in CI.
+     - The function bench runs 60 ns instead of 200 ns and the compress runs 60 ns each, both at a 25 ps step with trapezoidal integration. The wake bench steps at 25 ps over 450 ns, the start-up bench's ramp at a 50 us cap and its enable step at 10 ns, and the release bench at 10 ns. In every bench the die's vss is the simulator's node 0 and the board's ground a net of its own, which cut the default solver's cost several-fold on the packaged core. Each change was compared with the old setting at the same corner (tables "CI cost" below). Every analysis now logs its CPU time (ngspice's rusage), so a run's cost can be summed from its logs.
+     - Runs X and AF for the comparisons, runs AE and AC for the CPU seconds of each bench in CI before and after (table "CI cost on the packaged core").
    * - R4-6
      - medium
      - Ls (0.7 nH) was shorter than the one 1 nH bondwire the package would give it, so wT Ls would go from 50 to 71 ohm and S21 would lose about 1.1 dB, and three vss downbonds with their mutual coupling are near 0.5 nH, not 0.3 nH, which moves the decap's series resonance down.
@@ -126,7 +126,7 @@ The plan was read against the specification in independent readings, each workin
      - low
      - The function bench's cut alone left CI near 110 minutes on 2 cores once the differential configuration comes.
      - The compress runs also go to a 25 ps step. With gear integration that step hid most of the gain loss (0.04 against 0.33 dB at slow_cold), so both the compress and the function bench use trapezoidal integration, which reads within 0.03 dB of the old 10 ps gear runs.
-     - Run X: compress at slow_cold 0.309 against 0.333 dB and at tt 0.171 against 0.190 dB. Run AC for the whole CI time.
+     - Run X: compress at slow_cold 0.309 against 0.333 dB and at tt 0.171 against 0.190 dB. Run AC for the whole CI time (table "CI cost on the packaged core").
 
 Package and pad ring
 --------------------
@@ -251,7 +251,87 @@ Run X compared each cheaper bench with its old setting at the same corner, on th
      - 165.7 to 64.7
      -
 
-The power, sparams and stability benches are unchanged. Run W, the whole signoff run of 22fbffd on four cores beside three other workers, spent 1756, 1422, 1483, 1022 and 571 s of wall time in the wake, function, compress, startup and release runs (four corners each) and 652 s in the 84 sparams runs. CI_TOTALS
+The power, sparams and stability benches are unchanged. Run W, the whole signoff run of 22fbffd on four cores beside three other workers, spent 1756, 1422, 1483, 1022 and 571 s of wall time in the wake, function, compress, startup and release runs (four corners each) and 652 s in the 84 sparams runs.
+
+CI cost on the packaged core
+----------------------------
+
+With the package the whole CI run of commit 7a1460d (run AE) took 1481 s, and its spec runs spent about 5,650 CPU s (wake 1801, compress 1080, sparams 965, function 676, release 654, startup 386, power 53, stability 24; the model bench's decks print no CPU time). The default solver was slow on the packaged core, because the die's vss was a node of its own, and the release bench at fast alone took 415 s. Run AF compared each change at one corner; the function and compress windows were read from run AE's waveforms at all four corners. CPU is summed from the run logs as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 9 24 26 12 18
+
+   * - Bench
+     - Corner
+     - Before (run AE)
+     - After (run AF)
+     - CPU s, before to after
+     - Change
+   * - sparams
+     - tt
+     - S21 13.940408 dB at 2.14 GHz, band table as after
+     - 13.940408 dB; S21, S11 and NF at the three frequencies equal to two decimals
+     - 9.4 to 7.5
+     - die's vss as node 0
+   * - sparams
+     - slow, 20 samples
+     - one sample took 100 s of gmin steps
+     - that sample found no operating point; at gmin 1e-11 S21 13.23345 dB as before, all 20 samples (and 20 at slow_cold) converge
+     - 202 for the 21 runs
+     - node 0, gmin 1e-11
+   * - stability
+     - tt
+     - K 1.437825, \|Delta\| 0.908402
+     - the same
+     - 6.2 to 5.1
+     - node 0
+   * - power
+     - tt
+     - 11.622 mW
+     - 11.622 mW
+     - 53.3 to 41.4
+     - node 0
+   * - wake
+     - tt
+     - 109.25 ns
+     - 109.25 ns
+     - 441.0 to 353.5
+     - node 0
+   * - function
+     - tt
+     - 13.8815 dB over 100 ns
+     - 13.8815 dB over 100 ns; windows ending at 60 ns read the four corners' gain within 0.0004 dB
+     - 163.3 to 134.8 (100 ns)
+     - node 0, 60 ns
+   * - compress
+     - tt
+     - 0.2596 dB over 80 ns
+     - 0.2597 dB over 80 ns; windows ending at 60 ns read the four corners' gain loss within 0.001 dB
+     - 279.9 to 233.0 (80 ns)
+     - node 0, 60 ns
+   * - startup
+     - tt
+     - ramp cap 10 us, step cap 2 ns: 9.684952 mA, ratio 1, 0.046068 uA with EN low
+     - 50 us and 10 ns: 9.684952 mA, ratio 1, 0.046069 uA
+     - 94.0 to 36.3
+     - node 0, longer caps
+   * - release
+     - fast
+     - 2 ns: 10.17657 mA released, 1416.658 uA held
+     - node 0: the same at 2 ns (90.4 s) and at 10 ns
+     - 415.3 to 50.3
+     - node 0, 10 ns cap
+   * - model
+     - tt
+     - no value (its operating point failed)
+     - 13.947 dB, 0.0069 dB from the transistors, IIP3 -9.82 dBm
+     -
+     - no solver options
+
+At gmin 1e-11, set in the start-up and release benches after run AH, the decks of run AH's folders read the same currents to six digits at every corner, and the EN-low current at tt 0.046163 uA.
+
+The whole CI run of commit 5479b64 (run AC) took 795 s on eight cores, and its spec runs 3,688 CPU s: wake 1482, sparams 825, compress 719, function 358, release 118, startup 118, power 37 and stability 31 (the model bench's decks print no CPU time; its four runs took 16 to 20 s of wall time each). That is about 31 minutes on two cores, within the 45 asked, and 795 s is within the 15 minutes asked on eight. The spec runs' 552 s of wall time are set by the four wake-up runs (356 to 416 s each), which start after the 84 sparams runs (129 s).
 
 Crossings
 ---------
@@ -384,3 +464,29 @@ Runs
      - ``make gain_sweep CORNER=tt`` on the extracted core, deck of commit a72fcdf (unchanged at 4656fab), 2026-12-25, 5404 s on one thread: gain 13.147 dB at -40 dBm, 12.961 dB at -25 dBm, input P1dB -18.5 dBm
    * - R
      - ``bash .ci/run`` in a fresh clone of commit 20899ea beside ../shared with an empty HOME, 2026-12-25, exit 0 after 1272 s (1052 s in the spec runs of ``signoff/tsuga_lna.toml``, 137 s in its two faults): 166 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2, its layout fault caught) and ``signoff/tsuga_lna.toml`` ends SIGNOFF PASS, with model_agreement 0.015 to 0.030 dB, iip3_slow -7.74 dBm, wake-up 80.19 to 137.54 ns, the spread at 1.40 dB, and the start-up and tank faults caught
+   * - W
+     - ``signoff run signoff/tsuga_lna.toml -j 4`` on commit 22fbffd (the core without its package), 2026-12-25, beside three other workers: SIGNOFF PASS after 2035 s (1769 s of spec runs, 264 s of faults)
+   * - X
+     - Step comparisons on the extracted core of commit 22fbffd, 2026-12-25: scratch copies of the function, compress, wake, startup and release decks with the old and the new settings, ``signoff sim signoff/tsuga_lna.toml B --corner slow_cold --samples 0`` once each (function and compress also at tt and fast)
+   * - Y
+     - ``signoff sim signoff/tsuga_lna.toml sparams --corner C --samples 0`` and the same for stability at the four corners on commit 6a06f93 (merged as e4b80f5), 2026-12-25, then the same with tests/faults/decap_left_out_of_core.patch applied to a copy and the core drawn again ("without"); sparams at slow with ten samples at -40 C (S21 at 2.14 GHz 13.02 to 13.78 dB), wake at slow_cold (144.49 ns) and power (11.622 mW)
+   * - Z
+     - ``signoff sim signoff/tsuga_lna.toml model --corner C --samples 0`` at the four corners and ``make two_tone CORNER=slow`` on commit e4b80f5, 2026-12-25: model S21 within 0.0099, 0.0212, 0.0226 and 0.0036 dB of the transistors at tt, slow, slow_cold and fast, IIP3 -9.80, -10.44, -11.86 and -9.32 dBm
+   * - AA
+     - The kit's antenna deck (``run_drc.py --antenna_only``, one thread) and LVS (``run_lvs.py --run_mode=deep``) on the drawn core of commit 7e10119, once, outside CI, 2026-12-25
+   * - AB
+     - Bench studies on the packaged core of commit b55a872, 2026-12-25: scratch copies of the wake, function, compress, startup, release and power decks with each solver, step and length tried, one ``signoff sim`` each at slow_cold (wake and power also at tt)
+   * - AE
+     - The project's CI run of commit 7a1460d, 2026-12-25 (and ``bash .ci/run`` in a fresh clone of it beside ../shared with an empty HOME): exit 2 after 1481 s, ``signoff/lna_core.toml`` SIGNOFF PASS, ``signoff/tsuga_lna.toml`` SIGNOFF FAIL on model_agreement alone (the model's operating point at tt and slow_cold), every other row met and the three faults caught
+   * - AF
+     - Comparisons of the die's vss as node 0 and the new step settings on the working tree after 7a1460d (committed as 0a177f8 and d1ddc7d), 2026-12-25: ``signoff sim signoff/tsuga_lna.toml B --corner tt --samples 0`` for sparams, stability, power, wake, function, compress, startup and model, release at fast; scratch copies of the startup and release decks with the longer caps; the function and compress windows read from run AE's waveforms; ``signoff sim signoff/tsuga_lna.toml sparams --corner C -j 2`` at slow and slow_cold with their 20 samples
+   * - AG
+     - Outside CI on the tree of commit 0a177f8, 2026-12-25: ``make touchstone CORNER=C`` at the four corners (S22 at 2.14 GHz -9.50, -9.64, -10.57 and -9.29 dB, S12 -24.9 to -25.4 dB), ``make gain_sweep CORNER=tt`` (13.85 dB at -40 dBm, 13.59 dB at -25 dBm, input P1dB -19.67 dBm, about 95 minutes on one thread), ``make two_tone CORNER=slow`` (-10.59 and -10.64 dBm at -35 and -30 dBm a tone, IM3 slope 2.98, 20 minutes) and ``signoff sim signoff/tsuga_lna.toml model --corner slow --samples 0`` (IIP3 -10.45 dBm)
+   * - AH
+     - ``bash .ci/run`` in a fresh clone of commit d1ddc7d beside ../shared with an empty HOME, 2026-12-25: SIGNOFF FAIL on the start-up rows at slow_cold alone (the ramp stopped at rfin's ESD diode, Design failures, "Start-up ramp stopped at an ESD diode"), spec runs 604 s and 3,756 CPU s, faults 83 s; the start-up and release decks were then run at each corner from its run folders with gmin at 1e-11
+   * - AK
+     - ``make -j2 cycling`` (``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast) on the tree of commit 5479b64 with the cycling deck at KLU and a 40 ps step, 2026-12-25, about 65 minutes a corner: slow_cold longest wake-up 151.76 ns (cycle 1), settled levels within 0.011 dB, at most 3.093 uA with EN low; fast no figure (cycle 1 still moved by 0.13 dB over its last 200 ns)
+   * - AC
+     - ``bash .ci/run`` in a fresh clone of commit 5479b64 beside ../shared with an empty HOME, 2026-12-25, with the gain sweep of run AG on one core beside it: exit 0 after 795 s (26 s of installs and tables, 225 tests pass, 66 s for ``signoff/lna_core.toml``, SIGNOFF PASS, and 654 s for ``signoff/tsuga_lna.toml``, SIGNOFF PASS, of which 552 s were spec runs and 101 s its three planted faults, all caught)
+   * - AI
+     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 0 --schematic`` on commit 5479b64, 2026-12-25: S21 over the band 14.39 dB, S11 -10.04 dB, NF 2.14 dB

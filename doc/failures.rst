@@ -364,7 +364,7 @@ The start-up bench ran the 10 ms ramp, a 20 us enable step and the release from 
 Trapezoidal integration for the tone benches
 --------------------------------------------
 
-Gear's damping (above) had kept the function and compression benches at 10 ps. Trapezoidal integration does not damp the tone, and at a 25 ps step it reads the whole-circuit gain within 0.01 dB and the gain loss at -25 dBm within 0.03 dB of the 10 ps gear runs (run X of the design review), where gear at 25 ps read the gain 0.31 dB low and a gain loss of 0.04 dB instead of 0.33 dB. Both benches now use trapezoidal integration at 25 ps, the function bench over 100 ns, which reads the same gain as 200 ns.
+Gear's damping (above) had kept the function and compression benches at 10 ps. Trapezoidal integration does not damp the tone, and at a 25 ps step it reads the whole-circuit gain within 0.01 dB and the gain loss at -25 dBm within 0.03 dB of the 10 ps gear runs (run X of the design review), where gear at 25 ps read the gain 0.31 dB low and a gain loss of 0.04 dB instead of 0.33 dB. Both benches now use trapezoidal integration at 25 ps. The function bench ran 100 ns, which reads the same gain as 200 ns; since run AF it and each compression run last 60 ns (the review table's "CI cost on the packaged core").
 
 Wake-up step on the packaged core
 ---------------------------------
@@ -379,7 +379,7 @@ With the package the die's vss is a node of its own that nearly every device tou
 The die's vss as a node of its own
 ----------------------------------
 
-KLU did not end the solver's cost. The whole CI run of commit 7a1460d took 1481 s, and its spec runs about 5,650 CPU s against the 5,400 s that 45 minutes on two cores allow: one sparams mismatch sample (slow, -40 C) took 100 s of its operating points' gmin steps where the others took 5 to 15 s, and the release bench at fast 415 s, four times the other corners, on the critical path of the run. The die's vss is now the simulator's node 0 and the board's ground a net of its own, board_gnd, to which the benches' sources, the source port and the load return; unit-gain probes give in and out as the pins' voltages against board_gnd, so the figures and files keep their names. With the default solver a trial of the slow sample's deck took 11 s, and the release bench at fast 90 s with the same figures (10.17657 mA released); at tt the band table, K and |Delta|, the currents, the function gain (13.8815 dB) and the gain loss (0.2596 against 0.2597 dB) are unchanged, and the wake, function and compression benches with KLU take 20 % less. Voltages on the die are now read on the die's vss, so the reference voltage that sparams prints moved from 169.09 to 168.82 mV, the drop across the vss bonds.
+KLU did not end the solver's cost. The whole CI run of commit 7a1460d took 1481 s, and its spec runs about 5,650 CPU s against the 5,400 s that 45 minutes on two cores allow: one sparams mismatch sample (slow, -40 C) took 100 s of its operating points' gmin steps where the others took 5 to 15 s, and the release bench at fast 415 s, four times the other corners, on the critical path of the run. The die's vss is now the simulator's node 0 and the board's ground a net of its own, board_gnd, to which the benches' sources, the source port and the load return; unit-gain probes give in and out as the pins' voltages against board_gnd, so the figures and files keep their names. With the default solver a trial of the slow sample's deck took 11 s, and the release bench at fast 90 s with the same figures (10.17657 mA released); at tt the band table, K and \|Delta\|, the currents, the function gain (13.8815 dB) and the gain loss (0.2596 against 0.2597 dB) are unchanged, and the wake, function and compression benches with KLU take 20 % less. Voltages on the die are now read on the die's vss, so the reference voltage that sparams prints moved from 169.09 to 168.82 mV, the drop across the vss bonds.
 
 The new order of the matrix moved one convergence case: the operating point of a mismatch sample (slow, -40 C, sample 1), which had taken 100 s of gmin steps, found no solution at all, every fallback failing. At gmin 1e-11 instead of 1e-12 it converges in 10 s with S21 at 2.14 GHz within 0.0001 dB of the old run, and the 21 runs at slow and at slow_cold all converge, so the sparams bench runs at that gmin (a 1 Tohm shunt on every node also converged, 0.00004 dB off). The release bench at tt then took 106 s where the other corners took 20 to 35 s; at gmin 1e-11 it takes 25 s, and 22 to 35 s at the others, with every current the same to six digits.
 
@@ -435,7 +435,7 @@ Without a decap the die's vdd and vss are held apart only by what sits between t
 Second two-tone level started off its bias
 ------------------------------------------
 
-The two-tone deck first stepped its drive with ``alter`` between two transients. The second transient's initial solution put 0.26 V on vss_die and 0.21 V on ls, with the bonds still carrying the first run's state, so the -30 dBm level was still settling in its window. IM3 moved 2.0 dB when the window ended 10 ns earlier, and the slope read near 4. The reader's settling check stopped it. The deck now uses ``alterparam`` and ``reset`` between the levels, as the compression deck does, and the -30 dBm level moves by 0.002 dB. The gain sweep deck (benches/gain_sweep.sp) still steps its tone with ``alter`` and no reset, and was not rerun through the package.
+The two-tone deck first stepped its drive with ``alter`` between two transients. The second transient's initial solution put 0.26 V on vss_die and 0.21 V on ls, with the bonds still carrying the first run's state, so the -30 dBm level was still settling in its window. IM3 moved 2.0 dB when the window ended 10 ns earlier, and the slope read near 4. The reader's settling check stopped it. The deck now uses ``alterparam`` and ``reset`` between the levels, as the compression deck does, and the -30 dBm level moves by 0.002 dB. The gain sweep deck (benches/gain_sweep.sp) stepped its tone the same way. It now also uses ``alterparam`` and ``reset`` for each power, and in its run through the package (run AG) no gain moves by more than 0.0006 dB across its window.
 
 Drain steps read as one difference
 ----------------------------------
@@ -447,11 +447,15 @@ Model bias point lost at slow_cold
 
 On the extracted core without a decap the model's operating-point deck found no solution at slow_cold (gmin and source stepping both failed, with the ESD diodes named), although the sign-off benches converged. A 1 Tohm shunt on every node with gmin at 1e-11 lets it through at every corner, with and without the stand-in decap, and no bias line moves in its seventh digit.
 
-
 Model operating point after the antenna device
 ----------------------------------------------
 
 The CI run of commit 7a1460d failed its model row at tt and slow_cold: the model's operating point (benches/model/bias.sp) found no solution, with gmin and source stepping and the transient fallback all failing. Its 1 Tohm shunt and gmin of 1e-11, added when the pad ring without the decap would not converge at slow_cold, now failed in that one combination: with either alone, or with neither, it converged at all four corners to the same bias (0.6306038 V on VB1 at tt). The antenna device on en was the change that set it off; without it the same options converged. The options are gone, since with the decap on the die the plain operating point converges at every corner; the model at tt and slow_cold then ran through (gain 13.95 and 13.17 dB, within 0.01 and 0.02 dB of the transistors).
+
+Enable cycling at 40 ps in the package
+--------------------------------------
+
+The cycling bench (outside CI) ran through the package with KLU at its old 40 ps step (run AK). At slow_cold it read every cycle (longest wake-up 151.76 ns, which at 40 ps is about 8 ns late), but at fast the reader refused the first cycle, whose output still moved by 0.13 dB between the last two 100 ns windows of its 400 ns EN-high time. The wake-up bench at 25 ps settles within that at every corner, so the cycling bench now steps at 25 ps as well. That run, about two hours a corner, has not been made, and the cycling rows stay open in signoff/pending.
 
 The kit's antenna and KLayout LVS decks
 =======================================

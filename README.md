@@ -41,6 +41,8 @@ Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, an
 
 The ESD devices are the kit's diodevdd_2kv and diodevss_2kv. The decap on the die keeps the tank's and the follower's return off the vdd bondwire; without it S21 at slow_cold falls to 9.1 dB over the band. The values are given once, in `fixture/lna_board.spice`, with where each comes from.
 
+In a bench of your own, return the sources, the source port and the load to `board_gnd`, the board's ground, and connect them to the pins `in_pin` and `out_pin`. The die's vss is the simulator's node 0, which keeps the solver fast with every device on it, and the fixture's probes `in` and `out` give the pins' voltages against `board_gnd`, as an instrument on the board reads them.
+
 ### Ports
 
 | Cell | Ports | Contents |
@@ -55,29 +57,29 @@ The ESD devices are the kit's diodevdd_2kv and diodevss_2kv. The decap on the di
 
 ## Results
 
-These figures are from the extracted core (capacitance only) in its board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 20899ea (run R of the design review, 2026-12-25), which ends SIGNOFF PASS. Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same circuit, run in an earlier session on the same circuit, whose commit did not land; the circuit went in unchanged as 17d9139. The board's Lg (13.5 nH) is tuned for the drawn core's gate node, so the schematic sits higher in S21 and off the S11 null. The two model rows come from the model bench in the same run, where the model's S21 at 2.14 GHz lies 0.015 to 0.030 dB from the extracted circuit's at the four corners. The datasheet (`doc/datasheet.rst`) has the full table, the curves and the pins.
+These figures are from the extracted core (capacitance only) in its package, pad ring and board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 5479b64 (run AC of the design review, 2026-12-25), which ends SIGNOFF PASS. Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same commit (run AI), through the same package. The board's Lg (13 nH) is tuned for the drawn core's gate node with the pad ring, so the schematic sits higher in S21 and off the S11 null. The two model rows come from the model bench in the same CI run, where the model's S21 at 2.14 GHz lies 0.002 to 0.016 dB from the extracted circuit's at the four corners. The datasheet (`doc/datasheet.rst`) has the full table, the curves and the pins.
 
 | Row | Limit | Worst, extracted | Where | Schematic, tt |
 |---|---|---|---|---|
-| S21 across the band | at least 11 dB | 12.43 dB | slow_cold | 13.88 dB |
-| S11 across the band | at most -8 dB (stretch -10 dB) | -21.1 dB | slow_cold | -10.3 dB |
-| NF across the band | at most 4.5 dB | 2.69 dB | slow | 2.24 dB |
-| S21 at 2.14 GHz, corners, temperatures and mismatch | at least 11 dB, spread within 3 dB | 12.18 to 13.59 dB, spread 1.40 dB | slow at -40 C, fast | |
-| Wake-up to within 1 dB | at most 300 ns | 137.5 ns | slow_cold | |
-| Gain loss at -25 dBm | at most 1 dB | 0.33 dB | slow_cold | |
-| Power at tt, 1.2 V, 27 C | at most 14 mW | 11.61 mW | tt | |
-| Transient gain, -40 dBm tone | at least 11 dB | 13.15 dB at tt, 12.50 dB worst | slow_cold | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 92.7 | slow | |
-| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.928 | fast | |
+| S21 across the band | at least 11 dB | 12.96 dB | slow_cold | 14.39 dB |
+| S11 across the band | at most -8 dB (stretch -10 dB) | -11.44 dB | slow | -10.04 dB |
+| NF across the band | at most 4.5 dB | 2.73 dB | slow | 2.14 dB |
+| S21 at 2.14 GHz, corners, temperatures and mismatch | at least 11 dB, spread within 3 dB | 12.61 to 14.41 dB, spread 1.80 dB | slow at -40 C, fast at -40 C | |
+| Wake-up to within 1 dB | at most 300 ns | 144.3 ns | slow_cold | |
+| Gain loss at -25 dBm | at most 1 dB | 0.43 dB | slow_cold | |
+| Power at tt, 1.2 V, 27 C | at most 14 mW | 11.62 mW | tt | |
+| Transient gain, -40 dBm tone | at least 11 dB | 13.88 dB at tt, 13.06 dB worst | slow_cold | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.32 | fast | |
+| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.927 | fast | |
 | Current after a 10 ms supply ramp | at least 1 mA | 6.83 mA | slow_cold | |
 | Ramp over enable-step current | 0.95 to 1.05 | 1.000 | all | |
 | Current after release from a dead state | at least 1 mA | 6.83 mA | slow_cold | |
 | Current while held in the dead state (the project's own row) | at most 3 mA | 1.42 mA | fast | |
-| S21 of the core alone (`signoff/lna_core.toml`) | at least 11 dB | 12.43 dB | slow_cold | |
-| Model against transistors, S21 at 2.14 GHz | within 0.5 dB | 0.030 dB | slow_cold | |
-| IIP3 from the model (stretch, slow) | at least -10 dBm | -7.74 dBm | slow | |
+| S21 of the core alone (`signoff/lna_core.toml`) | at least 11 dB | 12.96 dB | slow_cold | |
+| Model against transistors, S21 at 2.14 GHz | within 0.5 dB | 0.016 dB | slow_cold | |
+| IIP3 from the model (stretch, slow) | at least -10 dBm | -10.45 dBm, missed | slow | |
 
-The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run R), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run. In 50 mismatch samples at tt on the extracted core (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The stretch IIP3 row is missed through the package: the model reads -10.45 dBm at slow, and a two-tone on the transistors -10.59 dBm (run AG), 0.14 dB apart (`signoff/pending`). The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run AC), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run; `make antenna` finds no violation of the kit's antenna rules. In 50 mismatch samples at tt on the extracted core without the package (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ![lna_core](doc/layout.png)
 
@@ -90,7 +92,7 @@ make sparams CORNER=tt
 make check
 ```
 
-Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, release, power) take the same arguments. `make sparams` ends with a table of S21, S11 and NF at 2.11, 2.14 and 2.17 GHz after the bench's line of figures. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, `make antenna` runs the kit's antenna deck on it (signoff does not run antenna rules) and fails on any violation, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once). `make touchstone CORNER=slow` writes the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz to `build/touchstone/tsuga_lna_slow.s2p`. `make gain_sweep` steps a 2.14 GHz tone from -40 to -5 dBm and prints the gain at each step and the input 1 dB compression point. `make two_tone CORNER=slow` drives two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone and prints IIP3 at each level with the IM3 slope, for holding the model's intercept against the transistors. These four run from `benches/long.toml`, which CI does not run; a cycling run takes well over an hour a corner, the gain sweep about 100 minutes and the two-tone about 20.
+Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, release, power) take the same arguments. `make sparams` ends with a table of S21, S11 and NF at 2.11, 2.14 and 2.17 GHz after the bench's line of figures. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, `make antenna` runs the kit's antenna deck on it (signoff does not run antenna rules) and fails on any violation, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once). `make touchstone CORNER=slow` writes the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz to `build/touchstone/tsuga_lna_slow.s2p`. `make gain_sweep` steps a 2.14 GHz tone from -40 to -5 dBm and prints the gain at each step and the input 1 dB compression point. `make two_tone CORNER=slow` drives two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone and prints IIP3 at each level with the IM3 slope, for holding the model's intercept against the transistors. These four run from `benches/long.toml`, which CI does not run; a cycling run should take about two hours a corner at its 25 ps step (not yet run there, see `signoff/pending`), the gain sweep about 100 minutes and the two-tone about 20.
 
 ## Tools
 
@@ -98,22 +100,22 @@ Benches run on the extracted core, which `make layout` draws first. `make sparam
 |---|---|
 | ngspice 45 with the OSDI models | every simulation |
 | IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | sg13_lv MOS, rppd, cap_cmim, and the PCells of the layout |
-| KLayout (on PATH, with its Python module) | the kit's PCells for `layout/`, the picture |
+| KLayout (on PATH, with its Python module) | the kit's PCells for `layout/`, the picture, the kit's antenna deck (`make antenna`) |
 | Magic and netgen | DRC, LVS and extraction inside signoff |
 | Python 3.11 with venv | measurement code in `tsuga_lna/`; `make venv` installs numpy, scipy, scikit-rf, matplotlib, gdstk, klayout and pytest |
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout and its rule script, then `signoff run` on both configurations) took 1272 s on the 8-core machine on 2026-12-25 (commit 20899ea, run R), 1052 s of it in the spec runs of `signoff/tsuga_lna.toml` and 137 s in its two planted faults. It took 2418 to 2530 s before the wake bench went to a 25 ps step and the release from the dead state got a bench of its own (runs O and P, `doc/failures.rst`).
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule script and antenna deck, then `signoff run` on both configurations) took 795 s on the 8-core machine on 2026-12-25 (commit 5479b64, run AC), with one gain sweep running outside CI beside it: 26 s of installs and tables, 66 s for `signoff/lna_core.toml`, and 654 s for `signoff/tsuga_lna.toml`, of which 552 s were spec runs and 101 s its three planted faults. The spec runs' CPU time summed from their logs is 3,688 s without the model bench's decks, which print none, so about 31 minutes on two cores. The CI run of commit 7a1460d took 1481 s (run AE), before the die's vss became the simulator's node 0 and the tone runs and step caps were cut (`doc/failures.rst`, "CI time").
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `lna_core`; unit arrays repeat one instance line a unit, as no m= goes on a subcircuit |
-| `fixture/` | coil model, board, bench ports |
+| `fixture/` | coil model, board with the package and the pad ring, bench ports, Touchstone ports |
 | `benches/` | the sign-off benches, `model/` with the model's block decks, `crossings.toml` for runs by hand beyond the four corners, `long.toml` for the enable cycling, the Touchstone export and the gain sweep, the gm/ID bench, and `blocks/` with each block's own testbench |
-| `tsuga_lna/` | the behavioural model and its bench, NF, wake-up, cycling, compression, gain sweep, Touchstone and gm/ID code, and the layout rule script |
+| `tsuga_lna/` | the behavioural model and its bench, NF, wake-up, cycling, compression, gain sweep, two-tone, Touchstone and gm/ID code, the layout rule script and the antenna report reader |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest, `cases/`, `faults/` |
 | `layout/` | the layout script of `lna_core`, its PCell maker and the picture's renderer |
