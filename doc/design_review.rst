@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, run O is the CI run on 17d9139, and run R was the CI run on 20899ea. Findings R4-1 to R4-11 come from held-out runs and readings of the plan for the package and the differential version; R4-5, R4-7, R4-8 and R4-10 belong to the differential version and are not in this table yet. Runs W to AK are of the core in its package, extracted, unless marked otherwise, and run AC, the CI run on 5479b64, is the one the README and the datasheet cite.
+The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, run O is the CI run on 17d9139, and run R was the CI run on 20899ea. Findings R4-1 to R4-11 come from held-out runs and readings of the plan for the package and the differential version; R4-5, R4-7, R4-8 and R4-10 belong to the differential version and are not in this table yet. Runs W to AL are of the core in its package, extracted, unless marked otherwise, and run AC, the CI run on 5479b64, is the one the README and the datasheet cite.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +331,7 @@ With the package the whole CI run of commit 7a1460d (run AE) took 1481 s, and it
 
 At gmin 1e-11, set in the start-up and release benches after run AH, the decks of run AH's folders read the same currents to six digits at every corner, and the EN-low current at tt 0.046163 uA.
 
-The whole CI run of commit 5479b64 (run AC) took 795 s on eight cores, and its spec runs 3,688 CPU s: wake 1482, sparams 825, compress 719, function 358, release 118, startup 118, power 37 and stability 31 (the model bench's decks print no CPU time; its four runs took 16 to 20 s of wall time each). That is about 31 minutes on two cores, within the 45 asked, and 795 s is within the 15 minutes asked on eight. The spec runs' 552 s of wall time are set by the four wake-up runs (356 to 416 s each), which start after the 84 sparams runs (129 s).
+The whole CI run of commit 5479b64 (run AC) took 795 s on eight cores, and its spec runs 3,688 CPU s: wake 1482, sparams 825, compress 719, function 358, release 118, startup 118, power 37 and stability 31 (the model bench's decks print no CPU time; its four runs took 16 to 20 s of wall time each). That is about 31 minutes on two cores, within the 45 asked, and 795 s is within the 15 minutes asked on eight. Run AL, on the commit of these documents with nothing else running, took 840 s. The spec runs' 552 s of wall time are set by the four wake-up runs (356 to 416 s each), which start after the 84 sparams runs (129 s).
 
 Crossings
 ---------
@@ -488,5 +488,7 @@ Runs
      - ``make -j2 cycling`` (``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast) on the tree of commit 5479b64 with the cycling deck at KLU and a 40 ps step, 2026-12-25, about 65 minutes a corner: slow_cold longest wake-up 151.76 ns (cycle 1), settled levels within 0.011 dB, at most 3.093 uA with EN low; fast no figure (cycle 1 still moved by 0.13 dB over its last 200 ns)
    * - AC
      - ``bash .ci/run`` in a fresh clone of commit 5479b64 beside ../shared with an empty HOME, 2026-12-25, with the gain sweep of run AG on one core beside it: exit 0 after 795 s (26 s of installs and tables, 225 tests pass, 66 s for ``signoff/lna_core.toml``, SIGNOFF PASS, and 654 s for ``signoff/tsuga_lna.toml``, SIGNOFF PASS, of which 552 s were spec runs and 101 s its three planted faults, all caught)
+   * - AL
+     - ``bash .ci/run`` in a fresh clone of commit 0c4e40e beside ../shared with an empty HOME and nothing else running, 2026-12-25: exit 0 after 840 s (30 s of installs and tables, 225 tests pass, 75 s for ``signoff/lna_core.toml`` and 669 s for ``signoff/tsuga_lna.toml``, of which 554 s were spec runs and 116 s its faults), both SIGNOFF PASS with spec tables equal to run AC's, 3,630 CPU s in the spec runs
    * - AI
      - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 0 --schematic`` on commit 5479b64, 2026-12-25: S21 over the band 14.39 dB, S11 -10.04 dB, NF 2.14 dB

@@ -106,7 +106,7 @@ Benches run on the extracted core, which `make layout` draws first. `make sparam
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule script and antenna deck, then `signoff run` on both configurations) took 795 s on the 8-core machine on 2026-12-25 (commit 5479b64, run AC), with one gain sweep running outside CI beside it: 26 s of installs and tables, 66 s for `signoff/lna_core.toml`, and 654 s for `signoff/tsuga_lna.toml`, of which 552 s were spec runs and 101 s its three planted faults. The spec runs' CPU time summed from their logs is 3,688 s without the model bench's decks, which print none, so about 31 minutes on two cores. The CI run of commit 7a1460d took 1481 s (run AE), before the die's vss became the simulator's node 0 and the tone runs and step caps were cut (`doc/failures.rst`, "CI time").
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule script and antenna deck, then `signoff run` on both configurations) took 795 s on the 8-core machine on 2026-12-25 (commit 5479b64, run AC), with one gain sweep running outside CI beside it: 26 s of installs and tables, 66 s for `signoff/lna_core.toml`, and 654 s for `signoff/tsuga_lna.toml`, of which 552 s were spec runs and 101 s its three planted faults. The spec runs' CPU time summed from their logs is 3,688 s without the model bench's decks, which print none, so about 31 minutes on two cores. A second CI run, of commit 0c4e40e (documents and outside-CI benches changed since 5479b64) with nothing beside it, took 840 s with the same spec tables (run AL), so the run sits about a minute inside the 15 minutes. The CI run of commit 7a1460d took 1481 s (run AE), before the die's vss became the simulator's node 0 and the tone runs and step caps were cut (`doc/failures.rst`, "CI time").
 
 ## Layout of the repository
 
