@@ -217,7 +217,7 @@ The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run 
      - slow
      - extracted (run AG)
 
-The IP has no output-match row, and S22 at 50 ohm is only -9.3 to -10.6 dB over the corners (run AG). A next stage that needs better than that must add its own match. S12 of about -25 dB at every corner is set by the package: the output current returns through the die's supply, and rfin's pad and ESD diodes sit on that supply. In the band, S21 falls by 0.11 to 0.33 dB from 2.11 to 2.17 GHz over the corners, because the gain peaks near 2.0 GHz.
+The IP has no output-match row, and S22 at 50 ohm is only -9.3 to -10.6 dB over the corners (run AG). A next stage that needs better than that must add its own match. S12 is about -25 dB at every corner, against about -60 dB on the core without its package (finding R4-1 of the design review). The likely path is the die's supply, which carries the output current and on which rfin's pad and ESD diodes sit; it was not traced further. In the band, S21 falls by 0.11 to 0.33 dB from 2.11 to 2.17 GHz over the corners, because the gain peaks near 2.0 GHz.
 
 Curves
 ------
