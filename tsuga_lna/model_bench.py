@@ -107,26 +107,27 @@ def read_board(board_path, ports_path):
     core = None
     lines = Path(board_path).read_text().splitlines()
     rename = dict(FIXTURE_NETS, **board_probes(lines, board_path))
+
+    def net(name):
+        return rename.get(name, name)
+
     for number, line in enumerate(lines, start=1):
         fields = line.lower().split()
         if not fields or fields[0].startswith("*") or fields[0][0] == "e":
             continue
         where = f"{board_path}:{number}"
         name, letter = fields[0], fields[0][0]
-        nodes = {"r": (1, 2), "l": (1, 2), "c": (1, 2), "x": tuple(
-            index for index, field in enumerate(fields) if index and "=" not in field)[:-1]}.get(letter, ())
-        for index in nodes:
-            fields[index] = rename.get(fields[index], fields[index])
         if letter in "rlc" and len(fields) == 4:
-            elements.append((name, letter.upper(), fields[1], fields[2], spice_number(fields[3])))
+            elements.append((name, letter.upper(), net(fields[1]), net(fields[2]), spice_number(fields[3])))
         elif letter == "k" and len(fields) == 4:
             couplings.append((fields[1], fields[2], float(fields[3])))
         elif letter == "x":
-            nets = [field for field in fields[1:] if "=" not in field]
-            settings = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-            kind = nets.pop()
+            words = [field for field in fields[1:] if "=" not in field]
+            settings = [field for field in fields[1:] if "=" in field]
+            kind = words.pop()
+            nets = [net(word) for word in words]
             if kind == "coil":
-                coil = read_coil(settings, where)
+                coil = read_coil(dict(field.split("=", 1) for field in settings), where)
                 coils[name] = coil
                 middle = f"{name}.mid"
                 elements.append((f"{name}.l1", "L", nets[0], middle, coil.inductance))
@@ -136,9 +137,7 @@ def read_board(board_path, ports_path):
                     raise MeasurementError(f"{where}: lna_core has {len(CORE_PORTS)} ports, the instance {len(nets)}")
                 core = dict(zip(CORE_PORTS, nets))
             else:
-                original = line.split()
-                pad_devices.append(" ".join(fields[index] if index in nodes else original[index]
-                                            for index in range(len(original))))
+                pad_devices.append(" ".join([line.split()[0], *nets, kind, *settings]))
         else:
             raise MeasurementError(f"{where}: the model cannot read {line.strip()!r}")
     if core is None:
