@@ -27,7 +27,6 @@ XRT2 ld vdd vss rppd w=2u l=4u b=0
 XRT3 ld vdd vss rppd w=2u l=4u b=0
 XRT4 ld vdd vss rppd w=2u l=4u b=0
 XRT5 ld vdd vss rppd w=2u l=4u b=0
-XRT6 ld vdd vss rppd w=2u l=4u b=0
 * six R_ref unit strips in parallel (92 ohm) give R_eff near 74 ohm and a loaded Q near 1.4
 * A dummy strip at each end of the group has its heads and its body on vss (a
 * substrate tie under its foot) and is not entered, like R_ref's: netgen drops a

@@ -1,5 +1,5 @@
 * Supply decoupling on the die, from vdd to vss
-.subckt lna_decap vdd vss
+.subckt lna_decap vdd ret vss
 
 * MIM plates
 * About 20.5 pF, so that the tank and the follower's drain return to vss on the
@@ -8,10 +8,10 @@
 * against 20 pF. The top plates sit on vss and join the buffer's return strap on
 * TopMetal1, and each bottom plate reaches vdd through its own strip. The sizes
 * fill the free space beside that strap.
-XC1 vss n1 cap_cmim w=46u l=70u
-XC2 vss n2 cap_cmim w=46u l=70u
-XC3 vss n3 cap_cmim w=60u l=60u
-XC4 vss n4 cap_cmim w=60u l=60u
+XC1 ret n1 cap_cmim w=46u l=70u
+XC2 ret n2 cap_cmim w=46u l=70u
+XC3 ret n3 cap_cmim w=60u l=60u
+XC4 ret n4 cap_cmim w=60u l=60u
 
 * series loss
 * About 5 ohm in all, each strip scaled to its plate so the four branches share
