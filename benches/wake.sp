@@ -19,9 +19,11 @@ Xload out_pin board_gnd rf_load
 .control
 set wr_singlescale
 set wr_vecnames
+* starting state: EN low, every bias line held off by its switch. At slow_cold the
+* solver reaches it only through its transient fallback; idd_off_ua shows the state.
 op
 .include op_report.ctl
-save v(out) vdd#branch v(xcore.xbias.ksource)
+save v(out) vdd#branch v(xcore.xbias.ksource) v(xcore.vb1) v(xcore.vb3)
 * At 40 ps the packaged core read the wake-up 8 ns later than at 25 ps. The
 * envelope is within 0.001 dB of its final level from 350 ns, so the settled
 * windows end at 450 ns.
@@ -36,7 +38,23 @@ meas tran vref_end avg v(xcore.xbias.ksource) from=400n to=450n
 let vref_90 = 0.9 * vref_end
 meas tran t_ref_90 when v(xcore.xbias.ksource)=vref_90 rise=1
 let ref_90_ns = (t_ref_90 - 50n) * 1e9
-print idd_off_ua ref_90_ns
+
+* bias settling beside the envelope: last time each line is 1% off its end level
+meas tran vb1_end avg v(xcore.vb1) from=400n to=450n
+meas tran vb3_end avg v(xcore.vb3) from=400n to=450n
+let vref_error = abs(v(xcore.xbias.ksource) - vref_end)
+let vb1_error = abs(v(xcore.vb1) - vb1_end)
+let vb3_error = abs(v(xcore.vb3) - vb3_end)
+let vref_band = 0.01 * vref_end
+let vb1_band = 0.01 * vb1_end
+let vb3_band = 0.01 * vb3_end
+meas tran t_vref when vref_error=vref_band fall=last
+meas tran t_vb1 when vb1_error=vb1_band fall=last
+meas tran t_vb3 when vb3_error=vb3_band fall=last
+let ref_settle_ns = (t_vref - 50n) * 1e9
+let vb1_settle_ns = (t_vb1 - 50n) * 1e9
+let vb3_settle_ns = (t_vb3 - 50n) * 1e9
+print idd_off_ua ref_90_ns ref_settle_ns vb1_settle_ns vb3_settle_ns
 wrdata wake.dat v(out)
 .endc
 .end
