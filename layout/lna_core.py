@@ -48,6 +48,17 @@ def netlist_devices():
 DEVICES = netlist_devices()
 
 
+def core_ports():
+    for line in (ROOT / "spice" / "lna_core.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lna_core"]:
+            return words[2:]
+    raise SystemExit("layout: no .subckt lna_core in spice/lna_core.spice")
+
+
+CORE_PORTS = core_ports()
+
+
 def um(text):
     return float(text.rstrip("u"))
 
@@ -822,18 +833,18 @@ def draw_bias_band(sheet, spine):
 
 def draw_supplies_and_pins(sheet, spine, parts, pins, band_top):
     """vss rail along the bottom edge, the returns that meet at the VSS pin, and the pin labels."""
-    m4 = parts["m4"]
-    right = m4.right + 22.0
-    rail = (0.0, 1.0, right, 5.0)
+    rail = (0.0, 1.0, parts["return"][0] - 2.0, 5.0)
     sheet.stack(*rail, "m4", "tm1")
     strap(sheet, *rail, spine["vss"])
     pins["vss"] = ("tm1", spine["vss"] - 3.0, 1.0, spine["vss"] + 3.0, 5.0)
 
-    # the buffer's return on a wide TopMetal1 strap of its own down the right side
+    # the buffer's return on TopMetal1 of its own, left over the spine column and
+    # down onto the pin. It stops 1 um short of M4's bus end, clear of the decap's riser.
     vss = parts["buffer_vss"]
-    sheet.rect("m4", vss[2], vss[1], right, vss[3])
-    sheet.stack(right - 10.0, Y1 - 0.5, right, vss[3], "m4", "tm1")
-    sheet.rect("tm1", right - 10.0, 1.0, right, vss[3])
+    band = (spine["vss"] - WIDE_SPINES["vss"] / 2, Y1 - 4.2, vss[2] - 1.0, vss[3])
+    sheet.stack(vss[0], vss[1], band[2], vss[3], "m4", "tm1")
+    sheet.rect("tm1", *band)
+    sheet.rect("tm1", band[0], 1.0, band[0] + WIDE_SPINES["vss"], band[3])
 
     # XCB's bottom plate to the vss spine, above the vdd rail
     plate = parts["cb_bottom"]
@@ -863,20 +874,24 @@ def draw_supplies_and_pins(sheet, spine, parts, pins, band_top):
     for net, (layer, x0, y0, x1, y1) in pins.items():
         sheet.rect(layer, x0, y0, x1, y1)
         sheet.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
+    missing = set(CORE_PORTS) - set(pins)
+    if missing:
+        raise SystemExit(f"layout: no pin drawn for {sorted(missing)}")
 
 
-# supply decoupling: the decap's plates in the free space either side of the buffer's return strap
+# supply decoupling: the decap's plates in the free space either side of their return strap
 
 def decap_units():
-    """(plate, strip) pairs of lna_decap, or none when lna_core leaves the block out."""
-    instances = [device for (owner, name), device in DEVICES.items()
+    """(plate, strip) pairs of lna_decap and the plates' net, or none when lna_core leaves the block out."""
+    instances = [device["nets"] for (owner, name), device in DEVICES.items()
                  if owner == "lna_core" and device["model"] == "lna_decap"]
     if not instances:
-        return []
-    if [device["nets"] for device in instances] != [["vdd", "vss"]]:
-        raise SystemExit("layout: lna_decap is drawn once, from vdd to vss")
+        return [], None
+    if len(instances) > 1 or instances[0][::2] != ["vdd", "vss"] or instances[0][1] not in ("vss_out", "vss"):
+        raise SystemExit("layout: lna_decap is drawn once, from vdd to vss_out or vss, with its strips on vss")
     strips = {DEVICES["lna_decap", name]["nets"][0]: name for name in devices_of("lna_decap", model="rppd")}
-    return [(plate, strips[DEVICES["lna_decap", plate]["nets"][1]]) for plate in devices_of("lna_decap", model="cap_cmim")]
+    units = [(plate, strips[DEVICES["lna_decap", plate]["nets"][1]]) for plate in devices_of("lna_decap", model="cap_cmim")]
+    return units, instances[0][1]
 
 
 def extent(sheet, layer, x0, x1, y0, y1):
@@ -928,28 +943,35 @@ def decap_bus(sheet, x0, y0, x1, y1, taken):
                 sheet.vias(via, x0 + 0.5, low, x1 - 0.5, high, 0.19, 0.29, 0.06)
 
 
-def draw_decap(sheet, spine, parts):
-    """lna_decap in two columns either side of the buffer's return strap.
+def draw_decap(sheet, spine, parts, pins):
+    """lna_decap in two columns either side of its return strap, and the vss_out pin.
 
     The middle column fills the space right of the spines, between the bias plates and
     the RF rows, and the right column the space under Cout. Every top plate joins the
-    strap (vss) on TopMetal1, which passes over the strips. The columns' vdd buses flank
-    the strap, a bar under it joins them, and a riser on TopMetal1 takes the middle bus
-    over the buffer to the vdd rail beside C_T, where the tank returns.
+    return strap on TopMetal1 over its strip, and the strap runs down over the vdd
+    buses to the vss_out pin on the bottom edge. A bar under the strap joins the buses,
+    and a riser on TopMetal1 takes the middle bus over the buffer to the vdd rail beside
+    C_T, where the tank returns.
+
+    The return stays on TopMetal1 and the top plates, away from every tie: Magic joins
+    all substrate ties into one node, so a tie on vss_out would short it to vss.
     """
-    units = decap_units()
+    # the columns' vdd buses, and the return strap over both with the pin at its foot.
+    # The strap starts 1 um in from the middle bus to clear XCF's top plate.
+    middle = parts["m4"].right + 7.9
+    right = middle + 15.2
+    strap = parts["return"] = (middle + 1.0, right + 3.0)
+    pin = (strap[1] - 6.0, 1.0, strap[1], 5.0)
+    if "vss_out" in CORE_PORTS:
+        pins["vss_out"] = ("tm1", *pin)
+    units, net = decap_units()
     if not units:
         return
 
-    # the buffer's return strap, as draw_supplies_and_pins draws it
-    strap_right = parts["m4"].right + 22.0
-    strap_left = strap_right - 10.0
-    middle = strap_left - 4.1
-    right = strap_right + 1.1
     spines_end = max(spine.values()) + 2.2
-    core_right = max(box[1][0] for box in extent(sheet, "tm1", strap_right, 1e4, 0.0, 1e4))
-    cout = min(box[0][1] for box in extent(sheet, "m5", strap_right, 1e4, 0.0, 1e4))
-    bias_plates = max(box[1][1] for box in extent(sheet, "m5", spines_end, strap_left, 0.0, Y1 - 10.0))
+    core_right = max(box[1][0] for box in extent(sheet, "tm1", right, 1e4, 0.0, 1e4))
+    cout = min(box[0][1] for box in extent(sheet, "m5", right, 1e4, 0.0, 1e4))
+    bias_plates = max(box[1][1] for box in extent(sheet, "m5", spines_end, middle + 4.1, 0.0, Y1 - 10.0))
     columns = [(middle, -1, bias_plates + 1.9, Y1 - 4.6, spines_end),
                (right, 1, 2.0, cout - 1.2, core_right - 0.6)]
 
@@ -973,25 +995,33 @@ def draw_decap(sheet, spine, parts):
     if queue:
         raise SystemExit(f"layout: no room for the decap plates {[plate for plate, _ in queue]}")
 
-    # top plates onto the strap
+    # top plates onto the return strap, the right column's above the pin
     for bus_x, _, _, placed in spans:
         for (x0, y0, x1, y1), _ in placed:
-            if x1 < strap_left:
-                sheet.rect("tm1", x1 - 1.0, y0, strap_left + 0.5, y1)
+            if x1 < middle:
+                sheet.rect("tm1", x1 - 1.0, y0, strap[0] + 1.0, y1)
             else:
-                sheet.rect("tm1", strap_right - 0.5, y0, x0 + 1.0, y1)
+                sheet.rect("tm1", strap[1] - 1.0, max(y0, pin[3] + 2.0), x0 + 1.0, y1)
+    top = max(box[3] for _, _, _, placed in spans for box, _ in placed)
+    if net == "vss_out":
+        sheet.rect("tm1", strap[0], 1.0, strap[1], top)
+    else:
+        # plates on vss: the strap joins the rail's end and leaves the pin on its own
+        sheet.rect("tm1", strap[0] - 2.5, 1.0, strap[0] + 0.5, 5.0)
+        sheet.rect("tm1", strap[0], 1.0, pin[0] - 2.0, top)
+        sheet.rect("tm1", strap[0], pin[3] + 2.0, strap[1], top)
 
     # vdd buses and the bar under the strap. Extraction has no resistance, so they are
     # wide and on four metals, since their ohms would add to the strips' 5 ohm unseen.
     (middle, middle_floor, _, middle_units), (right, right_floor, right_top, right_units) = spans
     bar = (middle_floor - 9.0, middle_floor - 1.0)
-    riser_foot = (middle - 2.3, Y1 - 4.16, strap_left - 1.8, Y1 - 0.56)
+    riser_foot = (middle - 2.3, Y1 - 4.16, middle + 2.3, Y1 - 0.56)
     decap_bus(sheet, middle + 3.0, bar[0], right, bar[1], [])
     decap_bus(sheet, middle, bar[0], middle + 3.0, riser_foot[1], [landing for _, landing in middle_units])
     decap_bus(sheet, right, min(right_floor, bar[0]), right + 3.0, max(right_top, bar[1]),
               [landing for _, landing in right_units])
 
-    # riser: up from the middle bus on TopMetal1, over the buffer's return and src, and
+    # riser: up from the middle bus on TopMetal1, over src, and
     # down onto a Metal4 piece that joins M3's drain bus to the vdd rail
     sheet.stack(*riser_foot, "m2", "tm1")
     head = (middle - 7.0, RAIL_VDD[1] - 6.0, riser_foot[2], RAIL_VDD[1] - 0.5)
@@ -1022,7 +1052,7 @@ def main():
     set_rows(band_top, spine)
     parts = draw_signal_path(sheet, spine)
     pins = draw_tank_and_output(sheet, parts, spine)
-    draw_decap(sheet, spine, parts)
+    draw_decap(sheet, spine, parts, pins)
     draw_supplies_and_pins(sheet, spine, parts, pins, band_top)
     library.add(sheet.cell, *sheet.cell.dependencies(True))
     OUT.mkdir(parents=True, exist_ok=True)
