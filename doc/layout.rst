@@ -15,7 +15,7 @@ The reference current does not go round by the spine column. Short Metal3 risers
 
 The RF rows run across the middle at y = 191 um. M1 (90 fingers, x = 6 to 52 um) has M2 5 um above it, and the two share node x through one Metal2 plate. M1's Metal1 gate bar has a 0.56 um Metal4 strap along its whole length, landed through Metal2 and Metal3 pads every four fingers between the x bars. MB1 has its own row on M1's line 4.5 um to the right, with MB2 above it. The buffer sits right of the spine column, with M4 on the M1 row and M3 above it. The Metal4 VDD rail (y = 204.6 to 207.6 um) runs over the buffer.
 
-Above the rail, the top band holds Cin with R_B beside it, XCB, the six R_T strips (x = 169 to 192 um) and C_T. The two Cout plates are stacked at the right edge (x = 237 to 298 um), with rfout on a TopMetal1 strap along their right side. The VSS rail runs along the bottom edge (y = 1 to 5 um) on Metal4, Metal5 and TopMetal1.
+Above the rail, the top band holds Cin with R_B beside it, XCB, the five R_T strips (x = 169 to 189 um) and C_T. The two Cout plates are stacked at the right edge (x = 237 to 298 um), with rfout on a TopMetal1 strap along their right side. The VSS rail runs along the bottom edge (y = 1 to 5 um, x = 0 to 215.8 um) on Metal4, Metal5 and TopMetal1.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Above the rail, the top band holds Cin with R_B beside it, XCB, the six R_T stri
      - left
    * - ld
      - TopMetal1
-     - x 196.0 to 200.0, y 270.6 to 272.6
+     - x 193.0 to 197.0, y 270.6 to 272.6
      - top, from C_T's top plate
    * - rfout
      - TopMetal1
@@ -52,22 +52,30 @@ Above the rail, the top band holds Cin with R_B beside it, XCB, the six R_T stri
      - TopMetal1
      - x 110.0 to 116.0, y 1.0 to 5.0
      - bottom, under the vss spine
+   * - vss_out
+     - TopMetal1
+     - x 229.0 to 235.0, y 1.0 to 5.0
+     - bottom, foot of the decap's return strap
 
 Matching
 --------
 
 The reference's 8 units of 1x and 256 of Kx (each w = 2 um, L = 0.13 um, one finger) share one common-centroid array of four rows with 66 units each, at a 1.1 um pitch. The 1x units are units 13 and 52 (counted from 0) of the outer rows and 23 and 42 of the inner rows, so their centroid lies on the array's centre in both directions. Every row ends in a dummy unit with all its terminals on vss, has a substrate tie in the middle and at both ends, and has one common gate bar.
 
-MB1's 15 units are drawn in their own row beside M1's fingers, in the same orientation and with the gate bar on the same side, plus one dummy at each end. Their sources go to a bus of their own, stacked up to TopMetal1, and a 10 um TopMetal1 strap takes it straight down to the VSS rail. M4's return has its own 10 um TopMetal1 strap down the right side, and the bias band returns through the vss spine and the vss riser. The riser lands on the rail at its left end, so about 0.5 mA of the reference's current shares the rail with MB1's return from x = 67 um to the pin (0.14 ohm). That moves MB1's source by about 0.07 mV, which is below 0.1 % of M1's current.
+MB1's 15 units are drawn in their own row beside M1's fingers, in the same orientation and with the gate bar on the same side, plus one dummy at each end. Their sources go to a bus of their own, stacked up to TopMetal1, and a 10 um TopMetal1 strap takes it straight down to the VSS rail. M4's return has TopMetal1 of its own, a 5.9 um band from its source bus left over the spine column and then a 10 um strap over the vss spine straight down onto the VSS pin. The bias band returns through the vss spine and the vss riser. The riser lands on the rail at its left end, so about 0.5 mA of the reference's current shares the rail with MB1's return from x = 67 um to the pin (0.14 ohm). That moves MB1's source by about 0.07 mV, which is below 0.1 % of M1's current.
 
-R_T (six strips at the tank) and R_ref (five strips at the reference) are the same unit rppd strip, 2 um by 4 um, drawn upright at a 3 um pitch in the same orientation. Each group has a dummy strip at each end, tied to vss through a substrate tie under its foot. The ld bar covers only the six real strips' heads and crosses the left R_T dummy on Metal2.
+R_T (five strips at the tank) and R_ref (five strips at the reference) are the same unit rppd strip, 2 um by 4 um, drawn upright at a 3 um pitch in the same orientation. Each group has a dummy strip at each end, tied to vss through a substrate tie under its foot. The ld bar covers only the five real strips' heads and crosses the left R_T dummy on Metal2.
 
 Supply decap
 ------------
 
-lna_decap's four MIM plates fill the free space either side of the buffer's return strap, two 46 um by 70 um plates in the middle column (x = 165.8 to 211.8 um, y = 42.5 to 185.5 um) and two 60 um by 60 um plates under Cout (x = 240 to 300 um, y = 2 to 125 um). Their top plates sit on vss and join the strap on TopMetal1, which passes over the strips. Each bottom plate reaches vdd through its own rppd strip (1 um long, 15.5 um and 17.5 um wide, about 5 ohm for the block), laid across between the plate and a vdd bus. The two buses run on Metal2 to Metal5 beside the strap, a bar under the strap joins them, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. The core's outline did not change.
+lna_decap's four MIM plates fill the free space either side of their return strap, two 46 um by 70 um plates in the middle column (x = 165.8 to 211.8 um, y = 42.5 to 185.5 um) and two 60 um by 60 um plates under Cout (x = 240 to 300 um, y = 2 to 125 um). Each bottom plate reaches vdd through its own rppd strip (1 um long, 15.5 um and 17.5 um wide, about 5 ohm for the block), laid across between the plate and a vdd bus. The two buses run on Metal2 to Metal5 either side of the strap, a bar under the strap joins them, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. The core's outline did not change.
 
-Estimated from the drawn widths (the extraction has no resistance), the route adds 0.7 ohm from the vdd pin to the nearest strip and 1.9 ohm to the farthest, and about 0.5 ohm on the vss side through the strap and the rail, so the decap's loss is nearer 6 ohm than the strips' 5 ohm. By the slope measured on the strips, that ohm costs about 0.08 dB of S21 and adds about 0.035 to K at fast.
+The top plates sit on vss_out, the decap's own return, which the board bonds with three downbonds of its own. Their TopMetal1 bridges pass over the strips onto the return strap (TopMetal1, x = 217.8 to 235.0 um, y = 1 to 185.2 um), which lies over the two vdd buses and ends in the vss_out pin on the bottom edge. The output current then comes back from the board through vss_out and the decap to M3's drain, and does not cross the die's vss, on which rfin's pad ring and M1 stand. vss_out is TopMetal1 and the top plates only. It must never reach a substrate tie, well tie or MOS bulk, because the kit's extraction joins every substrate tie into one node, and a tie on vss_out would short it to vss in extraction and LVS. On the extracted core at slow_cold through the package, S12 in the band is -43.7 dB at most, against -31.5 dB with the plates drawn on vss (a scratch copy with lna_core's decap line changed, and the stability bench's deck with an S12 measure added, run outside signoff).
+
+The strap follows lna_core's decap line. When the line puts the return on vss, the strap joins the rail's end and stops 2 um short of the pin, which stays as a TopMetal1 box on its own. When lna_core has no decap line, only the pin is drawn. LVS matches both cases, with vss_out a port that no device uses.
+
+The return side was solved as a TopMetal1 sheet (18 mohm per square) on a 0.25 um grid of the drawn shapes, with the pin at 0 V and the current drawn evenly over each MIM. From the pin it is 0.025 ohm to the lower right plate, 0.055 ohm to the upper right, 0.045 ohm to the lower middle and 0.078 ohm to the upper middle plate, each on its own. With all four plates in use, each drawing current in proportion to its area, it adds 0.036 ohm in series with the decap. The vdd side is unchanged from the earlier estimate from the drawn widths, 0.7 ohm from the vdd pin to the nearest strip and 1.9 ohm to the farthest. The vss side of the earlier drawing, through the buffer's strap and the rail, was about 0.5 ohm, so the decap's loss now sits that much closer to the strips' 5 ohm. By the slope measured on the strips, each ohm costs about 0.08 dB of S21 and adds about 0.035 to K at fast.
 
 Antenna device
 --------------
@@ -96,13 +104,13 @@ A bus or bar that picks up current along its length is replaced by its effective
      - It adds to R_ref in the constant-gm loop, so it moves the reference current that the mirror copies. Measured on the earlier four-strip R_ref of 333 ohm (see below), against 394 ohm now.
    * - M3's gate bar
      - 6.3 ohm
-     - The 0.36 um Metal1 bar is fed from one end and sits in series with the follower's gate at the 74 ohm tank.
+     - The 0.36 um Metal1 bar is fed from one end and sits in series with the follower's gate at the tank.
    * - buffer return
-     - 1.7 ohm
-     - M4's sources sit 6.3 mV above the pin, which takes up to about 5 % off M4's current against its replica (gm/ID 8.3).
+     - 0.54 ohm
+     - M4's sources sit about 2 mV above the pin, which takes under 2 % off M4's current against its replica (gm/ID 8.3). This is the TopMetal1 band and strap alone, solved as a sheet like the decap's return. The earlier return, on Metal4 to a strap between the decap columns and along the rail, was 1.7 ohm.
    * - VDD
      - 0.28 ohm to C_T, 1.5 ohm to R_T
-     - The rail from C_T's foot to the pin is in the tank's LC loop, and the R_T end adds 1.5 ohm to R_T's 92 ohm.
+     - The rail from C_T's foot to the pin is in the tank's LC loop, and the R_T end adds 1.5 ohm to R_T's five strips (about 110 ohm).
    * - MB1 return
      - 0.49 ohm
      - MB1 shares no return with M4 and the bias band, because 3.8 mA through 1 ohm would shift M1's current by 3.6 %.
@@ -145,3 +153,5 @@ Area
 ----
 
 ``signoff run signoff/lna_core.toml`` on commit db66498 (signoff 1.6c, 2026-12-24), and again in the CI run of commit 17d9139 (run O of the design review), passes DRC, LVS, extraction and core_s21, and gives lna_core.area_um2 = 82636, the 304.3 um by 271.6 um bounding box. The risers and wider tracks made the bias band about 2 um taller than in the first drawing.
+
+On the drawing with the vss_out pin and five R_T strips, ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction, core_s21 (12.34 dB at slow_cold) and its planted fault, with the same area. ``make rules`` and ``make antenna`` pass on that drawing too.
