@@ -1,6 +1,6 @@
-* operating point beside every figure; run right after op
-* Everything here is read from nets and board parts, so it holds on the extracted core.
-* Die voltages are on the die's vss, node 0.
+* Operating point beside every figure, run right after op
+
+* nets and board parts only
 let idd_op_ma = -i(vdd) * 1000
 let m1_id_ma = i(l.xls.l1) * 1000
 let m1_vds = v(xcore.x) - v(ls)

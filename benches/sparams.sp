@@ -1,15 +1,15 @@
 * tsuga-lna small signal: S21, S11 and NF across the band
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-* gmin at 1e-11: with the die's vss as node 0 the operating point of one mismatch
-* sample (slow, -40 C, sample 1) found no solution at the default 1e-12, with every
-* fallback failing; at 1e-11 it converges with S21 unchanged to 0.0001 dB
+* gmin 1e-11, because one mismatch sample's operating point (slow, -40 C) fails at 1e-12
 .options gmin=1e-11
 
+* supply and enable
 Vdd vdd board_gnd {vdd}
 Ven en_drive board_gnd {vdd}
 Ren en_drive en 1k
 
+* source, board and load
 Vsource emf board_gnd dc 0 ac 1
 Xsource emf in_pin rf_source
 .include ../fixture/lna_board.spice
@@ -19,12 +19,14 @@ Xload out_pin board_gnd rf_load
 * no save list, because .noise drops its per-device vectors under one
 set wr_singlescale
 set wr_vecnames
+* operating point
 op
 .include op_report.ctl
+* reference voltage
 let vref_mv = v(xcore.xbias.ksource) * 1000
 print vref_mv
 
-* S-parameters from the 1 V EMF, with port 2 in its 50 ohm load
+* S-parameters, port 2 loaded
 ac lin 3 2.11e9 2.17e9
 let s21_db = db(2 * v(out))
 let s11_db = db(2 * v(in) - 1)
@@ -36,6 +38,7 @@ let s11_2p14_db = s11_db[1]
 let s11_2p17_db = s11_db[2]
 let s21_min_db = vecmin(s21_db)
 let s11_max_db = vecmax(s11_db)
+* input network gain
 let a_in = mag(v(xcore.xinput.g) - v(ls))
 let a_in_2p14 = a_in[1]
 print s21_2p11_db s21_2p14_db s21_2p17_db s21_min_db
@@ -43,13 +46,14 @@ print s11_2p11_db s11_2p14_db s11_2p17_db s11_max_db
 print a_in_2p14
 wrdata gain.dat v(out) v(in)
 
-* NF from the amplifier's own noise; post adds the source at 290 K
+* amplifier's own output noise
 noise v(out) Vsource lin 3 2.11e9 2.17e9 1
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
 
-* shares of the amplifier's own output noise at 2.14 GHz: the board's coil
-* losses, and the core as the rest (its devices are renumbered once extracted)
+* noise shares at 2.14 GHz
+* the board's coil losses, and the core as the rest, since its devices are renumbered
+* once extracted
 let total = onoise_spectrum[1]^2
 let noise_share_lg = onoise_r.xlg.r1[1]^2 / total
 let noise_share_ls = onoise_r.xls.r1[1]^2 / total

@@ -2,9 +2,7 @@
 .subckt lna_bias enb iref pbias vdd vss
 
 * 1x device
-* gm/ID 9.6, 24.5 uA/um at L 0.13 (nmos_l0p13), the M1 unit at 50 uA. The
-* array is drawn with two of these in each of its four rows, so the count stays
-* at eight; their threshold mismatch is about half of the S21 variance at -40 C.
+* the M1 unit at 50 uA (gm/ID 9.6, nmos_l0p13), two in each row of the array
 XN1_1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XN1_2 nbias nbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XN1_3 nbias nbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -14,11 +12,8 @@ XN1_6 nbias nbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XN1_7 nbias nbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XN1_8 nbias nbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* Kx device, K = 32
-* gm/ID 24, 0.78 uA/um at L 0.13 (nmos_l0p13), weak inversion. Going from 16 to
-* 32 raises vref from 144 to 169 mV at tt for the same unit current, so the 1x
-* units' threshold mismatch moves the current less (sigma(vref) 2.7 to 2.1 % at
-* -40 C). A longer array no longer fits left of the spines.
+* Kx device
+* beta ratio B = 32, weak inversion at 0.78 uA/um (gm/ID 24, nmos_l0p13)
 XN2_001 kdrain nbias ksource vss sg13_lv_nmos w=2u l=0.13u ng=1
 XN2_002 kdrain nbias ksource vss sg13_lv_nmos w=2u l=0.13u ng=1
 XN2_003 kdrain nbias ksource vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -277,27 +272,22 @@ XN2_255 kdrain nbias ksource vss sg13_lv_nmos w=2u l=0.13u ng=1
 XN2_256 kdrain nbias ksource vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Kx cascode
-* Holds the Kx drain near 0.3 V whatever VDD does. At L 0.13 (gm/gds 17) that
-* drain still moved 20 mV over the supply range, so L is 1 (gm/gds 33).
-* gm/ID 10, 5.4 uA/um at L 1 (nmos_l1), close enough to the density of its gate
-* diode that the two drift together with temperature; at 1.4 uA/um the Kx drain
-* rose 90 mV at slow and left the cascode in triode.
+* L 1 for gm/gds 33, at 5.4 uA/um (gm/ID 10) so it tracks its gate diode over temperature
 XNK pbias vcasn kdrain vss sg13_lv_nmos w=100u l=1u ng=10
 
-* R_ref
-* Two strips in series with a parallel pair, beside a fifth (0.71 strips, about
-* 390 ohm at tt), give the 50 uA unit with K = 32 and the Kx drain held by its cascode.
+* reference resistor R_ref
+* 0.71 strips, about 390 ohm at tt, for the 50 uA unit at B = 32
 XR1_1 ksource rtap1 vss rppd w=2u l=4u b=0
 XR1_2 rtap1 rtap2 vss rppd w=2u l=4u b=0
 XR1_3 rtap2 vss vss rppd w=2u l=4u b=0
 XR1_4 rtap2 vss vss rppd w=2u l=4u b=0
 XR1_5 ksource vss vss rppd w=2u l=4u b=0
 
-* PMOS mirror and output
-* gm/ID 12, 1.7 uA/um at L 0.5 (pmos_l0p5), units of 30 um; the low VSG leaves
-* the Kx cascode room at slow. The units are separate instances because the kit
-* draws L once a device, and 2 nm on one 0.5 um device was 0.4 % of current.
-* The output has 15 units for the 15 of MB1.
+* PMOS mirror
+* gm/ID 12 at 1.7 uA/um (pmos_l0p5). Every unit is an instance of its own, because
+* the kit draws L once a device and 2 nm there was 0.4 % of current.
+
+* 1x branch
 XP1M_1 n1 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP1M_2 n1 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP1M_3 n1 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
@@ -306,6 +296,8 @@ XP1M_5 n1 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP1M_6 n1 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP1M_7 n1 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP1M_8 n1 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
+
+* Kx branch diode
 XP2M_1 pbias pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP2M_2 pbias pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP2M_3 pbias pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
@@ -314,6 +306,8 @@ XP2M_5 pbias pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP2M_6 pbias pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP2M_7 pbias pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP2M_8 pbias pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
+
+* output, fifteen units for MB1
 XP3M_1 n3 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP3M_2 n3 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP3M_3 n3 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
@@ -331,65 +325,51 @@ XP3M_14 n3 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XP3M_15 n3 pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 
 * PMOS cascodes
-* The output and 1x drains follow VDD one for one, which alone moved the
-* current by 3 % over the supply range. gm/ID 12, 3 uA/um at L 0.26 (pmos_l0p26).
-* The Kx side is a plain diode: cascoded as well (its gate on the cascode drain),
-* it left .op without a solution at several corners. XP1M and XP3M then sit at
-* 0.25 V of VDS against the diode's 0.5 V and carry about 3 % less, a fixed
-* ratio that R_ref absorbs. XP3 is the reference's output device.
+* gm/ID 12 at 3 uA/um (pmos_l0p26). The Kx side stays a plain diode, so XP1M and XP3M
+* sit at 0.25 V of VDS against its 0.5 V and carry about 3 % less, which R_ref absorbs.
 XP1 nbias pcasp n1 vdd sg13_lv_pmos w=140u l=0.26u ng=28
 XP3 iref pcasp n3 vdd sg13_lv_pmos w=262.5u l=0.26u ng=60
 
 * PMOS cascode gate
-* gm/ID 4.5, 20 uA/um at L 0.5 (pmos_l0p5), about 0.25 V of VDS for the mirror
+* about 0.25 V of VDS for the mirror (gm/ID 4.5 at 20 uA/um, pmos_l0p5)
 XPG pcasp pcasp vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1
-* About 25 uA. Long, because a unit at L 0.13 with its drain on pcasp followed
-* VDD and moved the mirror VDS by 38 mV over the supply range.
+* about 25 uA, long so that pcasp does not follow VDD
 XNG pcasp nbias vss vss sg13_lv_nmos w=1.5u l=2u ng=1
 
 * Kx cascode gate
-* One PMOS unit behind its cascode, 50 uA. Half of that left vcasn 40 ns late at
-* slow_cold after XNK's gate capacitance dragged it down at the start.
+* one PMOS unit behind its cascode, 50 uA, so that vcasn is not late at wake-up
 XPK nk pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XPKC vcasn pcasp nk vdd sg13_lv_pmos w=17.5u l=0.26u ng=4
-* gm/ID 6, 17 uA/um at L 1 (nmos_l1). One 1.5 um by 0.13 um diode moved the
-* Kx drain by its own 9 mV of mismatch, worth 0.8 % of current. At L 2 its
-* temperature drift put the Kx cascode into triode at slow.
-* Its foot switch XNF closes only once nbias rises, so the diode does not pull
-* the parked gate down before the reference conducts; a few hundred ohm in
-* operation.
+* gate diode and foot switch
+* gm/ID 6 at 17 uA/um (nmos_l1). XNF closes only once nbias rises, so the diode
+* cannot pull the parked gate down before the reference conducts.
 XNKD vcasn vcasn kfoot vss sg13_lv_nmos w=1.5u l=1u ng=1
 XNF kfoot nbias vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* Start-up
-* While kick is high, XS1 pulls the two gate lines together, XS7 pulls pbias
-* down, XS5 pulls the PMOS cascode gate down and XS6 lifts the Kx cascode gate,
-* so the loop has no zero-current solution. XS1 alone was too weak at
-* slow_cold, where its source sits on nbias. XS2 (one unit finger, 50 uA) holds
-* kick low against the 3 to 6 uA of the long XS3 once the reference runs.
-* gm/ID 3, 250 uA/um at L 0.13 (nmos_l0p13) with kick near VDD, a strong kick
+* Start-up kick
+* While kick is high, these pull the gate lines and the cascode gates out of the
+* zero-current state. At minimum size they draw 250 uA/um with kick near VDD.
 XS1 pbias kick nbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS7 pbias kick vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS5 pcasp kick vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS6 vdd kick vcasn vss sg13_lv_nmos w=1u l=0.13u ng=1
-* the M1 unit, gm/ID 9.6 at 24.5 uA/um (nmos_l0p13)
+* kick hold, one M1 unit
 XS2 kick nbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* gm/ID 1.8, 26 uA/um at L 1 (pmos_l1), scaled to L 4 for about 4 uA: the
-* drawn kick line and gate lines carry some 80, 260 and 290 fF, which 1.7 uA
-* (L 10) charged too slowly for the wake-up row at slow_cold
+* kick pull-up
+* about 4 uA at L 4 (gm/ID 1.8, pmos_l1), enough for the drawn lines' 80 to 290 fF
 XS3 kick enb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
-* minimum logic size, only discharges kick
+* kick discharge
 XS4 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Enable
-* local inverter, logic size, drives XD2 and XD3
+* Enable inverter
 XE1 enlocal enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XE2 enlocal enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* triode switches, a few hundred ohm against the 266 NMOS and 34 PMOS gates
+* off switches
 XD1 nbias enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XD2 pbias enlocal vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* The Kx cascode gate (about 0.8 pF) is parked at VDD while EN is low. Charged
-* from its 50 uA branch it held the start back by 40 ns at slow_cold.
+* Kx cascode gate park
+* The gate's 0.8 pF sits at VDD while EN is low, so that it is not charged from
+* its own branch at wake-up.
 XD3 vcasn enlocal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .ends lna_bias

@@ -1,4 +1,4 @@
-* tsuga-lna core: the five blocks wired; layout/lna_core.py draws this wiring
+* tsuga-lna core, the six blocks wired as layout/lna_core.py draws them
 .subckt lna_core rfin ls ld rfout en vdd vss vss_out
 Xinput rfin vb1 ls x vss lna_input
 Xcascode x vb2 ld vdd vss lna_cascode

@@ -16,14 +16,14 @@ Ven enpin 0 {vsup}
 .endif
 Ren enpin en 1k
 
-* Blocks
+* reference and mirror
 XB enb ibias pbias vdd 0 lna_bias
 Vsense ibias iref 0
 XM en iref pbias vb1 vb2 vb3 enb vdd 0 lna_mirror
 
-* Forced zero state, released at 100 ns
-* nbias is reached by its flattened name (xb.nbias), pbias is a port of lna_bias
-* and sits on this deck's own pbias net.
+* forced zero state
+* nbias is reached by its flattened name (xb.nbias), while pbias, a port of
+* lna_bias, sits on this deck's own pbias net.
 .if (mode == 3)
 Vhold hold 0 pwl(0 1 100n 1 100.1n 0)
 Snbias xb.nbias 0 hold 0 sw_hold
@@ -32,8 +32,8 @@ Spbias pbias vdd hold 0 sw_hold
 .endif
 
 * M1 and M2 stand-ins
-* M1 behind R_B and Cin plus Cg, its source on vss, so the ratio error is the
-* mirror's own; M2 with the 3.4 pF gate bypass, its drain through Ld's 5 ohm
+* M1 sits behind R_B and Cin plus Cg with its source on vss, so the ratio error is
+* the mirror's own. M2 has the 3.4 pF gate bypass and its drain behind Ld's 5 ohm.
 XRB vb1 g 0 rppd w=1u l=38u b=0
 Cg g 0 2.3p
 XM1 m1d g 0 0 sg13_lv_nmos w=180u l=0.13u ng=90

@@ -1,9 +1,9 @@
 * Block bench for lna_bias and lna_mirror, one corner a run (ngspice -D corner=slow_cold)
-* Each step writes bias_corner.inc into the working folder and loads bias_circuit.sp
-* with it, so run from a scratch folder, one corner a folder.
-* -D process (tt, ss, ff), passives (typ, wcs, bcs), supply and temperature override
-* the corner's own (-D corner=slow -D passives=bcs).
+* Each step writes bias_corner.inc into the working folder, so run it from a scratch
+* folder, one corner a folder. -D process (tt, ss, ff), passives (typ, wcs, bcs), supply
+* and temperature override the corner's own.
 .control
+* threads and default corner
 set num_threads = 1
 set noinit
 if $?corner
@@ -11,7 +11,7 @@ else
   set corner = tt
 end
 
-* Corner table
+* corner table
 set mos = mos_tt
 set res = res_typ
 set cap = cap_typ
@@ -42,7 +42,7 @@ if $match = 0
   set tempc = -40
 end
 
-* Choices from the command line, over the corner's own
+* command-line overrides
 if $?process
   set mos = mos_$process
 end
@@ -59,7 +59,7 @@ end
 
 echo corner = $corner, $mos, $res, $cap, $vsup V, $tempc C
 
-* Operating point, EN high, no nodeset
+* operating point, EN high
 echo ".lib cornerMOSlv.lib $mos" > bias_corner.inc
 echo ".lib cornerRES.lib $res" >> bias_corner.inc
 echo ".lib cornerCAP.lib $cap" >> bias_corner.inc
@@ -84,7 +84,7 @@ print unit_id unit_gm iref_op rref_v v(xb.vcasn) v(xb.pcasp)
 print kx_vds kx_vdsat kx_cascode_vds kx_cascode_vdsat
 print out_vds out_vdsat out_cascode_vds out_cascode_vdsat
 
-* M1 has 90 unit fingers and MB1 15 units
+* cascode and M1 mirror
 let m1_id = i(vm1)
 let mb1_id = iref_op / 15
 let ratio_error = 100 * ((m1_id / 90) / mb1_id - 1)
@@ -101,6 +101,7 @@ print v(vb1) v(vb2) vb2_drop v(xm.xlevel) v(x) v(xm.xrep) xrep_error_mv
 print m1_id mb1_id ratio_error
 print m1_vds m1_vdsat m2_vds m2_vdsat mb2_vds mb2_vdsat
 
+* M4 replica
 let m4_id = i(vm4)
 let replica_id = @n.xm.xn4_1.nsg13_lv_nmos[ids]
 let replica_error = 100 * (m4_id / (64 * replica_id) - 1)
@@ -112,13 +113,14 @@ echo "M4 replica figures"
 print v(vb3) m4_id replica_id replica_error m4_vds replica_vds
 print m3_replica_vds m3_replica_vdsat
 
+* supply current and start-up
 let idd_op = -i(vdd)
 let power_mw = idd_op * $vsup * 1000
 let kick_id = @n.xb.xs1.nsg13_lv_nmos[ids]
 let pullup_id = -@n.xb.xs3.nsg13_lv_pmos[ids]
 print idd_op power_mw kick_id pullup_id
 
-* Supply rejection, 1.08 to 1.32 V at this corner's process and temperature
+* supply rejection over VDD
 dc vdd 1.08 1.32 0.12
 let iref_dc = i(vsense)
 let iref_low_pct = 100 * (iref_dc[0] / iref_dc[1] - 1)
@@ -173,7 +175,7 @@ let enb_delay = t_enb - 100n
 echo "step figures, times from the EN pin edge"
 print idd_off enb_delay iref_90 settle_iref settle_vb1 settle_vb2 settle_vb3 settle_m1 drift
 
-* Release from forced zero at 100 ns, EN high
+* release from forced zero
 echo ".lib cornerMOSlv.lib $mos" > bias_corner.inc
 echo ".lib cornerRES.lib $res" >> bias_corner.inc
 echo ".lib cornerCAP.lib $cap" >> bias_corner.inc
@@ -193,7 +195,7 @@ let zero_vs_op = 100 * (iref_zero / op1.iref_op - 1)
 echo "forced-zero figures"
 print idd_held iref_zero zero_vs_op settle_zero
 
-* 10 ms supply ramp, EN tied to the supply
+* 10 ms supply ramp
 echo ".lib cornerMOSlv.lib $mos" > bias_corner.inc
 echo ".lib cornerRES.lib $res" >> bias_corner.inc
 echo ".lib cornerCAP.lib $cap" >> bias_corner.inc

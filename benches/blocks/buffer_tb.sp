@@ -1,7 +1,6 @@
 * lna_buffer testbench
 
-* tt as written, other corners swap the .lib lines, vsupply, .temp and tkelvin, or give
-* them on the command line (ngspice -D process=ff -D passives=wcs -D supply=1.32 -D temperature=85)
+* corner, tt as written
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -37,15 +36,14 @@ Cpad rfout 0 100f
 Cnext rfout 0 0.2p
 Rload rfout 0 50 noisy=0
 
-* test currents for the output impedance and the noise check
+* test currents
 Iout 0 rfout dc 0 ac 0
 Isrc 0 xbuf.src dc 0 ac 0
 
 .control
 * corner from the command line
 * The .lib lines can't be swapped once the deck is read, so the circuit is written
-* again into corner_tb.sp with the lines given (-D process, passives, supply,
-* temperature) and loaded from there.
+* again into corner_tb.sp with the lines given and loaded from there.
 shell sh -c "sed -e '/^.control/Q' ../../benches/blocks/buffer_tb.sp \> corner_tb.sp"
 if $?process
   shell sed -i "s/^.lib cornerMOSlv.lib .*/.lib cornerMOSlv.lib mos_$process/" corner_tb.sp
@@ -64,11 +62,12 @@ end
 echo .end >> corner_tb.sp
 source corner_tb.sp
 
+* saved vectors
 save v(ld) v(ldt) v(rfout) v(xbuf.src) v(vb3) i(vprobe) i(vdd)
 save @n.xbuf.xm3.nsg13_lv_nmos[ids] @n.xbuf.xm3.nsg13_lv_nmos[gm] @n.xbuf.xm3.nsg13_lv_nmos[gmb] @n.xbuf.xm3.nsg13_lv_nmos[vdss]
 save @n.xbuf.xm4.nsg13_lv_nmos[ids] @n.xbuf.xm4.nsg13_lv_nmos[gm] @n.xbuf.xm4.nsg13_lv_nmos[vdss]
 
-* bias
+* operating point
 op
 let idd = -i(vdd)
 let id3 = @n.xbuf.xm3.nsg13_lv_nmos[ids]
@@ -102,13 +101,13 @@ meas ac re_ybuf_min min re_ybuf
 meas ac re_ytot_min min re_ytot
 set gain_plot = $curplot
 
-* M4 at the trough and M3 at the crest of a 200 mV peak swing on ld
+* swing margins on ld
 let vds4_trough = {$op_plot}.vds4 - a_src*0.2
 let vds3_crest = {$op_plot}.vds3 - a_src*0.2
 let margin4 = vds4_trough - {$op_plot}.vdsat4
 print vds4_trough margin4 vds3_crest
 
-* output impedance, pad included, load and next stage excluded
+* output impedance, pad included
 alter @iin[acmag]=0
 alter @iout[acmag]=1
 ac dec 100 100meg 10g
@@ -120,14 +119,14 @@ meas ac re_zout_2p14 find re_zout at=2.14e9
 meas ac im_zout_2p14 find im_zout at=2.14e9
 meas ac re_zout_min min re_zout
 
-* follower node to rfout, for the noise check
+* follower node to rfout
 alter @iout[acmag]=0
 alter @isrc[acmag]=1
 ac lin 1 2.14e9 2.14e9
 let zt = mag(v(rfout))
 set zt_plot = $curplot
 
-* noise at rfout, referred to ld through a_buf
+* noise referred to ld
 alter @isrc[acmag]=0
 alter @iin[acmag]=1
 save onoise_spectrum onoise_rt onoise_n.xrf.nr1
@@ -141,7 +140,7 @@ let vn_vb3 = sqrt(onoise_n.xr1.nsg13_lv_nmos^2 + onoise_n.xr2.nsg13_lv_nmos^2 + 
 let vn_rt = onoise_rt/{$gain_plot}.a_buf
 print vn_out vn_m3 vn_m4 vn_vb3 vn_rt
 
-* MOS noise check: M4 drain current noise against 4kT gamma gm4
+* M4 drain noise check
 let in4 = onoise_n.xbuf.xm4.nsg13_lv_nmos/{$zt_plot}.zt
 let gamma4 = in4^2/(4*1.380649e-23*tkelvin*{$op_plot}.gm4)
 print in4 gamma4

@@ -1,7 +1,6 @@
 * rf_path_tb: lna_input and lna_cascode from the source EMF to LD
 
-* corner (tt), edit these five lines for slow_cold or fast, or give them on the
-* command line (ngspice -D process=ss -D passives=bcs -D supply=1.08 -D temperature=85)
+* corner, tt as written
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -13,7 +12,7 @@
 .include ../../fixture/coil.spice
 .options num_threads=1
 
-* supply and the mirror stand-in (200 uA into four unit fingers)
+* supply and mirror stand-in
 Vdd vdd 0 {vsupply}
 Iref vdd vb1 dc 200u ac 0
 XMB1a vb1 vb1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
@@ -46,12 +45,13 @@ Cbuf ld vdd 0.32p
 Cwire_g xin.g 0 50f
 Cwire_x x 0 50f
 
-* current kick into x for the ringing check
+* kick into x
 Ikick 0 x dc 0 ac 0 pulse(0 1m 0.1n 5p 5p 10p 1)
 
-* tank copy driven by a test current, M2 biased by an ideal sink at N x 50 uA
-* The copy's gate sits on VDD, because on vb2 its test current would reach the
-* main cascode through the shared bypass.
+* tank copy
+* Driven by a test current, with M2 on an ideal sink of N x 50 uA. Its gate sits on
+* VDD, because on vb2 its test current would reach the main cascode through the
+* shared bypass.
 Itest vdd ld_t dc 0 ac 1
 Isink x_t 0 4.5m
 Xcas_t x_t vdd ld_t vdd 0 lna_cascode
@@ -62,8 +62,7 @@ Cwire_t x_t 0 50f
 .control
 * corner from the command line
 * The .lib lines can't be swapped once the deck is read, so the circuit is written
-* again into corner_tb.sp with the lines given (-D process, passives, supply,
-* temperature) and loaded from there.
+* again into corner_tb.sp with the lines given and loaded from there.
 shell sh -c "sed -e '/^.control/Q' ../../benches/blocks/rf_path_tb.sp \> corner_tb.sp"
 if $?process
   shell sed -i "s/^.lib cornerMOSlv.lib .*/.lib cornerMOSlv.lib mos_$process/" corner_tb.sp
@@ -80,11 +79,12 @@ end
 echo .end >> corner_tb.sp
 source corner_tb.sp
 
+* saved vectors
 save v(src) v(xin.g) v(ls) v(x) v(ld) v(ld_t) i(vdd)
 save @n.xin.xm1.nsg13_lv_nmos[ids] @n.xin.xm1.nsg13_lv_nmos[gm] @n.xin.xm1.nsg13_lv_nmos[vdss]
 save @n.xcas.xm2.nsg13_lv_nmos[vdss] v(vb2)
 
-* bias point, supply current without the tank copy
+* bias point
 op
 let id1 = @n.xin.xm1.nsg13_lv_nmos[ids]
 let gm1 = @n.xin.xm1.nsg13_lv_nmos[gm]
@@ -120,8 +120,9 @@ let tank_q = sqrt(f_low*f_high)/(f_high - f_low)
 let f_tank_ghz = sqrt(f_low*f_high)/1e9
 print r_eff tank_q f_tank_ghz
 
-* noise figure to LD, source term added at 290 K
-* Drop the saves first, because with them in place .noise writes no spectra.
+* noise figure to LD
+* The source term is added at 290 K. The saves are dropped first, because with
+* them in place .noise writes no spectra.
 delete all
 noise v(ld) vs lin 7 2.11g 2.17g
 setplot noise1
@@ -130,7 +131,7 @@ let nf_max_db = vecmax(nf_db)
 let nf_2p14_db = nf_db[3]
 print nf_max_db nf_2p14_db
 
-* gate bias time constant, seen from the mirror through R_B
+* gate bias time constant
 alter @vs[acmag] = 0
 alter @iref[acmag] = 1
 save v(xin.g)
@@ -142,7 +143,7 @@ meas ac f_gate when z_gate=z_gate_edge fall=1
 let tau_gate_ns = 1e9/(2*pi*f_gate)
 print tau_gate_ns
 
-* cascode node impedance up to 60 GHz and a kick into x
+* cascode node ringing
 alter @iref[acmag] = 0
 alter @ikick[acmag] = 1
 save v(x)
