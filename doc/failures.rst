@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a design or bench failure met while building tsuga-lna, with its cause and the fix that went in. Block figures come from that block's own testbench in benches/blocks (at tt unless a corner is named). Whole-circuit figures of the first circuit are schematic, from ``signoff run signoff/tsuga_lna.toml`` of 2026-12-24 (run A of the design review) or the 50-sample run B. Entries under "Second circuit and the drawn core" name their own runs. The commit names below belong to an earlier session's history that did not land; its last tree went in as commit 17d9139, so those names do not resolve in this repository.
+Block figures are from the block's own testbench in benches/blocks at tt unless a corner is named, and runs are named as in the design review.
 
 Buffer follower sized for gm3 alone
 -----------------------------------
@@ -71,7 +71,7 @@ Over the four corners, vb1 and vb3 settle to 1 % 50 to 57 ns after iref, against
 S21 spread over corners and mismatch
 ------------------------------------
 
-In the first whole-circuit run S21 at 2.14 GHz spans 11.37 dB (slow_cold) to 15.00 dB (fast), 3.63 dB against 3 dB. The nominal corners alone span 2.77 dB. M1 carries 2.96 mA at slow_cold and 5.45 mA at fast, A_in falls from 1.59 to 1.37, and the mismatch sigma is 0.19 dB at tt in ten samples and 0.26 dB in fifty. The second circuit (below) closes the spread.
+In the first whole-circuit run (run A, schematic) S21 at 2.14 GHz spans 11.37 dB (slow_cold) to 15.00 dB (fast), 3.63 dB against 3 dB. The nominal corners alone span 2.77 dB. M1 carries 2.96 mA at slow_cold and 5.45 mA at fast, A_in falls from 1.59 to 1.37, and the mismatch sigma is 0.19 dB at tt in ten samples and 0.26 dB in fifty (run B). The second circuit (below) closes the spread.
 
 Block testbench corners sharing a folder
 ----------------------------------------
@@ -88,6 +88,26 @@ Reference cascode diode in triode
 
 The gate of the Kx cascode comes from a diode of its own. At L 2 um the diode's temperature drift put the cascode into triode at slow, and one 1.5 um by 0.13 um diode moved the Kx drain by its own 9 mV of mismatch (0.8 % of current). The diode is now 1.5 um by 1 um.
 
+Kx cascode at minimum length
+----------------------------
+
+The NMOS cascode on the Kx drain (XNK) first had L 0.13 um, where its gm/gds is near 17, and the Kx drain still moved 20 mV over the supply range. At L 1 um (gm/gds 33) it holds the drain near 0.3 V. Drawn there at 1.4 uA/um, it let the Kx drain rise 90 mV at slow, which left the cascode in triode. It now runs at 5.4 uA/um, close to the density of its gate diode, so the two drift together with temperature.
+
+Cascoded Kx diode
+-----------------
+
+The output and 1x drains of the PMOS mirror followed VDD one for one, which alone moved the current by 3 % over the supply range, so both got PMOS cascodes. Cascoding the Kx side's diode as well, with its gate on the cascode drain, left the operating point without a solution at several corners. That side stays a plain diode, so XP1M and XP3M sit at 0.25 V of VDS against the diode's 0.5 V and carry about 3 % less, a fixed ratio that R_ref absorbs.
+
+Cascode gate bias following the supply
+--------------------------------------
+
+XNG draws the PMOS cascode gate's 25 uA from pcasp. As a unit at L 0.13 um its drain followed VDD and moved the mirror's VDS by 38 mV over the supply range. It is now 1.5 um by 2 um.
+
+Kx cascode gate late at wake-up
+-------------------------------
+
+The Kx cascode gate carries about 0.8 pF. Fed from half a PMOS unit (25 uA), vcasn came up 40 ns late at slow_cold, after XNK's gate capacitance had dragged it down at the start. Charged from its 50 uA branch at every wake-up, it still held the start back by 40 ns at slow_cold. The gate is now fed by one whole PMOS unit behind its cascode (XPK and XPKC), and XD3 parks it at VDD while EN is low.
+
 Start-up too weak at slow_cold
 ------------------------------
 
@@ -96,12 +116,12 @@ With the cascodes in the reference, XS1 alone (pbias to nbias) could not lift th
 Replica cascode offset from DIBL
 --------------------------------
 
-MB2 sits at 0.25 V of VDS and M2 at 0.8 V. With DIBL near 60 mV/V, MB1's drain sat 34 mV below X at M2's own density. MB2 now has sixteen fingers for the current of eleven units, and what is left moves with VDD by under 10 mV.
+MB2 sits at 0.25 V of VDS and M2 at 0.8 V. With DIBL near 60 mV/V, MB1's drain sat 34 mV below X at M2's own density. MB2 got sixteen fingers for the current of eleven units (22 for fifteen since the mismatch repair below), and what is left moves with VDD by under 10 mV.
 
 Dead state of the mirror
 ------------------------
 
-With VB2 low, the mirror had a second stable state: MB2 and XNCC off, no current into XPB, and iref at VDD. A follower (XVU) lifts VB2 out of that state and is off in operation, where iref sits 0.3 V or more below VB2.
+With VB2 low, the mirror had a second stable state: MB2 and XNCC off, no current into XPB, and iref at VDD. A follower (XVU) lifts VB2 out of that state and is off in operation, where iref sits 0.3 V or more below VB2. Since XPB took its gate from pbias it lifts VB2 whenever the reference runs, and XVU stays for a reference that comes up before XPB does.
 
 M4 replica mismatch
 -------------------
@@ -126,7 +146,7 @@ With the board model as a subcircuit around lna_core, signoff did not map the be
 Input match moved by the drawn gate node
 ----------------------------------------
 
-The extracted core adds about 43 fF at M1's gate (27 fF of it from Cin's bottom plate on g), which pulled the input resonance below the band. Lg on the board went from 14.5 nH to 13.5 nH. In extracted sparams at tt on commit d8b7f51, S11 is now -22.2 dB at worst over the band.
+The extracted core adds about 43 fF at M1's gate (27 fF of it from Cin's bottom plate on g), which pulled the input resonance below the band. Lg on the board went from 14.5 nH to 13.5 nH, and extracted sparams at tt on the drawn core at B = 16 then gave S11 of -22.2 dB at worst over the band. Lg has since moved with the package, to 12 nH.
 
 Reference rows too long for the tie rule
 ----------------------------------------
@@ -146,7 +166,7 @@ The Metal4 straps from the bias MIM plates to their spines first crossed each ot
 Wiring capacitance slowing the start-up
 ---------------------------------------
 
-On the extracted core of commit 2eac963 the wake-up time at slow_cold rose from 115.5 ns (schematic) to 200.9 ns, with the reference reaching 90 % at 107 ns instead of 28 ns. The drawn lines carry about 80 fF on kick, 290 fF on pbias and 260 fF on nbias, which the 1.7 uA of XS3 (L 10 um) charged slowly. XS3 is now L 4 um, about 4 uA, and XS2 still holds kick low against it once the reference runs. Run H of the design review then gives 142.2 ns (reference at 90 % after 47.7 ns).
+On the first extracted core (B = 16) the wake-up time at slow_cold rose from 115.5 ns (schematic) to 200.9 ns, with the reference reaching 90 % at 107 ns instead of 28 ns. The drawn lines carry about 80 fF on kick, 290 fF on pbias and 260 fF on nbias, which the 1.7 uA of XS3 (L 10 um) charged slowly. XS3 is now L 4 um, about 4 uA, and XS2 still holds kick low against it once the reference runs. Run H of the design review then gives 142.2 ns (reference at 90 % after 47.7 ns).
 
 Floating dummy strip
 --------------------
@@ -171,7 +191,7 @@ M1's 45 um gate bar was fed from its left end on 0.36 um Metal1 alone, about 6.4
 S21 mismatch above its 0.15 dB target
 -------------------------------------
 
-With 8 1x units, K = 16, MB1 of 11 units and a four-unit NMOS copy of vb1 feeding XPB and XPT, the extracted core gave sigma(S21) of 0.274 dB at -40 C and 0.191 dB at 85 C in 50 samples at tt. We then ran the schematic at tt and -40 C with mismatch on one group of devices at a time (mm_ok = 0 on the rest). Each row below is its own 50-sample estimate, so a share is good to about 20 % and the shares add up to 1.33 rather than 1.
+With 8 1x units, the reference's beta ratio B (Kx units over 1x units) at 16, MB1 of 11 units and a four-unit NMOS copy of vb1 feeding XPB and XPT, the extracted core gave sigma(S21) of 0.274 dB at -40 C and 0.191 dB at 85 C in 50 samples at tt. We then ran the schematic at tt and -40 C with mismatch on one group of devices at a time (mm_ok = 0 on the rest). Each row below is its own 50-sample estimate, so a share is good to about 20 % and the shares add up to 1.33 rather than 1.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +246,7 @@ With 8 1x units, K = 16, MB1 of 11 units and a four-unit NMOS copy of vb1 feedin
      - 0.02 together
      - 0.00
 
-The layout draws exactly two 1x units in each of the reference array's four rows, so K went from 16 to 32 instead (256 Kx units, R_ref 0.71 strips), which raises vref from 144 to 169 mV at tt for the same unit current. The unit copy was removed, and XPB and XPT now take their gate from pbias as one and one half reference mirror units. Its 200 uA went to four more MB1 units (15, with 15 XP3M units and 22 MB2 fingers). All four corners still meet their rows on the schematic, S21 moves by -0.15 and +0.08 dB at 1.08 and 1.32 V, and LVS and DRC pass on the redrawn core.
+The layout draws exactly two 1x units in each of the reference array's four rows, so B went from 16 to 32 instead (256 Kx units, R_ref 0.71 strips), which raises vref from 144 to 169 mV at tt for the same unit current. A longer Kx array would not fit left of the spines. The unit copy was removed, and XPB and XPT now take their gate from pbias as one and one half reference mirror units. Its 200 uA went to four more MB1 units (15, with 15 XP3M units and 22 MB2 fingers). All four corners still meet their rows on the schematic, S21 moves by -0.15 and +0.08 dB at 1.08 and 1.32 V, and LVS and DRC pass on the redrawn core.
 
 .. list-table::
    :header-rows: 1
@@ -237,20 +257,20 @@ The layout draws exactly two 1x units in each of the reference array's four rows
      - sigma(S21) at 85 C
      - sigma(vref) at -40 C
      - Power at tt
-   * - 1: K = 16, MB1 11 units, unit copy
+   * - 1: B = 16, MB1 11 units, unit copy
      - 0.274 dB
      - 0.191 dB
      - 3.96 mV of 128 mV (3.1 %)
      - 11.5 mW
-   * - 2: K = 32, MB1 15 units, XPB and XPT on pbias
+   * - 2: B = 32, MB1 15 units, XPB and XPT on pbias
      - 0.210 dB
      - 0.145 dB
      - 3.86 mV of 147 mV (2.6 %)
      - 11.6 mW
 
-Figures are from the extracted core with the default seeds (sample n uses seed n), attempt 2 on commit 49ec48f. On the drawn core of commit db66498 (the same circuit with the reference joins and the gate strap) the same run gives 0.191 dB at -40 C and 0.134 dB at 85 C, with sigma(vref) 3.73 mV of about 147 mV (2.5 %). At -40 C the target is still missed. What is left is mostly the 1x units and MB1. Both must keep the M1 unit's density, so their area only grows with their current, and by this estimate bringing 0.191 dB down to 0.15 dB needed about 1.6 times the area of both, near 1 mA more (12.8 mW at tt against the 12 mW budget, which has 0.39 mW left). Attempt 3 below tested that estimate and found it too hopeful.
+Figures are from run G on the extracted core with the default seeds (sample n uses seed n), attempt 2 before the reference joins and the gate strap were drawn. With them, the same run gives 0.191 dB at -40 C and 0.134 dB at 85 C, with sigma(vref) 3.73 mV of about 147 mV (2.5 %). At -40 C the target is still missed. What is left is mostly the 1x units and MB1. Both must keep the M1 unit's density, so their area only grows with their current, and by this estimate bringing 0.191 dB down to 0.15 dB needed about 1.6 times the area of both, near 1 mA more (12.8 mW at tt against the 12 mW budget, which has 0.39 mW left). Attempt 3 below tested that estimate and found it too hopeful.
 
-Attempt 3 put that estimate to the test on the schematic. The 1x units went from 8 to 13 with K = 32 kept (416 Kx units), the PMOS mirror from 8 to 13 units a side and from 15 to 24 at the output, MB1 from 15 to 24 units with MB2 at 35 fingers, and R_ref from 0.71 to 0.4375 strips. The Kx cascode and the PMOS cascodes grew with their currents. In the bias testbench at tt the unit current moves from 50.1 to 50.4 uA and M1 still follows MB1 within 0.04 %. The drawn core was not changed, so this circuit has no extracted figures. It was run from a scratch branch and is not part of this repository.
+Attempt 3 put that estimate to the test on the schematic. The 1x units went from 8 to 13 with B = 32 kept (416 Kx units), the PMOS mirror from 8 to 13 units a side and from 15 to 24 at the output, MB1 from 15 to 24 units with MB2 at 35 fingers, and R_ref from 0.71 to 0.4375 strips. The Kx cascode and the PMOS cascodes grew with their currents. In the bias testbench at tt the unit current moves from 50.1 to 50.4 uA and M1 still follows MB1 within 0.04 %. It was run on the schematic only, so this circuit has no extracted figures.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +418,7 @@ Figures here are from the extracted core in the packaged fixture with Lg at 13 n
 Core without a decap
 --------------------
 
-With the package in the fixture and nothing from vdd to vss on the die (commit 4cdeb01 with the decap instance taken out and the core drawn again, which draws the same core as 6a06f93 does without the instance), S21 over the band was 10.70 dB at tt and 9.14 dB at slow_cold, and K fell to 0.22 at 3.9 GHz at tt (0.37 at slow_cold). C_T, R_T and the follower's drain return through the vdd bondwire, which detunes the tank and closes a loop through the supply. lna_decap (about 20.5 pF, drawn beside the buffer's return strap) brings S21 over the band back to 13.82 dB at tt and 12.95 dB at slow_cold, and K to 1.44 and 1.82.
+With the package in the fixture and nothing from vdd to vss on the die (commit 4cdeb01 with the decap instance taken out and the core drawn again, which draws the same core as 6a06f93 does without the instance), S21 over the band was 10.70 dB at tt and 9.14 dB at slow_cold, and K fell to 0.22 at 3.9 GHz at tt (0.37 at slow_cold). C_T, R_T and the follower's drain return through the vdd bondwire, which detunes the tank and closes a loop through the supply. lna_decap (about 20.5 pF, drawn beside the buffer's return strap) brings S21 over the band back to 13.82 dB at tt and 12.95 dB at slow_cold, and K to 1.44 and 1.82. A larger decap buys little: with an ideal capacitor behind 4 ohm, 30 pF moved S21 by under 0.1 dB and K by under 0.08 against 20 pF.
 
 Decap without loss
 ------------------
@@ -410,7 +430,7 @@ Decap's vdd taken from the vdd spine
 
 The first drawing of the decap (commit e20f70c) took its vdd from the vdd spine on a 3 um Metal4 strap and 3 um Metal4 buses. Estimated from the drawn geometry with the sheet resistances given under "Route resistance" in "Layout of lna_core" (Metal2 to Metal5 88 mohm, TopMetal1 18 mohm a square), the path from the vdd pin along the 3 um rail, down the spine and out to the strips came to about 6 ohm for the middle column and 10 to 11 ohm for the right one. That is more than the strips' own 5 ohm, and the capacitance-only extraction cannot show it. Both buses now flank the buffer's return strap on Metal2 to Metal5, and a TopMetal1 riser takes them over the buffer to the vdd rail at C_T's foot, where the tank returns. From the vdd pin the estimate is now 0.7 ohm to the nearest strip and 1.9 ohm to the farthest, plus about 0.5 ohm on the vss side through the strap and the rail, so the decap's loss is nearer 6 ohm than 5 ohm. By the slope measured on the strips, the extra ohm costs about 0.08 dB of S21 and adds about 0.035 to K at fast.
 
-The model's entries below are at slow unless a corner is named. "Schematic with the stand-in decap" means ``make model CORNER=C SCHEMATIC=1`` or ``make two_tone CORNER=slow SCHEMATIC=1`` with an uncommitted stand-in for lna_decap in lna_core (four 58 um MIM plates, each behind a 24 um by 0.5 um rppd strip, 20.2 pF and 2.1 ohm in all at tt), run before the drawn decap landed.
+The model's entries below are at slow unless a corner is named. "Schematic with the stand-in decap" means ``make model CORNER=C SCHEMATIC=1`` or ``make two_tone CORNER=slow SCHEMATIC=1`` with a stand-in for lna_decap in lna_core (four 58 um MIM plates, each behind a 24 um by 0.5 um rppd strip, 20.2 pF and 2.1 ohm in all at tt), run before the decap was drawn.
 
 Intercept without M1's source and drain
 ---------------------------------------
@@ -455,12 +475,12 @@ The CI run of commit 7a1460d failed its model row at tt and slow_cold: the model
 Enable cycling at 40 ps in the package
 --------------------------------------
 
-The cycling bench (outside CI) ran through the package with KLU at its old 40 ps step (run AK). At slow_cold it read every cycle (longest wake-up 151.76 ns, which at 40 ps is about 8 ns late), but at fast the reader refused the first cycle, whose output still moved by 0.13 dB between the last two 100 ns windows of its 400 ns EN-high time. The wake-up bench at 25 ps settles within that at every corner, so the cycling bench now steps at 25 ps as well. That run, about two hours a corner, has not been made, and the cycling rows stay open in signoff/pending.
+The cycling bench (outside CI) ran through the package with KLU at its old 40 ps step (run AK). At slow_cold it read every cycle (longest wake-up 151.76 ns, which at 40 ps is about 8 ns late), but at fast the reader refused the first cycle, whose output still moved by 0.13 dB between the last two 100 ns windows of its 400 ns EN-high time. The wake-up bench at 25 ps settles within that at every corner, so the cycling bench now steps at 25 ps as well. That run, about two hours a corner, has not been made, and the cycling rows stay open on the pending list.
 
 The kit's antenna and KLayout LVS decks
 =======================================
 
-Figures here are from branch antenna, 2026-12-25: the antenna fix at commit 17029da, the dantenna at cae6a8b.
+Figures here are from the antenna fix at commit 17029da and the dantenna at commit cae6a8b, 2026-12-25.
 
 Enable input with gates only
 ----------------------------
@@ -481,3 +501,23 @@ R_T end dummies on ld
 ---------------------
 
 The two dummy strips at R_T's ends lay under the ld bar, so both heads were on ld and the body on the substrate. netgen drops a shorted dummy, but the kit's KLayout LVS (``run_lvs.py --run_mode=deep``) kept them as an rppd from ld to ld, and ld failed to match. They are now on vss through a substrate tie under each foot, as R_ref's are, and the ld bar crosses the left one on Metal2. That deck keeps every end dummy of the core as a device, all of whose terminals sit on vss (R_ref's, R_T's, the mirror strips' and the units' NMOS dummies), so against the block files alone it matches 67 devices and 36 of 37 nets, and vss does not match. With those dummies entered as vss-only devices in the schematic that it reads, it matches all 71 devices and 37 nets. On the drawing before the change, that schematic still left the R_T pair on ld.
+
+Ground return
+=============
+
+The first entry's figures come from the held-out runs of finding R5-1 in the design review, on the extracted core in its package before the return pin.
+
+Output return across the die's vss
+----------------------------------
+
+The follower's load current came back from the board's ground through the vss downbonds and the decap to M3's drain, and the tank's current took the same path. Across the 0.5 nH of the three downbonds that current moved the die's vss, on which rfin's pad and ESD junctions, M1's substrate and its bias line all stand, so a loop closed from the output back to M1's gate. S12 over the band was -24.8 dB at tt and -25.3 dB at slow_cold, against -45.6 and -46.1 dB with an ideal vss return. The loop gave 1.3 dB of S21 (13.83 against 12.53 dB at tt). With one downbond lost (0.625 nH) K fell to 0.98 and mu to 0.985 at fast, and with two lost (1 nH) K fell to 0.51 at tt and S11 to -7.6 dB. The decap's plates now sit on a return pin of their own, vss_out, with three downbonds, so the load current returns through them and the decap to M3's drain. rfin's pad sits over a Metal1 shield tied to ls, R_T went from six strips to five (110 ohm) for the gain that the loop had given, and Lg went from 13 to 12 nH.
+
+Separate pins for the tank or the follower's drain
+--------------------------------------------------
+
+Two other splits were tried on the schematic at tt in the same package. C_T and R_T on a supply pin of their own, bonded to Ld's top with Ld 1 nH shorter, split the tank, because M2's and M3's capacitance stays on the core's rails: S21 fell to 10.1 dB and K to 0.65 at 8.2 GHz. The follower's drain on a pin of its own behind 1 nH gave the follower an inductive drain, and K fell to -0.34 at 10 GHz.
+
+Follower's sink on the return pin
+---------------------------------
+
+The first form of the return pin also took M4's source, with every substrate tie left on vss, because the kit's extraction joins every tie to one substrate node. M4's gate-source voltage then stood across the pin's bond, and K fell to 0.56 at 0.5 nH and 0.38 at 1 nH at tt. Only the decap's plates moved to vss_out. M4's source stays on vss, and so do the bodies of the decap's strips.
