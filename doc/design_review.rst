@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification in independent readings, each working concrete cases by hand, and the first whole circuit was read again as a second review (findings R3-1 to R3-5). The table keeps every finding with its failing case, the fix and the run that now covers it. Runs A to E are of the first circuit, on the schematic. Runs F to V are of the second circuit, on the extracted core (capacitance only) unless marked schematic; runs Q to V also cover the model, the benches outside CI and the CI time. Each run is named below the tables. The commits that runs C2 and F to N name (d8b7f51, 2eac963, 49ec48f, db66498, 03e941d, 56cb2be, c70d2f6) belong to earlier sessions' history that did not land; the last of those trees went in as commit 17d9139, so those names do not resolve in this repository. Runs M and N, CI runs on 56cb2be and c70d2f6, gave the same figure for every row that runs J and L had given, run O is the CI run on 17d9139, and run R was the CI run on 20899ea. Findings R4-1 to R4-11 come from held-out runs and readings of the plan for the package and the differential version; R4-5, R4-7, R4-8 and R4-10 belong to the differential version and are not in this table yet. Runs W to AL are of the core in its package, extracted, unless marked otherwise, and run AC, the CI run on 5479b64, is the one the README and the datasheet cite.
+Each finding gives its failing case, the fix as built and the test or run that covers it, and the runs are listed at the end.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was read against the specification in independent readings, each workin
    * - DR1
      - high
      - The gain chain took A_in as 1/(2 Rs w Cgs) = 2.25. Through the real input network (pad, Lg loss, Cin, R_B, Miller Cgd) A_in is near 1.5, so S21 lands near 10 dB and the S21 rows fail at tt.
-     - A_in is taken through the real network and the gain is recovered in R_eff (six R_T strips, 92 ohm at tt, beside Ld's own loss).
+     - A_in is taken through the real network and the gain is recovered in R_eff (R_T of five strips, 110 ohm at tt since G-4, beside Ld's own loss).
      - sparams prints a_in_2p14 beside S21. Run A at tt: A_in 1.49 (budget 1.3 to 1.7), S21 13.93 dB. Run J at tt: A_in 1.42, S21 13.24 dB at 2.14 GHz.
    * - DR2
      - high
      - Single-unit reference and MB1 devices give a reference current sigma of 9 to 12 % and S21 sigma of 0.5 to 0.85 dB, so ten samples a corner break the 3 dB spread.
-     - The 1x device and MB1 are separate unit instances (8 and 15), and K is 32. The mismatch of each device group was measured on its own, and the two largest (the 1x units and MB1) were enlarged within the power budget (doc/failures.rst, "S21 mismatch above its 0.15 dB target").
-     - Run A: spread 3.63 dB. Run G (50 samples at tt): sigma(S21) 0.191 dB at -40 C and 0.134 dB at 85 C, sigma(vref) 3.73 mV of about 147 mV (2.5 %) at -40 C and 3.46 mV of about 192 mV (1.8 %) at 85 C, against 0.274 and 0.191 dB for the first reference. The 0.15 dB target is missed at -40 C. A third attempt on the schematic (1.6 times the 1x units and MB1) took sigma(S21) from 0.171 to 0.159 dB for 1.24 mW, and a split of the mismatch shows a floor near 0.11 dB from the other devices, so the target would need 13.9 to 14.6 mW at tt. It stays in signoff/pending with its best figure (doc/failures.rst). Run J, ten samples at each corner and temperature end: S21 at 2.14 GHz from 12.18 to 13.59 dB, a spread of 1.40 dB against 3 dB (goal met).
+     - The 1x device and MB1 are separate unit instances (8 and 15), and the reference's beta ratio B (Kx units over 1x units) is 32. The mismatch of each device group was measured on its own, and the two largest (the 1x units and MB1) were enlarged within the power budget (Design failures, "S21 mismatch above its 0.15 dB target").
+     - Run A: spread 3.63 dB. Run G (50 samples at tt): sigma(S21) 0.191 dB at -40 C and 0.134 dB at 85 C, sigma(vref) 3.73 mV of about 147 mV (2.5 %) at -40 C and 3.46 mV of about 192 mV (1.8 %) at 85 C, against 0.274 and 0.191 dB for the first reference. The 0.15 dB target is missed at -40 C. A third attempt on the schematic (1.6 times the 1x units and MB1) took sigma(S21) from 0.171 to 0.159 dB for 1.24 mW, and a split of the mismatch shows a floor near 0.11 dB from the other devices, so the target would need 13.9 to 14.6 mW at tt. It stays on the pending list with its best figure. Run J, ten samples at each corner and temperature end: S21 at 2.14 GHz from 12.18 to 13.59 dB, a spread of 1.40 dB against 3 dB (goal met).
    * - DR3
      - medium
      - An R_T under a quarter of a square is mostly contact heads, so R_T follows 40 % of the sheet corner with the wrong temperature coefficient and adds 0.5 to 1.5 dB of spread.
-     - R_T and R_ref are built of one unit strip (rppd 2 um by 4 um), drawn the same way with end dummies. R_T is six in parallel. R_ref is two in series with a parallel pair, all beside a fifth, 0.714 strips.
-     - Run C2 (schematic): R_T/R_ref = 0.2333 at all four corners (R_T 92.0, 101.3, 100.1 and 83.0 ohm and R_ref 394.2, 434.3, 428.8 and 355.7 ohm at tt, slow, slow_cold and fast).
+     - R_T and R_ref are built of one unit strip (rppd 2 um by 4 um), drawn the same way with end dummies. R_T is five in parallel (six until G-4). R_ref is two in series with a parallel pair, all beside a fifth, 0.714 strips.
+     - Run C2 (schematic): R_T/R_ref = 0.2333 at all four corners (R_T 92.0, 101.3, 100.1 and 83.0 ohm and R_ref 394.2, 434.3, 428.8 and 355.7 ohm at tt, slow, slow_cold and fast), with six R_T strips. [[FIGURE: R_T, R_ref and R_T/R_ref at the four corners with five R_T strips, from the resistor_ratio bench]]
    * - DR4
      - medium
      - With only the source silenced, the load's noise enters the output, and a matched attenuator reads 3 dB high. A code using the circuit temperature for the source term passes a 27 C test by accident.
@@ -36,7 +36,7 @@ The plan was read against the specification in independent readings, each workin
      - medium
      - A dead or never-sleeping IP reads wake_ns = 0 and passes.
      - The wake run lasts 450 ns with the edge at 50 ns (650 ns until run AB), the settled level must agree over its last two 100 ns windows within 0.1 dB, and the output before the edge must be 20 dB down. The bench prints the supply current with EN low.
-     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run L: off isolation 62.0 to 63.2 dB, EN-low current 2 to 88 nA, wake 80.0 to 137.7 ns. That EN-low current is the operating point before any power-down. After one, the current decays slowly (on the schematic 16 uA 25 ns after EN falls, 3.2 uA at 100 ns), and the enable-cycling run T reads at most 0.92 uA at slow_cold and 0.86 uA at fast over the last 100 ns of each 400 ns EN-low window, against the project's own 10 uA row, with the wake-up of all ten cycles within 139.04 ns (slow_cold) and 80.88 ns (fast). Through the package at a 40 ps step (run AK), slow_cold reads at most 3.09 uA and 151.76 ns, and at fast the reader refuses the first cycle as still settling (signoff/pending).
+     - tests/test_wake.py: a flat envelope fails, 1 - exp(-t/30 ns) reads 66.5 ns. Run L: off isolation 62.0 to 63.2 dB, EN-low current 2 to 88 nA, wake 80.0 to 137.7 ns. That EN-low current is the operating point before any power-down. After one, the current decays slowly (on the schematic 16 uA 25 ns after EN falls, 3.2 uA at 100 ns), and the enable-cycling run T reads at most 0.92 uA at slow_cold and 0.86 uA at fast over the last 100 ns of each 400 ns EN-low window, against the project's own 10 uA row, with the wake-up of all ten cycles within 139.04 ns (slow_cold) and 80.88 ns (fast). Through the package at a 40 ps step (run AK), slow_cold reads at most 3.09 uA and 151.76 ns, and at fast the reader refuses the first cycle as still settling (pending list, R5-3).
    * - DR6
      - medium
      - At slow_cold node x sits near 0.3 V, so M1 has little room above VDSAT, and MB1 at a higher VDS no longer copies M1.
@@ -51,7 +51,7 @@ The plan was read against the specification in independent readings, each workin
      - medium
      - A 10 ps step cap on a 10 us start-up ramp costs 1 M steps a run.
      - The start-up bench has no tone and a 1 ns step cap (1 us on the 10 ms ramp).
-     - The extracted core has over a thousand finger devices and runs 6 to 8 times slower than the schematic. Run H: wake at slow_cold takes 16.8 min on one thread. Run L, the whole CI run on a clean clone: 1896 s on 8 cores (commit 03e941d), of which 1330 s in the spec runs and 518 s in the planted start-up fault. Run M, the same on commit 56cb2be: 2351 s, of which 1675 s in the spec runs and 610 s in the fault. Run O, the same on commit 17d9139: 2418 s, of which 1688 s in the spec runs and 667 s in the fault. The wake bench then went to a 25 ps step and the release from the dead state to a bench of its own (doc/failures.rst), and run R, the same on commit 20899ea with the model bench and a second planted fault added, took 1272 s, of which 1052 s in the spec runs and 137 s in the two faults.
+     - The extracted core has over a thousand finger devices and runs 6 to 8 times slower than the schematic. Run H: wake at slow_cold takes 16.8 min on one thread. Run L, the whole CI run on a clean clone: 1896 s on 8 cores, of which 1330 s in the spec runs and 518 s in the planted start-up fault. Run M, the same on a later commit of the same circuit: 2351 s, of which 1675 s in the spec runs and 610 s in the fault. Run O, the same on commit 17d9139: 2418 s, of which 1688 s in the spec runs and 667 s in the fault. The wake bench then went to a 25 ps step and the release from the dead state to a bench of its own (Design failures, "Start-up bench in one piece"), and run R, the same on commit 20899ea with the model bench and a second planted fault added, took 1272 s, of which 1052 s in the spec runs and 137 s in the two faults.
    * - DR9
      - low
      - The constant-gm loop lowers M1's current at -40 C, raising gm/ID and shrinking the compression margin where the IIP3 row does not look.
@@ -80,8 +80,8 @@ The plan was read against the specification in independent readings, each workin
    * - R3-3
      - medium
      - The wake-up table summed to 232 ns against 200 ns, and a VB2 bypass of about 3.4 pF charged from one or two units adds 36 to 71 ns, 270 to 305 ns in all against the binding 300 ns.
-     - XPP parks VB2 at VDD while EN is low, so it only falls by 0.1 to 0.3 V at wake-up. The drawn lines' capacitance (kick about 80 fF, pbias 290 fF, nbias 260 fF) first slowed the wake-up to 200.9 ns at slow_cold (extracted, commit 2eac963), and the start-up pull-up XS3 went from L 10 um to 4 um (about 4 uA).
-     - Run H (commit d8b7f51, K = 16): wake 142.2 ns at slow_cold, the reference at 90 % after 47.7 ns. Run L (K = 32): wake 80.0 to 137.7 ns, 137.7 ns at slow_cold, the reference at 90 % after 48.9 ns.
+     - XPP parks VB2 at VDD while EN is low, so it only falls by 0.1 to 0.3 V at wake-up. The drawn lines' capacitance (kick about 80 fF, pbias 290 fF, nbias 260 fF) first slowed the wake-up to 200.9 ns at slow_cold (on the first extracted core), and the start-up pull-up XS3 went from L 10 um to 4 um (about 4 uA).
+     - Run H (B = 16): wake 142.2 ns at slow_cold, the reference at 90 % after 47.7 ns. Run L (B = 32): wake 80.0 to 137.7 ns, 137.7 ns at slow_cold, the reference at 90 % after 48.9 ns.
    * - R3-4
      - medium
      - An 8-unit 1x device and MB1 double three reference branches (+0.59 mA), and VB2 and the cascode add a branch each, so the plan's 11 mW becomes 11.0 to 11.6 mW.
@@ -90,12 +90,12 @@ The plan was read against the specification in independent readings, each workin
    * - R3-5
      - low
      - R_T interleaved with R_ref puts the route from LD in series with R_T's 92 ohm, which the capacitance-only extraction cannot see, and a VSS shared by MB1, M4 and the reference (3.8 mA) shifts M1's current by 3.6 % per ohm.
-     - R_T sits at the tank and R_ref at the reference, the same unit strip in the same orientation, each group with end dummies. MB1 returns to the VSS pin on a TopMetal1 strap of its own, M4 on another, and the LS, VSS and RF routes are wide and short. Measuring the drawn geometry also found R_ref's own wiring (about 80 ohm through the spine column) and M1's gate fed from one end (6.4 ohm), both now joined locally (doc/failures.rst).
+     - R_T sits at the tank and R_ref at the reference, the same unit strip in the same orientation, each group with end dummies. MB1 returns to the VSS pin on a TopMetal1 strap of its own, M4 on another, and the LS, VSS and RF routes are wide and short. Measuring the drawn geometry also found R_ref's own wiring (about 80 ohm through the spine column) and M1's gate fed from one end (6.4 ohm), both now joined locally (Design failures, "R_ref wired through the spine column" and "M1's gate fed from one end").
      - core_s21 on the extracted core, run K: 12.43 dB at worst (slow_cold), with DRC, LVS and extraction passing. Every row of run J on the extracted core. The layout note gives the route resistances from the drawn geometry: LS 0.07 ohm, MB1 return 0.49 ohm, rfout 0.7 ohm, M1's gate feed 3.2 ohm.
    * - R4-1
      - high
      - Every bench tied the core's vdd and vss straight to the board. With one 1 nH bondwire on vdd and 0.3 nH on vss, S21 at 2.14 GHz fell from 13.24 to 11.11 dB at tt (10.82 dB over the band) and from 12.62 to 9.89 dB at slow_cold, because C_T, R_T and the follower's drain return through the vdd bond while Ld returns to the board's supply.
-     - The board model now holds the package and the pad ring, and every bench, the model bench and the benches outside CI run through it (table "Package and pad ring" below). lna_core gained lna_decap, four cap_cmim plates of 20.5 pF in all, each behind its own rppd strip (about 5 ohm for the block), drawn beside the buffer's return strap. Lg went from 13.5 to 13 nH for the pad ring.
+     - The board model now holds the package and the pad ring, and every bench, the model bench and the benches outside CI run through it (table "Package and pad ring" below). lna_core gained lna_decap, four cap_cmim plates of 20.5 pF in all, each behind its own rppd strip (about 5 ohm for the block), drawn beside the buffer's return strap, its plates on vss_out since R5-1. Lg went from 13.5 to 13 nH for the pad ring, and to 12 nH with the return pin.
      - Run Y (table "Package on the extracted core" below): S21 over the band 13.82 dB at tt and 12.95 dB at slow_cold with the decap, 10.70 and 9.14 dB without it. Every row of both configurations through the package in run AC. The planted fault tests/faults/decap_left_out_of_core.patch (the decap's instance left out of lna_core, drawing and schematic still agreeing) is caught by s21_band, whose band minimum it takes to 10.70, 9.32 and 9.14 dB at tt, slow and slow_cold in run Y.
    * - R4-2
      - medium
@@ -106,7 +106,7 @@ The plan was read against the specification in independent readings, each workin
      - medium
      - IIP3 was the model's alone (-7.74 dBm at slow), while a transistor two-tone on the extracted core read -9.01 dBm, so the model was 1.3 dB optimistic.
      - The model took M1's nonlinearity from a sweep of its gate alone and held M2 linear. The source coil swings M1's source by about 40 % of the gate swing, and at this bias the gate term alone is near a zero of its third order, so the body effect and the drain carry most of the distortion. Each of M1 to M4 now has a drain-current series in its gate, drain and source voltages from a DC grid about its bias, and the nonlinear-current method runs them through the whole network with the package. The two-tone bench (make two_tone) runs outside CI.
-     - Run Z at slow, extracted, through the package: model -10.44 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.65 dBm at -30 dBm (IM3 slope 2.98), 0.15 dB apart. On the board without the package the corrected model reads -8.91 dBm against -9.01 dBm (Design failures, "Intercept without M1's source and drain"). Run AG, on the final benches: model -10.45 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.64 dBm at -30 dBm (IM3 slope 2.98), 0.14 dB apart. The IIP3 stretch row is now missed at slow (signoff/pending).
+     - Run Z at slow, extracted, through the package: model -10.44 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.65 dBm at -30 dBm (IM3 slope 2.98), 0.15 dB apart. On the board without the package the corrected model reads -8.91 dBm against -9.01 dBm (Design failures, "Intercept without M1's source and drain"). Run AG, on the final benches: model -10.45 dBm, two-tone -10.59 dBm at -35 dBm a tone and -10.64 dBm at -30 dBm (IM3 slope 2.98), 0.14 dB apart. The IIP3 stretch row is now missed at slow (pending list, R5-2).
    * - R4-4
      - medium
      - The single-ended spec runs took about 8,300 CPU seconds, about 70 minutes on a 2-core machine, before a differential configuration adds about as much again.
@@ -115,23 +115,75 @@ The plan was read against the specification in independent readings, each workin
    * - R4-6
      - medium
      - Ls (0.7 nH) was shorter than the one 1 nH bondwire the package would give it, so wT Ls would go from 50 to 71 ohm and S21 would lose about 1.1 dB, and three vss downbonds with their mutual coupling are near 0.5 nH, not 0.3 nH, which moves the decap's series resonance down.
-     - ls has two downbonds of 1 nH coupled 0.2 (0.6 nH, 0.05 ohm) inside Ls, and the board adds the last 0.1 nH with the rest of Ls's Q 10 loss. vss has three downbonds of 1 nH coupled 0.25 to each other (0.5 nH, 0.05 ohm). The decap's loss is sized at the resonance with these bonds (near 0.8 GHz), where K fell to 1.04 at fast with an ideal 20 pF and no loss.
+     - ls has two downbonds of 1 nH coupled 0.2 (0.6 nH, 0.05 ohm) inside Ls, and the board adds the last 0.1 nH with the rest of Ls's Q 10 loss. vss has three downbonds of 1 nH coupled 0.25 to each other (0.5 nH, 0.05 ohm), and since G-3 each ground return is named by its inductance, lvss. The decap's loss is sized at the resonance with these bonds (near 0.8 GHz), where K fell to 1.04 at fast with an ideal 20 pF and no loss.
      - Run Y: K at least 1.32 (fast, at 2.64 GHz) and \|Delta\| at most 0.927 (fast, at 0.1 GHz) from 0.1 to 10 GHz at the four corners, and the same rows in run AC.
    * - R4-9
      - low
      - The kit's KLayout LVS (run_lvs.py) on the drawn core matched every device and net but the two R_T end dummies, drawn with both ends on ld, which netgen drops as shorted dummies and KLayout's deck reports as an extra device.
      - The R_T dummies are on vss through a substrate tie under each foot, as R_ref's are, and the ld bar crosses the left one on Metal2.
-     - Run AA found that the deck keeps every shorted end dummy of the core as a device, not only R_T's (R_ref's, the mirror strips', and the unit array's and MB1's NMOS dummies, all on vss). Against the block files it matches 67 devices and 36 of 37 nets, and vss does not match. With those dummies entered as vss-only devices in the netlist it reads, it matches all 71 devices and 37 nets. The block files do not enter the dummies, so the drawing passes that deck only with them added, which stays open in signoff/pending.
+     - Run AA found that the deck keeps every shorted end dummy of the core as a device, not only R_T's (R_ref's, the mirror strips', and the unit array's and MB1's NMOS dummies, all on vss). Against the block files it matches 67 devices and 36 of 37 nets, and vss does not match. With those dummies entered as vss-only devices in the netlist it reads, it matches all 71 devices and 37 nets. The block files do not enter the dummies, so the drawing passes that deck only with them added, which stays open on the pending list.
    * - R4-11
      - low
      - The function bench's cut alone left CI near 110 minutes on 2 cores once the differential configuration comes.
      - The compress runs also go to a 25 ps step. With gear integration that step hid most of the gain loss (0.04 against 0.33 dB at slow_cold), so both the compress and the function bench use trapezoidal integration, which reads within 0.03 dB of the old 10 ps gear runs.
      - Run X: compress at slow_cold 0.309 against 0.333 dB and at tt 0.171 against 0.190 dB. Run AC for the whole CI time (table "CI cost on the packaged core").
+   * - R5-1
+     - high
+     - The output's return shared the vss downbonds with the input's reference. Through the nominal package S12 was -24.8 dB at tt and -25.3 dB at slow_cold (-45.6 and -46.1 dB with an ideal vss return), 1.3 dB of S21 came from that loop (13.83 against 12.53 dB at tt), with one of the three downbonds lost (0.625 nH) K fell to 0.98 and mu to 0.985 at fast, and with two lost (1 nH) K fell to 0.51 at tt and S11 to -7.6 dB (-6.1 dB at slow).
+     - The decap's four MIM plates sit on a return pin of their own, vss_out, with three downbonds of its own, so the follower's load current returns through them and the decap to M3's drain instead of across the die's vss. lna_decap's ports are vdd ret vss, with the plates on ret and the strips' bodies on vss. rfin's pad sits over a Metal1 shield tied to ls (G-1), R_T is five strips (G-4) and Lg is 12 nH. The package is set by lvss (each ground return, 0.5 nH nominal, 0.25 to 1 nH) and lvdd (the vdd bond, 1 nH nominal, 0.5 to 2 nH). Rows of the project's own in signoff/tsuga_lna.toml ask for K above 1 and \|Delta\| below 1 from 0.1 to 10 GHz and for S21 at least 11 dB and S11 at most -8 dB over the band, each over that range, and for S12 at most -30 dB over the band at the nominal package.
+     - The package-range bench (benches/package_range.sp, ``make package_range``) at every corner, and the planted fault tests/faults/decap_return_on_vss.patch, which joins the decap's return to vss in lna_core. [[FIGURE: worst figure of each package-range row over the four corners on the final core, and the run]] [[FIGURE: the row that catches decap_return_on_vss.patch, with its figure]] Table "Package range on the final core" below.
+   * - R5-2
+     - medium
+     - The stretch IIP3 row is missed through the package (model -10.45 dBm, two-tone -10.59 dBm at slow), and the model had been held against a two-tone at slow only.
+     - The model prints each device's share of IM3 (M1 to M4) at slow, slow_cold and fast, and its IIP3 at both ends of the package range. The gain that the loop gave is recovered in the tank (R_T five strips), where it costs only M3's and M4's share of the intercept.
+     - ``make model`` and ``make two_tone`` at slow, slow_cold and fast. [[FIGURE: IM3 shares of M1 to M4 at slow, slow_cold and fast from make model on the final core]] [[FIGURE: IIP3 from make model and from make two_tone at slow, slow_cold and fast on the final core]]
+   * - R5-3
+     - medium
+     - Two pending figures were never measured through the package: enable cycling at fast (the reader refused the 40 ps run AK, and the 25 ps deck had not been run) and sigma(S21) over 50 samples (0.191 dB at -40 C without the package, run G).
+     - Both run outside CI on the packaged core: ``make cycling`` at slow_cold and fast at a 25 ps step, and sparams with 50 samples at tt and -40 C.
+     - [[FIGURE: make cycling at slow_cold and fast on the final core, longest wake-up and largest EN-low current]] [[FIGURE: sigma(S21) at 2.14 GHz over 50 samples at tt and -40 C on the final core]]
+   * - R5-4
+     - low
+     - At slow_cold the wake bench's operating point fails over to a transient one (dynamic and true gmin stepping and source stepping fail). The wake-up through the package shows a 16 mV baseband dip 80 to 95 ns after the edge and an envelope tail of about 50 ns (144.3 ns to 1 dB), and the off isolation is 41 dB against 62 dB without the package.
+     - The wake bench states its starting state (EN low, every bias line held off by its switch, reached at slow_cold through the transient fallback, with idd_off_ua beside it) and prints when vref, VB1 and VB3 settle to 1 % (ref_settle_ns, vb1_settle_ns, vb3_settle_ns) beside the envelope. Wake-up is a margin goal, so the tail is traced to its node rather than repaired.
+     - wake at slow_cold. [[FIGURE: wake at slow_cold on the final core, wake-up with ref_settle_ns, vb1_settle_ns and vb3_settle_ns, and the node the tail is traced to]]
+   * - R5-5
+     - low
+     - The documents spoke of history outside the repository (commits that do not resolve in it), about a quarter of the SPICE and bench comments were bare labels against about three quarters, lna_core.spice said it wired five blocks (six with the decap), requirements.txt was unpinned, and "K" named both the reference's ratio and Rollett's factor.
+     - The review table and the failure notes open with their first entry, and the runs table names commits of this repository only. The comments carry labels over each group and one reason beside a device, with their histories moved to the failure notes, lna_core.spice counts six blocks, requirements.txt pins the versions that CI installs, and the reference's ratio is the beta ratio B (B = 32), which leaves K to Rollett.
+     - Read at the next review. About 72 % of the comments in spice/, fixture/ and benches/ (the model's decks and the package-range bench apart) are bare labels of two to five words, every planted fault still applies with ``patch -p1 --dry-run``, and no device, node, value, option or analysis line changed.
+   * - G-1
+     - high
+     - No candidate at rfin's pad ring meets S12 at most -30 dB at a 1 nH vss return. With the ring removed S12 is -33.3 dB at 0.5 nH, so about -27.3 dB at 1 nH, the shield on ls gives -28.3 dB at 1 nH, and the output node's own 0.3 pF to the substrate alone leaves about -29 dB there. The kit has no diode smaller than the 2 kV pair (33 and 22 fF).
+     - The S12 row is held at the nominal package (lvss 0.5 nH), and K, \|Delta\|, S21 and S11 keep the whole range. rfin's pad sits over a Metal1 shield tied to ls, so the pad's 100 fF lies inside the input loop (in the board model, 100 fF from rfin to ls and the shield's 240 fF from ls to the die's vss), and rfin keeps both 2 kV diodes.
+     - The package-range rows, and S12 at 0.5 and 1 nH with Lg at 12 nH at every corner. [[FIGURE: S12 over the band at lvss 0.5 and 1 nH at the four corners on the final core]]
+   * - G-2
+     - high
+     - A decap of the follower's own cannot close the load current on the die. By KCL the current comes back through another bond, and with the drain fed on the die the vss bonds carry all of it (regeneration 2.0 dB, S12 -21.3 dB). A follower ground pin on the one p-substrate is joined to vss by the kit's Magic extraction through any substrate tie.
+     - Only the decap's four MIM plates moved to the new pin vss_out, with three downbonds of its own. The strips' bodies and every substrate tie stay on vss, and so does M4's source, because on the new pin it put M4's gate-source voltage across the bond and K fell to 0.56 at 0.5 nH and 0.38 at 1 nH at tt (Design failures, "Follower's sink on the return pin"). vss_out is a port of lna_core and a net of the board model.
+     - signoff's LVS and the kit's KLayout LVS of the redrawn core, the model's agreement at lvss 0.25 and 1 nH, and the fault decap_return_on_vss.patch (R5-1). [[FIGURE: LVS of the core drawn with vss_out, netgen and KLayout, devices and nets matched]] [[FIGURE: model against transistors, S21 at 2.14 GHz, at lvss 0.25 and 1 nH]]
+   * - G-3
+     - medium
+     - Six downbonds in the fixture's own model (1 nH each, coupled 0.25) give 0.375 nH, not 0.25 nH, and S12 about -27.3 dB. No count of such wires reaches 0.25 nH.
+     - The range ends are named by inductance. Each ground return is three coupled downbonds of 2 lvss each, so lvss is the return's own inductance (0.25 to 1 nH, 0.5 nH nominal). A package of more wires is modelled as coupled wires.
+     - The package-range runs at every corner. [[FIGURE: package-range rows at lvss 0.25 nH at the four corners on the final core]]
+   * - G-4
+     - medium
+     - The floor of at least 11 dB at slow_cold with an ideal vss return does not protect the mismatch row, because the worst sample sits 0.35 dB under the nominal band minimum, about 11.3 dB without the loop. The differential budget (11.7 dB) was taken from the packaged gain, and its common mode sees the single-ended loop (K 0.51 at 1 nH).
+     - Ten mismatch samples at slow_cold and -40 C with ideal returns, each at least 11 dB, are recorded by the ideal_return bench (row ideal_return_s21 in benches/long.toml, outside CI). The gain is recovered in the tank: R_T is five strips in parallel (110 ohm at tt), where it was six (92 ohm). The differential version, not built yet, is to take its budget from the ideal-return gain (11.2 to 11.6 dB) and show its common mode to 1 nH.
+     - ``signoff sim benches/long.toml ideal_return --corner slow_cold`` with ten samples. [[FIGURE: ideal_return_s21 over ten samples at slow_cold and -40 C on the final core, least sample]] Common-mode K on the differential board: not built.
+   * - G-5
+     - low
+     - IIP3 moves by about 1.5 times the regeneration's change of S21, so the model's -10.45 dBm spans about -9.5 to -12 dBm over the package range.
+     - The IIP3 row is judged at the nominal package, the model prints its IIP3 at both ends of the range, and the gain is recovered in the tank, where the devices' shares of IM3 say it costs least (R5-2).
+     - ``make model`` at slow with lvss 0.25 and 1 nH, and ``make two_tone`` at slow on the final core. [[FIGURE: model IIP3 at slow at lvss 0.25, 0.5 and 1 nH]] [[FIGURE: make two_tone at slow on the final core, IIP3 at -35 and -30 dBm a tone and IM3 slope]]
+
+R4-5, R4-7, R4-8 and R4-10 belong to the differential version, which is not built yet, and are not in this table.
 
 Package and pad ring
 --------------------
 
-The board model (fixture/lna_board.spice) puts the core in a package, and every bench drives it through that. The coils keep their total value and Q, and the bondwires that run to rfin and ld are part of Lg and Ld.
+The board model (fixture/lna_board.spice) puts the core in a package, and every bench drives it through that. The coils keep their total value and Q, and the bondwires that run to rfin and ld are part of Lg and Ld. Two parameters set the package: lvss, the inductance of each ground return (0.5 nH nominal, 0.25 to 1 nH), and lvdd, the vdd bond (1 nH nominal, 0.5 to 2 nH).
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +192,15 @@ The board model (fixture/lna_board.spice) puts the core in a package, and every 
    * - Pin
      - Between the board and the die
    * - vdd
-     - The regulator reaches the vdd pin through 5 nH and 0.2 ohm of trace. The pin is decoupled by 100 nF (0402, 0.4 nH and 30 mohm), and Ld returns there. One bondwire of 1 nH and 0.1 ohm runs to the die.
+     - The regulator reaches the vdd pin through 5 nH and 0.2 ohm of trace. The pin is decoupled by 100 nF (0402, 0.4 nH and 30 mohm), and Ld returns there. One bondwire of lvdd and 0.1 ohm runs to the die.
    * - vss
-     - Three downbonds of 1 nH and 0.15 ohm, coupled 0.25 to each other, so 0.5 nH and 0.05 ohm together
+     - Three downbonds of 2 lvss and 0.15 ohm each, coupled 0.25 to each other, so lvss and 0.05 ohm together. Every block and every substrate tie returns here.
+   * - vss_out
+     - The decap's plates alone, through three downbonds of their own, bonded as vss is (lvss and 0.05 ohm together). The follower's load current returns through them and the decap to M3's drain.
    * - ls
-     - Two downbonds of 1 nH, coupled 0.2 (0.6 nH, 0.05 ohm), then 0.1 nH of board carrying the rest of Ls's loss, so Ls is 0.7 nH at Q 10 in all
+     - Two downbonds of 1 nH, coupled 0.2 (0.6 nH, 0.05 ohm), then 0.1 nH of board carrying the rest of Ls's loss, so Ls is 0.7 nH at Q 10 in all. The shield under rfin's pad adds 240 fF from ls to the die's vss.
    * - rfin
-     - Lg (13 nH, Q 10) from the 50 ohm input. A 100 fF pad and the kit's diodevdd_2kv and diodevss_2kv to the die's vdd and vss.
+     - Lg (12 nH, Q 10) from the 50 ohm input. A 100 fF pad over a Metal1 shield tied to ls, and the kit's diodevdd_2kv and diodevss_2kv to the die's vdd and vss.
    * - rfout
      - The same pad and diodes, then one 1 nH, 0.1 ohm bondwire to the output pin
    * - en
@@ -159,7 +213,7 @@ In the benches the die's vss is the simulator's node 0 and the board's ground is
 Package on the extracted core
 -----------------------------
 
-Run Y took the table of the plan again with lna_decap drawn and Lg at 13 nH, at tt and slow_cold. "Without" is the same core with the decap's instance left out and the core drawn again.
+Run Y took the package cases of finding R4-1 again with lna_decap drawn and Lg at 13 nH, at tt and slow_cold. "Without" is the same core with the decap's instance left out and the core drawn again.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +246,151 @@ Run Y took the table of the plan again with lna_decap drawn and Lg at 13 nH, at 
      - 0.37 at 3.81 GHz
 
 With the decap, K is least just above the band at every corner (1.62 at 2.34 GHz at slow, 1.32 at 2.64 GHz at fast). There the output current on the die's supply reaches rfin through its pad and ESD diodes. The decap's own series resonance with the supply bonds (near 0.8 GHz) sets K only when the decap has no loss (1.04 at fast with an ideal 20 pF), and its rppd strips hold it at a Q near 2.
+
+Package range on the final core
+-------------------------------
+
+This table takes the package cases of finding R5-1 again on the final core (extracted, with vss_out, the shield under rfin's pad, R_T of five strips and Lg at 12 nH) in its board model. S21, S11 and S12 are the worst over the band, and K and mu the least from 0.1 to 10 GHz. The ideal case takes the inductance out of both ground returns, and the vdd case keeps lvss at 0.5 nH. [[FIGURE: the run and its command]]
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 12 12 12 13 13
+
+   * - Case
+     - Corner
+     - S21 (dB)
+     - S11 (dB)
+     - S12 (dB)
+     - K min
+     - mu min
+   * - As landed before the fix (core of commit c2b82af)
+     - tt
+     - [[FIGURE: S21, tt, as landed before the fix]]
+     - [[FIGURE: S11, tt, as landed before the fix]]
+     - [[FIGURE: S12, tt, as landed before the fix]]
+     - [[FIGURE: K min, tt, as landed before the fix]]
+     - [[FIGURE: mu min, tt, as landed before the fix]]
+   * - As landed before the fix (core of commit c2b82af)
+     - fast
+     - [[FIGURE: S21, fast, as landed before the fix]]
+     - [[FIGURE: S11, fast, as landed before the fix]]
+     - [[FIGURE: S12, fast, as landed before the fix]]
+     - [[FIGURE: K min, fast, as landed before the fix]]
+     - [[FIGURE: mu min, fast, as landed before the fix]]
+   * - As landed before the fix (core of commit c2b82af)
+     - slow_cold
+     - [[FIGURE: S21, slow_cold, as landed before the fix]]
+     - [[FIGURE: S11, slow_cold, as landed before the fix]]
+     - [[FIGURE: S12, slow_cold, as landed before the fix]]
+     - [[FIGURE: K min, slow_cold, as landed before the fix]]
+     - [[FIGURE: mu min, slow_cold, as landed before the fix]]
+   * - vss return ideal
+     - tt
+     - [[FIGURE: S21, tt, ideal vss return]]
+     - [[FIGURE: S11, tt, ideal vss return]]
+     - [[FIGURE: S12, tt, ideal vss return]]
+     - [[FIGURE: K min, tt, ideal vss return]]
+     - [[FIGURE: mu min, tt, ideal vss return]]
+   * - vss return ideal
+     - fast
+     - [[FIGURE: S21, fast, ideal vss return]]
+     - [[FIGURE: S11, fast, ideal vss return]]
+     - [[FIGURE: S12, fast, ideal vss return]]
+     - [[FIGURE: K min, fast, ideal vss return]]
+     - [[FIGURE: mu min, fast, ideal vss return]]
+   * - vss return ideal
+     - slow_cold
+     - [[FIGURE: S21, slow_cold, ideal vss return]]
+     - [[FIGURE: S11, slow_cold, ideal vss return]]
+     - [[FIGURE: S12, slow_cold, ideal vss return]]
+     - [[FIGURE: K min, slow_cold, ideal vss return]]
+     - [[FIGURE: mu min, slow_cold, ideal vss return]]
+   * - lvss 0.25 nH
+     - tt
+     - [[FIGURE: S21, tt, lvss 0.25 nH]]
+     - [[FIGURE: S11, tt, lvss 0.25 nH]]
+     - [[FIGURE: S12, tt, lvss 0.25 nH]]
+     - [[FIGURE: K min, tt, lvss 0.25 nH]]
+     - [[FIGURE: mu min, tt, lvss 0.25 nH]]
+   * - lvss 0.25 nH
+     - fast
+     - [[FIGURE: S21, fast, lvss 0.25 nH]]
+     - [[FIGURE: S11, fast, lvss 0.25 nH]]
+     - [[FIGURE: S12, fast, lvss 0.25 nH]]
+     - [[FIGURE: K min, fast, lvss 0.25 nH]]
+     - [[FIGURE: mu min, fast, lvss 0.25 nH]]
+   * - lvss 0.25 nH
+     - slow_cold
+     - [[FIGURE: S21, slow_cold, lvss 0.25 nH]]
+     - [[FIGURE: S11, slow_cold, lvss 0.25 nH]]
+     - [[FIGURE: S12, slow_cold, lvss 0.25 nH]]
+     - [[FIGURE: K min, slow_cold, lvss 0.25 nH]]
+     - [[FIGURE: mu min, slow_cold, lvss 0.25 nH]]
+   * - lvss 0.625 nH (one downbond lost)
+     - tt
+     - [[FIGURE: S21, tt, lvss 0.625 nH]]
+     - [[FIGURE: S11, tt, lvss 0.625 nH]]
+     - [[FIGURE: S12, tt, lvss 0.625 nH]]
+     - [[FIGURE: K min, tt, lvss 0.625 nH]]
+     - [[FIGURE: mu min, tt, lvss 0.625 nH]]
+   * - lvss 0.625 nH (one downbond lost)
+     - fast
+     - [[FIGURE: S21, fast, lvss 0.625 nH]]
+     - [[FIGURE: S11, fast, lvss 0.625 nH]]
+     - [[FIGURE: S12, fast, lvss 0.625 nH]]
+     - [[FIGURE: K min, fast, lvss 0.625 nH]]
+     - [[FIGURE: mu min, fast, lvss 0.625 nH]]
+   * - lvss 0.625 nH (one downbond lost)
+     - slow_cold
+     - [[FIGURE: S21, slow_cold, lvss 0.625 nH]]
+     - [[FIGURE: S11, slow_cold, lvss 0.625 nH]]
+     - [[FIGURE: S12, slow_cold, lvss 0.625 nH]]
+     - [[FIGURE: K min, slow_cold, lvss 0.625 nH]]
+     - [[FIGURE: mu min, slow_cold, lvss 0.625 nH]]
+   * - lvss 1 nH (two downbonds lost)
+     - tt
+     - [[FIGURE: S21, tt, lvss 1 nH]]
+     - [[FIGURE: S11, tt, lvss 1 nH]]
+     - [[FIGURE: S12, tt, lvss 1 nH]]
+     - [[FIGURE: K min, tt, lvss 1 nH]]
+     - [[FIGURE: mu min, tt, lvss 1 nH]]
+   * - lvss 1 nH (two downbonds lost)
+     - fast
+     - [[FIGURE: S21, fast, lvss 1 nH]]
+     - [[FIGURE: S11, fast, lvss 1 nH]]
+     - [[FIGURE: S12, fast, lvss 1 nH]]
+     - [[FIGURE: K min, fast, lvss 1 nH]]
+     - [[FIGURE: mu min, fast, lvss 1 nH]]
+   * - lvss 1 nH (two downbonds lost)
+     - slow_cold
+     - [[FIGURE: S21, slow_cold, lvss 1 nH]]
+     - [[FIGURE: S11, slow_cold, lvss 1 nH]]
+     - [[FIGURE: S12, slow_cold, lvss 1 nH]]
+     - [[FIGURE: K min, slow_cold, lvss 1 nH]]
+     - [[FIGURE: mu min, slow_cold, lvss 1 nH]]
+   * - vdd bond at 2 nH
+     - tt
+     - [[FIGURE: S21, tt, vdd 2 nH]]
+     - [[FIGURE: S11, tt, vdd 2 nH]]
+     - [[FIGURE: S12, tt, vdd 2 nH]]
+     - [[FIGURE: K min, tt, vdd 2 nH]]
+     - [[FIGURE: mu min, tt, vdd 2 nH]]
+   * - vdd bond at 2 nH
+     - fast
+     - [[FIGURE: S21, fast, vdd 2 nH]]
+     - [[FIGURE: S11, fast, vdd 2 nH]]
+     - [[FIGURE: S12, fast, vdd 2 nH]]
+     - [[FIGURE: K min, fast, vdd 2 nH]]
+     - [[FIGURE: mu min, fast, vdd 2 nH]]
+   * - vdd bond at 2 nH
+     - slow_cold
+     - [[FIGURE: S21, slow_cold, vdd 2 nH]]
+     - [[FIGURE: S11, slow_cold, vdd 2 nH]]
+     - [[FIGURE: S12, slow_cold, vdd 2 nH]]
+     - [[FIGURE: K min, slow_cold, vdd 2 nH]]
+     - [[FIGURE: mu min, slow_cold, vdd 2 nH]]
+
+[[FIGURE: a sentence on where the lowest K and mu sit over the range and what sets them]]
 
 CI cost
 -------
@@ -251,7 +450,7 @@ Run X compared each cheaper bench with its old setting at the same corner, on th
      - 165.7 to 64.7
      -
 
-The power, sparams and stability benches are unchanged. Run W, the whole signoff run of 22fbffd on four cores beside three other workers, spent 1756, 1422, 1483, 1022 and 571 s of wall time in the wake, function, compress, startup and release runs (four corners each) and 652 s in the 84 sparams runs.
+The power, sparams and stability benches are unchanged. Run W, the whole signoff run of 22fbffd on four cores beside three other jobs, spent 1756, 1422, 1483, 1022 and 571 s of wall time in the wake, function, compress, startup and release runs (four corners each) and 652 s in the 84 sparams runs.
 
 CI cost on the packaged core
 ----------------------------
@@ -336,7 +535,7 @@ The whole CI run of commit 5479b64 (run AC) took 795 s on eight cores, and its s
 Crossings
 ---------
 
-Run I took the crossings of process, passives, supply and temperature beyond the four sign-off corners, once and outside CI. sparams ran on the extracted core and the bias testbench (bias_tb) on its schematic, both on commit db66498. The RF path and buffer testbenches, whose blocks did not change after it, ran on commit d8b7f51. No block stopped working and no row was missed.
+Run I took the crossings of process, passives, supply and temperature beyond the four sign-off corners, once and outside CI. sparams ran on the extracted core and the bias testbench (bias_tb) on its schematic, both on the drawn core without its package at B = 32. The RF path and buffer testbenches ran on the second circuit at B = 16, whose input, cascode and buffer blocks are those of B = 32. No block stopped working and no row was missed.
 
 .. list-table::
    :header-rows: 1
@@ -412,6 +611,8 @@ The testbenches show where headroom runs short, though no figure fails. With ss 
 Runs
 ----
 
+Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 and F to X are of the second circuit drawn without its package, extracted unless marked schematic, and runs Y to AL of the core in its package before the return pin of finding R5-1. Run AC is the CI run that the README and the datasheet cite.
+
 .. list-table::
    :header-rows: 1
    :widths: 8 92
@@ -425,47 +626,47 @@ Runs
    * - C
      - ``signoff sim signoff/tsuga_lna.toml resistor_ratio --corner C`` for each corner, outside CI
    * - C2
-     - as C, on commit db66498 (the deck now holds the reference's own supply at 0 V)
+     - as C, on the second circuit at B = 32, with the deck holding the reference's own supply at 0 V
    * - D
      - ``/usr/bin/time signoff sim signoff/tsuga_lna.toml wake --corner slow_cold`` (and startup), outside CI
    * - E
      - ``bash .ci/run`` in a fresh clone with an empty HOME, 2026-12-24
    * - F
-     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 0 --at vdd=1.08,1.32`` and the same without ``--at``, commit db66498
+     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 0 --at vdd=1.08,1.32`` and the same without ``--at``, on the drawn core without its package at B = 32
    * - G
-     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 50 -j 2``, which runs -40 C and 85 C as the spread rows ask, default seeds; K = 16 on commit d8b7f51, K = 32 on commits 49ec48f and 03e941d (the circuit of db66498)
+     - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 50 -j 2``, which runs -40 C and 85 C as the spread rows ask, default seeds, on the second circuit's extracted core at B = 16, at B = 32 before the reference joins and the gate strap were drawn, and at B = 32 with them (the circuit of runs J and L)
    * - H
-     - ``time signoff sim signoff/tsuga_lna.toml wake --corner slow_cold --samples 0``, commit d8b7f51
+     - ``time signoff sim signoff/tsuga_lna.toml wake --corner slow_cold --samples 0``, on the second circuit's extracted core at B = 16
    * - I
      - ``signoff sim benches/crossings.toml sparams --corner C --samples 0`` for each crossing, and ``ngspice -b -D process=P -D passives=X -D supply=V -D temperature=T ../../benches/blocks/B.sp`` for each block testbench in a folder of its own
    * - J
-     - ``signoff run signoff/tsuga_lna.toml -j 8`` on commit db66498, 2026-12-24, ending SIGNOFF FAIL on the start-up rows alone, because the startup bench's hold switch sat on a node that the pbias port had renamed (doc/failures.rst). Every other row was met, and its figures stand for this circuit. The start-up rows and the fault come from run L
+     - ``signoff run signoff/tsuga_lna.toml -j 8`` on the drawn core without its package at B = 32, 2026-12-24, ending SIGNOFF FAIL on the start-up rows alone, because the startup bench's hold switch sat on a node that the pbias port had renamed (Design failures, "Hold switch left on a renamed node"). Every other row was met, and its figures stand for this circuit. The start-up rows and the fault come from run L
    * - K
-     - ``signoff run signoff/lna_core.toml`` on commit db66498, ending SIGNOFF PASS
+     - ``signoff run signoff/lna_core.toml`` on the circuit of run J, ending SIGNOFF PASS
    * - L
-     - ``bash .ci/run`` in a fresh clone of commit 03e941d beside ../shared with an empty HOME, 2026-12-24, ending SIGNOFF OPEN (model_agreement pending), exit 0
+     - ``bash .ci/run`` in a fresh clone beside ../shared with an empty HOME, on the circuit of run J, 2026-12-24, ending SIGNOFF OPEN (model_agreement pending), exit 0
    * - M
-     - ``bash .ci/run`` in a fresh clone of commit 56cb2be beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2351 s: 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, the spread at 1.40 dB and the start-up fault caught
+     - ``bash .ci/run`` in a fresh clone of a later commit of the circuit of run J beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2351 s: 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, the spread at 1.40 dB and the start-up fault caught
    * - N
-     - ``bash .ci/run`` in fresh clones of commits c70d2f6 and f3416c4 (the rule cases and the layout script tidied, the GDS unchanged shape for shape) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2388 s and 2575 s, with the same figures as run M
+     - ``bash .ci/run`` in fresh clones of two later commits of the same circuit (the rule cases and the layout script tidied, the GDS unchanged shape for shape) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2388 s and 2575 s, with the same figures as run M
    * - O
-     - ``bash .ci/run`` in a fresh clone of commit 17d9139 (the tree of f3416c4) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2418 s (1688 s in the spec runs of ``signoff/tsuga_lna.toml``, 667 s in its fault): 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, S21 at 2.14 GHz from 12.18 to 13.59 dB over the corners and samples (spread 1.40 dB), S11 at worst -21.08 dB, and the start-up fault caught
+     - ``bash .ci/run`` in a fresh clone of commit 17d9139 (the same circuit and GDS as run N) beside ../shared with an empty HOME, 2026-12-24, exit 0 after 2418 s (1688 s in the spec runs of ``signoff/tsuga_lna.toml``, 667 s in its fault): 103 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2) and ``signoff/tsuga_lna.toml`` SIGNOFF OPEN with model_agreement its only open row, S21 at 2.14 GHz from 12.18 to 13.59 dB over the corners and samples (spread 1.40 dB), S11 at worst -21.08 dB, and the start-up fault caught
    * - P
      - ``bash .ci/run`` in a fresh clone of commit 709f560 (the layout script tidied, the GDS unchanged shape for shape) beside ../shared with an empty HOME, 2026-12-25, exit 0 after 2530 s (1823 s in the spec runs, 632 s in the fault), with the same figures as run O
    * - Q
      - ``signoff sim signoff/tsuga_lna.toml model --corner C --samples 0`` at tt, slow, slow_cold and fast on commit 4155bfe, 2026-12-25, and once with ``--schematic`` at tt. The model's S21 at 2.14 GHz lies 0.022, 0.029, 0.030 and 0.015 dB from the extracted circuit's (0.017 dB on the schematic), its NF within 0.04 dB, and its IIP3 is -7.31, -7.74, -10.04 and -7.06 dBm
+   * - R
+     - ``bash .ci/run`` in a fresh clone of commit 20899ea beside ../shared with an empty HOME, 2026-12-25, exit 0 after 1272 s (1052 s in the spec runs of ``signoff/tsuga_lna.toml``, 137 s in its two faults): 166 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2, its layout fault caught) and ``signoff/tsuga_lna.toml`` ends SIGNOFF PASS, with model_agreement 0.015 to 0.030 dB, iip3_slow -7.74 dBm, wake-up 80.19 to 137.54 ns, the spread at 1.40 dB, and the start-up and tank faults caught
    * - S
-     - Step and bench-split study on the extracted core, 2026-12-25: function and compress at slow_cold with a 20 ps step in a scratch copy of commit dfaeceb, wake at a 25 ps step at slow_cold and fast, startup and release at slow_cold, on the bench edits of commit afbd5c5 (doc/failures.rst, "CI time")
+     - Step and bench-split study on the extracted core, 2026-12-25: function and compress at slow_cold with a 20 ps step in a scratch copy of commit dfaeceb, wake at a 25 ps step at slow_cold and fast, startup and release at slow_cold, on the bench edits of commit afbd5c5 (Design failures, "CI time")
    * - T
      - ``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast on the extracted core, deck of commit 6374406 and reader of commit 56ddbfa, 2026-12-25, one thread each, 4287 s and 4154 s. Wake-up 138.00 ns in the first cycle and at most 139.04 ns (cycle 9) at slow_cold, 80.47 and 80.88 ns at fast; settled levels within 0.029 and 0.023 dB over the ten cycles; EN-low current at most 0.915 and 0.862 uA. Rows cycling_wake and cycling_off_current met at both corners
    * - U
      - ``make touchstone CORNER=C`` (``signoff sim benches/long.toml touchstone``) at tt, slow, slow_cold and fast on the extracted core, commit 4656fab, 2026-12-25, 28 to 77 s each. NF at 50 ohm matches the sparams bench of run P to four decimals; S22 at 2.14 GHz -7.75, -8.62, -9.31 and -6.93 dB; NFmin 1.72, 2.08, 1.49 and 1.36 dB
    * - V
      - ``make gain_sweep CORNER=tt`` on the extracted core, deck of commit a72fcdf (unchanged at 4656fab), 2026-12-25, 5404 s on one thread: gain 13.147 dB at -40 dBm, 12.961 dB at -25 dBm, input P1dB -18.5 dBm
-   * - R
-     - ``bash .ci/run`` in a fresh clone of commit 20899ea beside ../shared with an empty HOME, 2026-12-25, exit 0 after 1272 s (1052 s in the spec runs of ``signoff/tsuga_lna.toml``, 137 s in its two faults): 166 tests pass, the rule script passes, ``signoff/lna_core.toml`` ends SIGNOFF PASS (area 82636 um2, its layout fault caught) and ``signoff/tsuga_lna.toml`` ends SIGNOFF PASS, with model_agreement 0.015 to 0.030 dB, iip3_slow -7.74 dBm, wake-up 80.19 to 137.54 ns, the spread at 1.40 dB, and the start-up and tank faults caught
    * - W
-     - ``signoff run signoff/tsuga_lna.toml -j 4`` on commit 22fbffd (the core without its package), 2026-12-25, beside three other workers: SIGNOFF PASS after 2035 s (1769 s of spec runs, 264 s of faults)
+     - ``signoff run signoff/tsuga_lna.toml -j 4`` on commit 22fbffd (the core without its package), 2026-12-25, beside three other jobs on the machine: SIGNOFF PASS after 2035 s (1769 s of spec runs, 264 s of faults)
    * - X
      - Step comparisons on the extracted core of commit 22fbffd, 2026-12-25: scratch copies of the function, compress, wake, startup and release decks with the old and the new settings, ``signoff sim signoff/tsuga_lna.toml B --corner slow_cold --samples 0`` once each (function and compress also at tt and fast)
    * - Y
@@ -476,6 +677,8 @@ Runs
      - The kit's antenna deck (``run_drc.py --antenna_only``, one thread) and LVS (``run_lvs.py --run_mode=deep``) on the drawn core of commit 7e10119, once, outside CI, 2026-12-25
    * - AB
      - Bench studies on the packaged core of commit b55a872, 2026-12-25: scratch copies of the wake, function, compress, startup, release and power decks with each solver, step and length tried, one ``signoff sim`` each at slow_cold (wake and power also at tt)
+   * - AC
+     - ``bash .ci/run`` in a fresh clone of commit 5479b64 beside ../shared with an empty HOME, 2026-12-25, with the gain sweep of run AG on one core beside it: exit 0 after 795 s (26 s of installs and tables, 225 tests pass, 66 s for ``signoff/lna_core.toml``, SIGNOFF PASS, and 654 s for ``signoff/tsuga_lna.toml``, SIGNOFF PASS, of which 552 s were spec runs and 101 s its three planted faults, all caught)
    * - AE
      - The project's CI run of commit 7a1460d, 2026-12-25 (and ``bash .ci/run`` in a fresh clone of it beside ../shared with an empty HOME): exit 2 after 1481 s, ``signoff/lna_core.toml`` SIGNOFF PASS, ``signoff/tsuga_lna.toml`` SIGNOFF FAIL on model_agreement alone (the model's operating point at tt and slow_cold), every other row met and the three faults caught
    * - AF
@@ -484,11 +687,9 @@ Runs
      - Outside CI on the tree of commit 0a177f8, 2026-12-25: ``make touchstone CORNER=C`` at the four corners (S22 at 2.14 GHz -9.50, -9.64, -10.57 and -9.29 dB, S12 -24.9 to -25.4 dB), ``make gain_sweep CORNER=tt`` (13.85 dB at -40 dBm, 13.59 dB at -25 dBm, input P1dB -19.67 dBm, about 95 minutes on one thread), ``make two_tone CORNER=slow`` (-10.59 and -10.64 dBm at -35 and -30 dBm a tone, IM3 slope 2.98, 20 minutes) and ``signoff sim signoff/tsuga_lna.toml model --corner slow --samples 0`` (IIP3 -10.45 dBm)
    * - AH
      - ``bash .ci/run`` in a fresh clone of commit d1ddc7d beside ../shared with an empty HOME, 2026-12-25: SIGNOFF FAIL on the start-up rows at slow_cold alone (the ramp stopped at rfin's ESD diode, Design failures, "Start-up ramp stopped at an ESD diode"), spec runs 604 s and 3,756 CPU s, faults 83 s; the start-up and release decks were then run at each corner from its run folders with gmin at 1e-11
-   * - AK
-     - ``make -j2 cycling`` (``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast) on the tree of commit 5479b64 with the cycling deck at KLU and a 40 ps step, 2026-12-25, about 65 minutes a corner: slow_cold longest wake-up 151.76 ns (cycle 1), settled levels within 0.011 dB, at most 3.093 uA with EN low; fast no figure (cycle 1 still moved by 0.13 dB over its last 200 ns)
-   * - AC
-     - ``bash .ci/run`` in a fresh clone of commit 5479b64 beside ../shared with an empty HOME, 2026-12-25, with the gain sweep of run AG on one core beside it: exit 0 after 795 s (26 s of installs and tables, 225 tests pass, 66 s for ``signoff/lna_core.toml``, SIGNOFF PASS, and 654 s for ``signoff/tsuga_lna.toml``, SIGNOFF PASS, of which 552 s were spec runs and 101 s its three planted faults, all caught)
-   * - AL
-     - ``bash .ci/run`` in a fresh clone of commit 0c4e40e beside ../shared with an empty HOME and nothing else running, 2026-12-25: exit 0 after 840 s (30 s of installs and tables, 225 tests pass, 75 s for ``signoff/lna_core.toml`` and 669 s for ``signoff/tsuga_lna.toml``, of which 554 s were spec runs and 116 s its faults), both SIGNOFF PASS with spec tables equal to run AC's, 3,630 CPU s in the spec runs
    * - AI
      - ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --samples 0 --schematic`` on commit 5479b64, 2026-12-25: S21 over the band 14.39 dB, S11 -10.04 dB, NF 2.14 dB
+   * - AK
+     - ``make -j2 cycling`` (``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast) on the tree of commit 5479b64 with the cycling deck at KLU and a 40 ps step, 2026-12-25, about 65 minutes a corner: slow_cold longest wake-up 151.76 ns (cycle 1), settled levels within 0.011 dB, at most 3.093 uA with EN low; fast no figure (cycle 1 still moved by 0.13 dB over its last 200 ns)
+   * - AL
+     - ``bash .ci/run`` in a fresh clone of commit 0c4e40e beside ../shared with an empty HOME and nothing else running, 2026-12-25: exit 0 after 840 s (30 s of installs and tables, 225 tests pass, 75 s for ``signoff/lna_core.toml`` and 669 s for ``signoff/tsuga_lna.toml``, of which 554 s were spec runs and 116 s its faults), both SIGNOFF PASS with spec tables equal to run AC's, 3,630 CPU s in the spec runs
