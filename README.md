@@ -9,7 +9,7 @@ tsuga-lna is a low-noise amplifier for the WCDMA receive band (2.11 to 2.17 GHz)
                                                                        |
  50 ohm --Lg--+ rfin --Cin--+ g --[M1]-- x --[M2]----------------------+ ld --[M3 follower, M4 sink]--Cout--+ rfout --bond-- 50 ohm || 0.2 pF
               |             |      |           |                                           |              |
-         pad ring          R_B     + ls        R_G (gate stopper)                         vb3         pad ring
+ pad ring, shield on ls    R_B     + ls        R_G (gate stopper)                         vb3         pad ring
                             |        |         |                                           |
                             |       Ls        vb2 --C_B-- vss                              |
                             |        |         |                                           |
@@ -18,7 +18,7 @@ tsuga-lna is a low-noise amplifier for the WCDMA receive band (2.11 to 2.17 GHz)
                             +--------------- lna_mirror -----------------------------------+
                                  (enable buffer, MB1 under MB2, VB2 stack, M4 replica, VB3 filter)
                                         |  ^ iref  ^ pbias  | enb
- EN --1 kohm-- en ----------------------+  +--- lna_bias ----+        vdd --lna_decap (20.5 pF, 5 ohm)-- vss
+ EN --1 kohm-- en ----------------------+  +--- lna_bias ----+        vdd --lna_decap (20.5 pF, 5 ohm)-- vss_out
                                             (cascoded constant-gm reference with start-up)
 ```
 
@@ -27,37 +27,38 @@ Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, an
 ### Package and pad ring
 
 ```
- board                                   package                       die
- 50 ohm --- Lg 13 nH (with rfin's bond) ------------------------------ rfin:  100 fF pad, ESD to vdd and vss
- vdd pin -- Ld 4 nH (with ld's bond) --------------------------------- ld
- ground --- 0.1 nH of board --- two downbonds, 0.6 nH ---------------- ls     (Ls 0.7 nH at Q 10 in all)
- out, 50 ohm || 0.2 pF ---------- bondwire 1 nH ---------------------- rfout: 100 fF pad, ESD
- EN --1 kohm-------------------- bondwire 1 nH ---------------------- en:    100 fF pad, ESD
- regulator --5 nH-- vdd pin ---- bondwire 1 nH, 0.1 ohm -------------- vdd ---+
-                      |                                                       lna_decap
-                    100 nF                                                    |
- ground ------------------------ three downbonds, 0.5 nH, 0.05 ohm --- vss ---+
+ board                                   package                            die
+ 50 ohm --- Lg 12 nH (with rfin's bond) ----------------------------------- rfin:    100 fF pad over a Metal1 shield on ls, ESD to vdd and vss
+ vdd pin -- Ld 4 nH (with ld's bond) -------------------------------------- ld
+ ground --- 0.1 nH of board --- two downbonds, 0.6 nH --------------------- ls       (Ls 0.7 nH at Q 10 in all, and the shield's 240 fF to vss)
+ out, 50 ohm || 0.2 pF ---------- bondwire 1 nH --------------------------- rfout:   100 fF pad, ESD
+ EN --1 kohm-------------------- bondwire 1 nH ---------------------------- en:      100 fF pad, ESD
+ regulator --5 nH-- vdd pin ---- bondwire lvdd (1 nH), 0.1 ohm ------------ vdd -------+
+                      |                                                               lna_decap (plates on vss_out, strips on vss)
+                    100 nF                                                            |
+ ground ------------------------ three downbonds, lvss (0.5 nH), 0.05 ohm - vss_out ---+
+ ground ------------------------ three downbonds, lvss (0.5 nH), 0.05 ohm - vss      (every other block and every substrate tie)
 ```
 
-The ESD devices are the kit's diodevdd_2kv and diodevss_2kv. The decap on the die keeps the tank's and the follower's return off the vdd bondwire; without it S21 at slow_cold falls to 9.1 dB over the band. The values are given once, in `fixture/lna_board.spice`, with where each comes from.
+The ESD devices are the kit's diodevdd_2kv and diodevss_2kv. The decap on the die keeps the tank's and the follower's return off the vdd bondwire (without it S21 at slow_cold fell to 9.1 dB over the band). Its plates sit on vss_out, a return pin with three downbonds of its own, so the follower's load current comes back through them and the decap to M3's drain instead of across the die's vss, on which rfin's pad ring and M1 stand. rfin's pad lies over a Metal1 shield tied to ls, which keeps the pad's 100 fF inside the input loop. Two parameters set the bonds: `lvss`, the inductance of each ground return (0.5 nH nominal, 0.25 to 1 nH), and `lvdd`, the vdd bond (1 nH nominal, 0.5 to 2 nH). The package-range bench steps both over those ranges. The values are given once, in `fixture/lna_board.spice`, with where each comes from.
 
-In a bench of your own, return the sources, the source port and the load to `board_gnd`, the board's ground, and connect them to the pins `in_pin` and `out_pin`. The die's vss is the simulator's node 0, which keeps the solver fast with every device on it, and the fixture's probes `in` and `out` give the pins' voltages against `board_gnd`, as an instrument on the board reads them.
+In a bench of your own, return the sources, the source port and the load to `board_gnd`, the board's ground, and connect them to the pins `in_pin` and `out_pin`. The die's vss is the simulator's node 0, which keeps the solver fast with every device on it, and the fixture's probes `in` and `out` give the pins' voltages against `board_gnd`, as an instrument on the board reads them. To move the package, put a `.param lvss=...` or `.param lvdd=...` line after the board's include, where it overrides the board's own.
 
 ### Ports
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `lna_core` | rfin ls ld rfout en vdd vss | the whole IP below; rfin, ls and ld go to the board's Lg, Ls and Ld through the package |
+| `lna_core` | rfin ls ld rfout en vdd vss vss_out | the whole IP below; rfin, ls and ld go to the board's Lg, Ls and Ld through the package, and vss_out takes the decap's return to its own three downbonds |
 | `lna_input` | rfin vb1 ls x vss | M1, Cin, R_B |
 | `lna_cascode` | x vb2 ld vdd vss | M2 with its gate stopper and VB2 bypass, C_T, R_T |
 | `lna_buffer` | ld vb3 rfout vdd vss | follower M3, sink M4, Cout |
-| `lna_bias` | enb iref pbias vdd vss | cascoded beta-multiplier reference (K = 32) with start-up; iref carries fifteen unit currents (a unit is near 50 uA), and pbias, its PMOS mirror gate, for the mirror's own PMOS sources |
+| `lna_bias` | enb iref pbias vdd vss | cascoded beta-multiplier reference (beta ratio B = 32, the Kx device over the 1x device) with start-up; iref carries fifteen unit currents (a unit is near 50 uA), and pbias, its PMOS mirror gate, for the mirror's own PMOS sources |
 | `lna_mirror` | en iref pbias vb1 vb2 vb3 enb vdd vss | enable buffer with an off NMOS's drain on en for the antenna rules, MB1 (15 units) and MB2 for vb1, the VB2 stack, the M4 replica loop and VB3 filter, off switches |
-| `lna_decap` | vdd vss | supply decap, four cap_cmim plates (20.5 pF) each behind an rppd strip (about 5 ohm in all) that damps its resonance with the supply bonds |
+| `lna_decap` | vdd ret vss | supply decap, four cap_cmim plates (20.5 pF) on ret, each behind an rppd strip to vdd (about 5 ohm in all, bodies on vss) that damps its resonance with the supply bonds |
 
 ## Results
 
-These figures are from the extracted core (capacitance only) in its package, pad ring and board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 5479b64 (run AC of the design review, 2026-12-25), which ends SIGNOFF PASS. Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same commit (run AI), through the same package. The board's Lg (13 nH) is tuned for the drawn core's gate node with the pad ring, so the schematic sits higher in S21 and off the S11 null. The two model rows come from the model bench in the same CI run, where the model's S21 at 2.14 GHz lies 0.002 to 0.016 dB from the extracted circuit's at the four corners. The datasheet (`doc/datasheet.rst`) has the full table, the curves and the pins.
+These figures are from the extracted core (capacitance only) in its package, pad ring and board model, taken from the spec table of `signoff run signoff/tsuga_lna.toml` in the CI run of commit 5479b64 (run AC of the design review, 2026-12-25), which ends SIGNOFF PASS. Each is the worst over the four corners (tt, slow, slow_cold, fast) and, for S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and at 85 C. The schematic column is `make sparams SCHEMATIC=1` at tt on the same commit (run AI), through the same package. The board's Lg (13 nH) is tuned for the drawn core's gate node with the pad ring, so the schematic sits higher in S21 and off the S11 null. The two model rows come from the model bench in the same CI run, where the model's S21 at 2.14 GHz lies 0.002 to 0.016 dB from the extracted circuit's at the four corners. The datasheet has the full table, the curves and the pins.
 
 | Row | Limit | Worst, extracted | Where | Schematic, tt |
 |---|---|---|---|---|
@@ -79,7 +80,7 @@ These figures are from the extracted core (capacitance only) in its package, pad
 | Model against transistors, S21 at 2.14 GHz | within 0.5 dB | 0.016 dB | slow_cold | |
 | IIP3 from the model (stretch, slow) | at least -10 dBm | -10.45 dBm, missed | slow | |
 
-The stretch IIP3 row is missed through the package: the model reads -10.45 dBm at slow, and a two-tone on the transistors -10.59 dBm (run AG), 0.14 dB apart (`signoff/pending`). The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run AC), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run; `make antenna` finds no violation of the kit's antenna rules. In 50 mismatch samples at tt on the extracted core without the package (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see `doc/failures.rst` and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The stretch IIP3 row is missed through the package: the model reads -10.45 dBm at slow, and a two-tone on the transistors -10.59 dBm (run AG), 0.14 dB apart (`signoff/pending`). The drawn core is 82636 um2 (304.3 um by 271.6 um, signoff's area figure in run AC), and `signoff run signoff/lna_core.toml` passes DRC, LVS, extraction and its S21 row in the same run; `make antenna` finds no violation of the kit's antenna rules. In 50 mismatch samples at tt on the extracted core without the package (run G of the design review), sigma(S21) is 0.191 dB at -40 C and 0.134 dB at 85 C against a 0.15 dB design target, which is missed at -40 C (see the design failures, "S21 mismatch above its 0.15 dB target", and `signoff/pending`). The crossings beyond the four corners are in the design review. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ![lna_core](doc/layout.png)
 
@@ -92,7 +93,35 @@ make sparams CORNER=tt
 make check
 ```
 
-Benches run on the extracted core, which `make layout` draws first. `make sparams CORNER=slow TEMP=85` moves the temperature, `make sparams SCHEMATIC=1` runs the schematic instead, and the other benches (stability, function, wake, compress, startup, release, power) take the same arguments. `make sparams` ends with a table of S21, S11 and NF at 2.11, 2.14 and 2.17 GHz after the bench's line of figures. `make gmid` writes the gm/ID tables the devices were sized from into `build/gmid/`, `make rules` measures the tie and wide-metal rules on the drawn core, `make antenna` runs the kit's antenna deck on it (signoff does not run antenna rules) and fails on any violation, and `make plot` renders it to `doc/layout.png`. `make model CORNER=slow` runs the behavioural model's block runs at that corner and prints its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit. `make cycling` toggles EN ten times under the -40 dBm tone at slow_cold and fast (`CORNER=fast` for one corner, `make -j2 cycling` for both at once). `make touchstone CORNER=slow` writes the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz to `build/touchstone/tsuga_lna_slow.s2p`. `make gain_sweep` steps a 2.14 GHz tone from -40 to -5 dBm and prints the gain at each step and the input 1 dB compression point. `make two_tone CORNER=slow` drives two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone and prints IIP3 at each level with the IM3 slope, for holding the model's intercept against the transistors. These four run from `benches/long.toml`, which CI does not run; a cycling run should take about two hours a corner at its 25 ps step (not yet run there, see `signoff/pending`), the gain sweep about 100 minutes and the two-tone about 20.
+Benches run on the extracted core, which `make layout` draws first. The bench targets take `CORNER` (tt, slow, slow_cold or fast), `TEMP` to move the temperature (`make sparams CORNER=slow TEMP=85`) and `SCHEMATIC=1` to run the schematic instead. Times are on one thread, from the CPU time of each bench a corner in the CI run of commit 5479b64 (run AC of the design review) unless another run is named.
+
+| Target | What it runs | Time | In CI |
+|---|---|---|---|
+| `venv` | `.venv` with the packages of `requirements.txt` | 26 s with `gmid` and the system packages | yes |
+| `gmid` | gm/ID tables of sg13_lv MOS at tt and 27 C, into `build/gmid/` | see `venv` | yes |
+| `layout` | the drawn core, `build/gds/lna_core.gds`, from the kit's PCells and the schematic's sizes | about 50 s with `test`, `rules` and `antenna` | yes, through `check` |
+| `test` | `pytest -q tests` | see `layout` | yes, through `check` |
+| `rules` | LU.b and the wide-metal spacing rules, measured on the drawn core | see `layout` | yes, through `check` |
+| `antenna` | the kit's antenna deck on the drawn core (signoff runs no antenna rules), failing on any violation | see `layout` | yes, through `check` |
+| `plot` | `doc/layout.png`, rendered from the drawn core | not timed | no |
+| `sparams` | S21, S11 and NF at one corner without mismatch, then a table of the three at 2.11, 2.14 and 2.17 GHz | about 10 s | its bench, in `check` |
+| `stability` | Rollett K and \|Delta\| from 0.1 to 10 GHz | about 8 s | its bench, in `check` |
+| `function` | transient gain of a -40 dBm tone | about 90 s | its bench, in `check` |
+| `wake` | wake-up after EN rises under a -40 dBm tone, with the bias lines' settling | about 6 minutes | its bench, in `check` |
+| `compress` | gain loss at -25 dBm against -45 dBm | about 3 minutes | its bench, in `check` |
+| `startup` | current after a 10 ms supply ramp against an enable step | about 30 s | its bench, in `check` |
+| `release` | current after release from a forced dead state | about 30 s | its bench, in `check` |
+| `power` | power with EN high and no signal | about 9 s | its bench, in `check` |
+| `model` | the behavioural model from block runs at the corner, its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit | 16 to 20 s | its bench, in `check` |
+| `package_range` | the core over the package range (lvss 0.25 to 1 nH, lvdd 0.5 to 2 nH) for the package-range rows | [[FIGURE: time of make package_range a corner]] | its rows, in `check` |
+| `touchstone` | the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz, into `build/touchstone/tsuga_lna_CORNER.s2p` | about a minute (28 to 77 s in run U) | no |
+| `gain_sweep` | gain of a 2.14 GHz tone from -40 to -5 dBm and the input 1 dB compression point | about 95 minutes at tt (run AG) | no |
+| `two_tone` | IIP3 from two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone, with the IM3 slope | about 20 minutes at slow (run AG) | no |
+| `cycling` | ten enable cycles under a -40 dBm tone at slow_cold and fast (`CORNER=fast` for one, `make -j2 cycling` for both at once) | about two hours a corner at its 25 ps step, estimated (not yet run there, see `signoff/pending`) | no |
+| `signoff` | `signoff run signoff/tsuga_lna.toml` | 654 s on eight cores | yes, through `check` |
+| `check` | `test`, `rules` and `antenna`, then `signoff run` on every configuration in `signoff/` | 795 s on eight cores with `venv` and `gmid` | yes |
+
+`touchstone`, `gain_sweep`, `two_tone` and `cycling` run from `benches/long.toml`, which CI does not run.
 
 ## Tools
 
@@ -102,11 +131,11 @@ Benches run on the extracted core, which `make layout` draws first. `make sparam
 | IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | sg13_lv MOS, rppd, cap_cmim, and the PCells of the layout |
 | KLayout (on PATH, with its Python module) | the kit's PCells for `layout/`, the picture, the kit's antenna deck (`make antenna`) |
 | Magic and netgen | DRC, LVS and extraction inside signoff |
-| Python 3.11 with venv | measurement code in `tsuga_lna/`; `make venv` installs numpy, scipy, scikit-rf, matplotlib, gdstk, klayout and pytest |
+| Python 3.11 with venv | measurement code in `tsuga_lna/`; `make venv` installs numpy, scipy, scikit-rf, matplotlib, gdstk, klayout and pytest at the versions pinned in `requirements.txt` |
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule script and antenna deck, then `signoff run` on both configurations) took 795 s on the 8-core machine on 2026-12-25 (commit 5479b64, run AC), with one gain sweep running outside CI beside it: 26 s of installs and tables, 66 s for `signoff/lna_core.toml`, and 654 s for `signoff/tsuga_lna.toml`, of which 552 s were spec runs and 101 s its three planted faults. The spec runs' CPU time summed from their logs is 3,688 s without the model bench's decks, which print none, so about 31 minutes on two cores. A second CI run, of commit 0c4e40e (documents and outside-CI benches changed since 5479b64) with nothing beside it, took 840 s with the same spec tables (run AL), so the run sits about a minute inside the 15 minutes. The CI run of commit 7a1460d took 1481 s (run AE), before the die's vss became the simulator's node 0 and the tone runs and step caps were cut (`doc/failures.rst`, "CI time").
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule script and antenna deck, then `signoff run` on both configurations) took 795 s on the 8-core machine on 2026-12-25 (commit 5479b64, run AC), with one gain sweep running outside CI beside it: 26 s of installs and tables, 66 s for `signoff/lna_core.toml`, and 654 s for `signoff/tsuga_lna.toml`, of which 552 s were spec runs and 101 s its three planted faults. The spec runs' CPU time summed from their logs is 3,688 s without the model bench's decks, which print none, so about 31 minutes on two cores. A second CI run, of commit 0c4e40e (documents and outside-CI benches changed since 5479b64) with nothing beside it, took 840 s with the same spec tables (run AL), so the run sits about a minute inside the 15 minutes. The CI run of commit 7a1460d took 1481 s (run AE), before the die's vss became the simulator's node 0 and the tone runs and step caps were cut (design failures, "CI time").
 
 ## Layout of the repository
 
@@ -114,7 +143,7 @@ A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule scr
 |---|---|
 | `spice/` | one subcircuit a block, and `lna_core`; unit arrays repeat one instance line a unit, as no m= goes on a subcircuit |
 | `fixture/` | coil model, board with the package and the pad ring, bench ports, Touchstone ports |
-| `benches/` | the sign-off benches, `model/` with the model's block decks, `crossings.toml` for runs by hand beyond the four corners, `long.toml` for the enable cycling, the Touchstone export and the gain sweep, the gm/ID bench, and `blocks/` with each block's own testbench |
+| `benches/` | the sign-off benches, `model/` with the model's block decks, `crossings.toml` for runs by hand beyond the four corners, `long.toml` for the benches outside CI (enable cycling, Touchstone export, gain sweep, two-tone and S21 with ideal returns), the gm/ID bench, and `blocks/` with each block's own testbench |
 | `tsuga_lna/` | the behavioural model and its bench, NF, wake-up, cycling, compression, gain sweep, two-tone, Touchstone and gm/ID code, the layout rule script and the antenna report reader |
 | `signoff/` | configuration, the locked limits, the pending list |
 | `tests/` | pytest, `cases/`, `faults/` |
