@@ -3,7 +3,7 @@ tsuga-lna datasheet
 
 tsuga-lna is a low-noise amplifier for the WCDMA receive band (2.11 to 2.17 GHz) in IHP SG13G2, built from sg13_lv MOS for a 1.2 V supply. It is an inductively degenerated cascode (M1 under M2) with a parallel LC tank at LD and a source-follower output (M3 over the sink M4). Its bias comes from a constant-gm reference, so M1's gm, and with it the gain and the input match, follows one rppd resistor rather than the process. A gated mirror powers the IP down when EN is low and wakes it within 300 ns.
 
-The three coils are off the die. The core ``lna_core`` holds every other part (transistors, cap_cmim and rppd only), among them a 20.5 pF supply decap, and is drawn, extracted and simulated again in its package, with a pad ring of the kit's ESD diodes. Every figure below comes from ngspice with the kit's models, on the extracted core (capacitance only) in its board model unless marked schematic or model. No silicon has been measured.
+The three coils are off the die. The core ``lna_core`` holds every other part (transistors, cap_cmim and rppd only), among them a 20.5 pF supply decap whose plates return on a pin of their own, and is drawn, extracted and simulated again in its package, with a pad ring of the kit's ESD diodes. Every figure below comes from ngspice with the kit's models, on the extracted core (capacitance only) in its board model unless marked schematic or model. No silicon has been measured.
 
 Pins
 ----
@@ -17,10 +17,10 @@ Pins
      - Use
    * - rfin
      - RF input
-     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run AC). The board's Lg (13 nH, with the pin's bondwire) runs from the 50 ohm input to this pad, which carries 100 fF and the kit's diodevdd_2kv and diodevss_2kv.
+     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run AC). The board's Lg (12 nH, with the pin's bondwire) runs from the 50 ohm input to this pad. The pad (100 fF) lies over a Metal1 shield tied to ls, so its capacitance sits inside the input loop, and it carries the kit's diodevdd_2kv and diodevss_2kv.
    * - ls
      - RF
-     - M1's source. Ls (0.7 nH in all, two downbonds of 0.6 nH together and 0.1 nH of board) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm.
+     - M1's source. Ls (0.7 nH in all, two downbonds of 0.6 nH together and 0.1 nH of board) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm. The shield under rfin's pad puts about 240 fF from ls to the substrate, 310 ohm beside Ls at 2.14 GHz.
    * - ld
      - RF
      - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH, with the pin's bondwire) runs from here to the board's VDD pin and carries M1's DC current (3.06 to 4.57 mA over the corners in run AC, extracted).
@@ -32,12 +32,17 @@ Pins
      - Enable, 1.2 V CMOS, high to run. Buffered by two inverters on the die, with an off NMOS's drain on the net for the antenna rules. The pad carries 100 fF and the two ESD diodes behind a 1 nH bondwire. The benches drive it through 1 kohm with 100 ps edges.
    * - vdd
      - supply
-     - 1.08 to 1.32 V, through one 1 nH, 0.1 ohm bondwire from a board pin decoupled by 100 nF. The die's own 20.5 pF decap (lna_decap) keeps the tank's return off the bondwire.
+     - 1.08 to 1.32 V, through one bondwire (1 nH nominal, 0.1 ohm) from a board pin decoupled by 100 nF. The die's own 20.5 pF decap (lna_decap) keeps the tank's return off the bondwire.
    * - vss
      - ground
-     - Substrate and RF ground, through three downbonds (0.5 nH and 0.05 ohm together).
+     - Substrate and the ground of every block, through three downbonds (0.5 nH nominal and 0.05 ohm together).
+   * - vss_out
+     - ground
+     - Return of the decap's plates, through three downbonds of its own (0.5 nH nominal and 0.05 ohm together, as vss). The follower's load current comes back through it and the decap to M3's drain rather than across vss. Bond it to the same ground as vss, on wires of its own.
 
-The board model (``fixture/lna_board.spice``) is the reference application, with the package and the pad ring in it. Its coils are a lumped L with the series loss that gives Q 10 (Lg, Ls) and Q 8 (Ld) at 2.14 GHz, and the bondwires on rfin, ld and ls are part of them. A board or package whose parts differ must retune Lg for the input match and Ld for the band, and the figures below then no longer hold as they stand. A package with more inductance on vdd and vss moves the decap's series resonance (near 0.8 GHz here) and must be checked for K.
+The board model (``fixture/lna_board.spice``) is the reference application, with the package and the pad ring in it. Its coils are a lumped L with the series loss that gives Q 10 (Lg, Ls) and Q 8 (Ld) at 2.14 GHz, and the bondwires on rfin, ld and ls are part of them. A board or package whose parts differ must retune Lg for the input match and Ld for the band, and the figures below then no longer hold as they stand.
+
+The package is set by two parameters of the board model, lvss for each ground return (vss and vss_out, 0.5 nH nominal) and lvdd for the vdd bond (1 nH nominal). Over each ground return from 0.25 to 1 nH and the vdd bond from 0.5 to 2 nH, the project's own rows ask for K above 1 and \|Delta\| below 1 from 0.1 to 10 GHz, S21 at least 11 dB and S11 at most -8 dB over the band, and at the nominal package S12 at most -30 dB over the band. A package outside that range moves the decap's series resonance (near 0.8 GHz at the nominal package) and the ground returns, and must be checked for K. [[FIGURE: worst figure of each package-range row on the final core, as a table]]
 
 In the benches the die's vss is the simulator's node 0 and the board's ground a net of its own (board_gnd); the sources, the source port and the load return to it, and every RF figure is read at the pins against it.
 
@@ -66,13 +71,16 @@ Operating conditions
    * - Source and load
      - 50 ohm, load with up to 0.2 pF beside it
      - 50 ohm and 0.2 pF
+   * - Package
+     - each ground return 0.25 to 1 nH, vdd bond 0.5 to 2 nH
+     - 0.5 nH and 1 nH, the range for the package-range rows
 
 Beyond the four corners, the crossings of process, passives, supply and temperature were each run once outside sign-off (run I of the design review), and no row was missed there.
 
 Results
 -------
 
-The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run of commit 5479b64 (run AC of the design review, 2026-12-25), which ends SIGNOFF PASS, on the extracted core in its package and pad ring. The enable-cycling, compression-point, two-tone, S22 and S12 lines come from runs outside CI and name them. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
+[[FIGURE: every figure of this section from the final CI run on the core with vss_out, and its run]] The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run of commit 5479b64 (run AC of the design review, 2026-12-25), which ends SIGNOFF PASS, on the extracted core in its package and pad ring, before the return pin. The enable-cycling, compression-point, two-tone, S22 and S12 lines come from runs outside CI and name them. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +225,7 @@ The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run 
      - slow
      - extracted (run AG)
 
-The IP has no output-match row, and S22 at 50 ohm is only -9.3 to -10.6 dB over the corners (run AG). A next stage that needs better than that must add its own match. S12 is about -25 dB at every corner, against about -60 dB on the core without its package (finding R4-1 of the design review). The likely path is the die's supply, which carries the output current and on which rfin's pad and ESD diodes sit; it was not traced further. In the band, S21 falls by 0.11 to 0.33 dB from 2.11 to 2.17 GHz over the corners, because the gain peaks near 2.0 GHz.
+The IP has no output-match row, and S22 at 50 ohm is only -9.3 to -10.6 dB over the corners (run AG). A next stage that needs better than that must add its own match. Before the return pin S12 was about -25 dB at every corner, against about -60 dB on the core without its package (finding R4-1 of the design review). The path was the output's return across the die's vss, on which rfin's pad ring and M1 stand (finding R5-1), and vss_out takes that return off vss. [[FIGURE: S12 over the band at the four corners on the final core]] In the band, S21 falls by 0.11 to 0.33 dB from 2.11 to 2.17 GHz over the corners, because the gain peaks near 2.0 GHz.
 
 Curves
 ------
@@ -242,7 +250,7 @@ Gain against input power at tt, from ``make gain_sweep`` on the extracted core i
 .. image:: layout.png
    :width: 100%
 
-The drawn core, rendered by ``layout/plot.py`` from the layout of commit 7a1460d, which later commits have not changed.
+The drawn core, rendered by ``layout/plot.py`` from the layout of commit 7a1460d. [[FIGURE: the picture of the core drawn with vss_out, and its commit]]
 
 Model
 -----
@@ -296,7 +304,7 @@ A Touchstone file of the board two-port (S-parameters and the four noise paramet
 Area
 ----
 
-The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in run AC). The layout note (``doc/layout.rst``) gives the floorplan and the pin positions.
+The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in run AC). [[FIGURE: size and area of the core drawn with vss_out]] The layout note ("Layout of lna_core") gives the floorplan and the pin positions.
 
 What was not run
 ----------------
@@ -304,7 +312,7 @@ What was not run
 - IIP3 is the model's, held against a transistor two-tone at slow only (run AG: -10.59 dBm at -35 dBm a tone, -10.64 dBm at -30 dBm, IM3 slope 2.98, against the model's -10.45 dBm). The two-tone runs outside CI; the other corners' intercepts are the model's alone.
 - Noise figures come from .noise, the small-signal noise at the operating point. The IP has no clocked part, so no periodic noise applies.
 - The extraction is capacitance only. Wire resistance, the coils' own capacitance and any coupling between the coils or the bondwires other than the ones listed under Pins are not modelled. The pads are a 100 fF estimate beside the kit's ESD diode models, and no ESD event was simulated: the diodes are in every bench only as the loads and leakage they put on the pins.
-- The package is a lumped model of bondwires and downbonds (values under Pins), not a measured or field-solved package.
+- The package is a lumped model of bondwires and downbonds (values under Pins), not a measured or field-solved package. Its range (each ground return 0.25 to 1 nH, the vdd bond 0.5 to 2 nH) is covered by the package-range rows, each return modelled as three coupled downbonds.
 - The IP has no clocked or synthesised logic (the enable buffer is two transistor-level inverters), so there is no OpenROAD flow, timing or logic bench.
 - Mismatch was run at tt with 50 samples (sigma, before the package) and at every corner with ten samples (spread). sigma(S21) at -40 C misses the 0.15 dB design target that the spread budget assumed (see ``signoff/pending``); the spread itself is well inside its 3 dB.
 - The enable-cycling, gain-against-power, two-tone and Touchstone runs are outside CI, made once on the commits named with them.
