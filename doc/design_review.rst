@@ -250,7 +250,7 @@ With the decap, K is least just above the band at every corner (1.62 at 2.34 GHz
 Package range on the final core
 -------------------------------
 
-This table takes the package cases of finding R5-1 again on the final core (extracted, with vss_out, the shield under rfin's pad, R_T of five strips and Lg at 12 nH) in its board model. S21, S11 and S12 are the worst over the band, and K and mu the least from 0.1 to 10 GHz. The ideal case takes the inductance out of both ground returns, and the vdd case keeps lvss at 0.5 nH. [[FIGURE: the run and its command]]
+This table takes the package cases of finding R5-1 again on the final core (extracted, with vss_out, the shield under rfin's pad, R_T of five strips and Lg at 12 nH) in its board model. S21, S11 and S12 are the worst over the band, and K and mu the least from 0.1 to 10 GHz. The ideal case takes the inductance out of both ground returns, and the vdd case keeps lvss at 0.5 nH. [[FIGURE: the run and command of the package-range table]]
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,7 @@ This table takes the package cases of finding R5-1 again on the final core (extr
      - [[FIGURE: K min, slow_cold, vdd 2 nH]]
      - [[FIGURE: mu min, slow_cold, vdd 2 nH]]
 
-[[FIGURE: a sentence on where the lowest K and mu sit over the range and what sets them]]
+[[FIGURE: where the lowest K and mu sit over the package range, and what sets them]]
 
 CI cost
 -------
