@@ -91,7 +91,7 @@ The gate of the Kx cascode comes from a diode of its own. At L 2 um the diode's 
 Kx cascode at minimum length
 ----------------------------
 
-The NMOS cascode on the Kx drain (XNK) first had L 0.13 um, where its gm/gds is near 17, and the Kx drain still moved 20 mV over the supply range. At L 1 um (gm/gds 33) it holds the drain near 0.3 V. Drawn there at 1.4 uA/um, it let the Kx drain rise 90 mV at slow, which left the cascode in triode. It now runs at 5.4 uA/um, close to the density of its gate diode, so the two drift together with temperature.
+The NMOS cascode on the Kx drain (XNK) first had L 0.13 um, where its gm/gds is near 17, and the Kx drain still moved 20 mV over the supply range. At L 1 um (gm/gds 33) it holds the drain near 0.3 V. At that length and 1.4 uA/um it let the Kx drain rise 90 mV at slow, which left the cascode in triode. It now runs at 5.4 uA/um, close to the density of its gate diode, so the two drift together with temperature.
 
 Cascoded Kx diode
 -----------------
