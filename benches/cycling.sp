@@ -1,8 +1,8 @@
 * tsuga-lna enable cycling: -40 dBm tone, EN high for 400 ns ten times from 100 ns
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-* options as in wake-up bench
-.options method=gear klu
+* options as in the wake-up bench
+.options method=gear klu gmin=1e-11
 
 * supply and enable pulses
 Vdd vdd board_gnd {vdd}

@@ -3,7 +3,9 @@
 .include ../fixture/ports.spice
 * default reltol, since at 1e-4 the start-up bench's slow_cold operating point found no solution
 * KLU, as the default solver's cost on the packaged core swings with the netlist's order
-.options method=gear klu
+* gmin at 1e-11, since with EN low KLU met a singular matrix in the VB3 filter
+* resistor at slow_cold and the operating point failed
+.options method=gear klu gmin=1e-11
 
 * supply and enable edge
 Vdd vdd board_gnd {vdd}
