@@ -8,7 +8,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 VIEW := $(if $(SCHEMATIC),--schematic,)
-BENCHES := stability function wake compress startup release power
+BENCHES := stability function wake compress startup release power package_range
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
