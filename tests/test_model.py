@@ -1,12 +1,13 @@
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from tsuga_lna import model_bench
-from tsuga_lna.model import (BOLTZMANN, T0, Board, Circuit, Cubic, Lna, Mos, Series, intermodulation,
-                             network_noise_factor, polynomial_series)
+from tsuga_lna.model import (BOLTZMANN, T0, Board, Circuit, Cubic, Intermodulation, Lna, Mos, Series,
+                             intermodulation, network_noise_factor, polynomial_series)
 from tsuga_lna.spicedata import MeasurementError
 from tsuga_lna.tone import TONE_HZ
 
@@ -14,6 +15,7 @@ OMEGA = 2 * math.pi * TONE_HZ
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 PORTS = ROOT / "fixture" / "ports.spice"
+BOARD = CASES / "board_returns.spice"
 
 
 def plain_mos(gm=0.0, cgs=0.0, gds=0.0, sid=1e-24):
@@ -25,7 +27,8 @@ def plain_mos(gm=0.0, cgs=0.0, gds=0.0, sid=1e-24):
 def plain_board(lg, ls, ld):
     """Lossless coils straight to the core, no package and no pads."""
     elements = [("lg", "L", "in", "rfin", lg), ("ls", "L", "ls", "0", ls), ("ld", "L", "vdd", "ld", ld)]
-    core = {"rfin": "rfin", "ls": "ls", "ld": "ld", "rfout": "out", "en": "0", "vdd": "vdd", "vss": "0"}
+    core = {"rfin": "rfin", "ls": "ls", "ld": "ld", "rfout": "out", "en": "0", "vdd": "vdd", "vss": "0",
+            "vss_out": "0"}
     return Board(elements=elements, couplings=[], core=core)
 
 
@@ -170,10 +173,61 @@ def test_degenerated_stage_has_the_textbook_products(g2, g3, tones):
     loop = 1 + g1 * degeneration
     a1, a2, a3 = g1 / loop, g2 / loop ** 3, (g3 * loop - 2 * g2 ** 2 * degeneration) / loop ** 5
     circuit_at, devices = degenerated_stage(g1, g2, g3, degeneration, load)
-    fundamental, harmonic, product = intermodulation(circuit_at, devices, {"in": 1e3}, "out", *tones)
-    assert fundamental == pytest.approx(-load * a1, rel=1e-6)
-    assert harmonic == pytest.approx(-load * a2 / 2, rel=1e-6)
-    assert product == pytest.approx(-load * 0.75 * a3, rel=1e-6)
+    products = intermodulation(circuit_at, devices, {"in": 1e3}, "out", *tones)
+    assert products.fundamental == pytest.approx(-load * a1, rel=1e-6)
+    assert products.harmonic == pytest.approx(-load * a2 / 2, rel=1e-6)
+    assert products.product == pytest.approx(-load * 0.75 * a3, rel=1e-6)
+
+
+def parallel_stages(g3_first, g3_second):
+    """Two transconductors side by side from a held gate into one load, each with its own cubic term."""
+    def circuit_at(frequency):
+        circuit = Circuit(("in", "out"), frequency)
+        circuit.branch("in", None, 1e3)
+        circuit.branch("out", None, 1 / 50)
+        circuit.mos(plain_mos(gm=0.02), "in", "out", None)
+        circuit.mos(plain_mos(gm=0.02), "in", "out", None)
+        return circuit
+    devices = {"first": (("in", "out", None, None), gate_source_series(0.02, 0.0, g3_first)),
+               "second": (("in", "out", None, None), gate_source_series(0.02, 0.0, g3_second))}
+    return intermodulation(circuit_at, devices, {"in": 1e3}, "out", 2.13e9, 2.14e9)
+
+
+def test_im3_shares_follow_each_device_cubic_term():
+    # without second order each part is -50 ohm * 0.75 g3 for 1 V a tone
+    products = parallel_stages(-0.3, -0.1)
+    assert products.parts["first"] == pytest.approx(-50 * 0.75 * -0.3, rel=1e-6)
+    assert products.shares() == pytest.approx({"first": 0.75, "second": 0.25}, rel=1e-6)
+
+
+def test_a_device_that_cancels_gets_a_negative_share():
+    products = parallel_stages(-0.4, 0.2)
+    assert products.shares() == pytest.approx({"first": 2.0, "second": -1.0}, rel=1e-6)
+    assert sum(products.shares().values()) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_shares_project_each_part_on_the_whole_product():
+    # the whole is 1 + 2j: the part 2j lies mostly along it, the part 1 less so
+    products = Intermodulation(fundamental=1.0, harmonic=0.0, parts={"m1": 2j, "m3": 1 + 0j})
+    assert products.product == 1 + 2j
+    assert products.shares() == pytest.approx({"m1": 0.8, "m3": 0.2}, rel=1e-12)
+
+
+def test_no_product_has_no_shares():
+    products = Intermodulation(fundamental=1.0, harmonic=0.0, parts={"m1": 0j, "m3": 0j})
+    with pytest.raises(ValueError, match="no third-order product"):
+        products.shares()
+
+
+def test_worse_side_sets_the_intercept_and_its_shares():
+    # M3 alone is nonlinear, so it holds the whole product on either side
+    lna = matched_lna()
+    lna.series = {"m3": gate_source_series(0.03, 0.0, -0.2)}
+    products = lna.intermodulation()
+    assert products.shares() == pytest.approx({"m3": 1.0})
+    assert lna.intercept().iip3_emf() == pytest.approx(products.cubic().iip3_emf())
+    assert lna.intercept().iip3_emf() <= min(lna.products(2.13e9, 2.14e9).cubic().iip3_emf(),
+                                             lna.products(2.14e9, 2.13e9).cubic().iip3_emf())
 
 
 def test_polynomial_series_reads_every_term_in_its_place():
@@ -270,17 +324,71 @@ def test_garbled_sweep_fails(tmp_path):
 
 def test_board_file_gives_its_package():
     # in the model's names: the board's ground is 0, the die's vss vss_die, the probed pins in and out
-    board = model_bench.read_board(CASES / "board_package.spice", PORTS)
+    board = model_bench.read_board(BOARD, PORTS)
+    assert board.parameters == {"lvss": pytest.approx(0.5e-9), "lvdd": pytest.approx(1e-9)}
     assert ("lbond_vss2", "L", "vss_die", "bond_vss2", pytest.approx(1e-9)) in board.elements
+    assert ("lbond_out_gnd3", "L", "vss_out", "bond_out_gnd3", pytest.approx(1e-9)) in board.elements
+    assert ("lbond_vdd", "L", "vdd_pin", "vdd_die", pytest.approx(1e-9)) in board.elements
     assert ("xls.r1", "R", "xls.mid", "0", 0.5) in board.elements
+    assert ("cpad_in", "C", "rfin", "ls", pytest.approx(100e-15)) in board.elements
+    assert ("cshield_in", "C", "ls", "vss_die", pytest.approx(240e-15)) in board.elements
     lg_loss = next(item[4] for item in board.elements if item[0] == "xlg.r1")
-    assert lg_loss == pytest.approx(2 * math.pi * 2.14e9 * 13.5e-9 / 10, rel=1e-9)
+    assert lg_loss == pytest.approx(2 * math.pi * 2.14e9 * 12e-9 / 10, rel=1e-9)
     assert ("lbond_vss1", "lbond_vss3", 0.25) in board.couplings
+    assert ("lbond_out_gnd1", "lbond_out_gnd2", 0.25) in board.couplings
     assert board.core == {"rfin": "rfin", "ls": "ls", "ld": "ld", "rfout": "rfout", "en": "en_pad",
-                          "vdd": "vdd_die", "vss": "vss_die"}
+                          "vdd": "vdd_die", "vss": "vss_die", "vss_out": "vss_out"}
     assert board.pad_devices == ["Xesd_in_up vdd_die rfin vss_die diodevdd_2kv"]
     assert model_bench.board_parameters(board)["pad_out_c"] == pytest.approx(120e-15)
     assert board.load_resistance == 50 and board.load_capacitance == pytest.approx(0.2e-12)
+
+
+def test_board_parameters_can_be_overridden():
+    board = model_bench.read_board(BOARD, PORTS, {"lvss": 0.25e-9, "lvdd": 2e-9})
+    assert board.parameters == {"lvss": 0.25e-9, "lvdd": 2e-9}
+    assert board.element("lbond_vss1")[4] == pytest.approx(0.5e-9)
+    assert board.element("lbond_out_gnd2")[4] == pytest.approx(0.5e-9)
+    assert board.element("lbond_vdd")[4] == pytest.approx(2e-9)
+    # the parts that no parameter reaches stay
+    assert board.element("ltrace")[4] == pytest.approx(2e-9)
+
+
+def test_override_of_a_parameter_the_board_lacks_fails():
+    with pytest.raises(MeasurementError, match="no parameter lvsss"):
+        model_bench.read_board(BOARD, PORTS, {"lvsss": 1e-9})
+
+
+@pytest.mark.parametrize("text, value", [
+    ("0.5n", 0.5e-9),
+    ("{2*lvss}", 1e-9),
+    ("{lvss/2}", 0.25e-9),
+    ("{-(lvss - 2n) * 2}", 3e-9),
+    ("{1.5e-9 + lvss}", 2e-9),
+    ("{2meg * 1p}", 2e-6),
+])
+def test_spice_values_and_expressions(text, value):
+    assert model_bench.spice_value(text, {"lvss": 0.5e-9}, "here") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{2*lvdd}", "no parameter lvdd"),
+    ("{2**lvss}", "cannot read the expression"),
+    ("{2*}", "cannot read the expression"),
+    ("{lvss/0}", "cannot read the expression"),
+    ("{sqrt(lvss)}", "cannot read the expression"),
+    ("2x", "cannot read the SPICE number"),
+])
+def test_expression_the_model_cannot_take_fails(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        model_bench.spice_value(text, {"lvss": 0.5e-9}, "here")
+
+
+def test_parameter_made_from_another_follows_its_override(tmp_path):
+    board = tmp_path / "lna_board.spice"
+    text = BOARD.read_text().replace(".param lvss=0.5n lvdd = 1n", ".param lvss=0.5n\n.param lvdd={2*lvss}")
+    board.write_text(text)
+    assert model_bench.read_board(board, PORTS).element("lbond_vdd")[4] == pytest.approx(1e-9)
+    assert model_bench.read_board(board, PORTS, {"lvss": 1e-9}).element("lbond_vdd")[4] == pytest.approx(2e-9)
 
 
 def impedance_to_ground(board, node, frequency=TONE_HZ):
@@ -292,13 +400,20 @@ def impedance_to_ground(board, node, frequency=TONE_HZ):
     return circuit.voltage(circuit.solve({node: 1.0}), node)
 
 
-def test_coupled_ground_bonds_make_half_a_nanohenry():
-    # three 1 nH wires coupled 0.25 to each other: (1 + 2 k) / 3 nH, and 0.15 ohm / 3
-    full = model_bench.read_board(CASES / "board_package.spice", PORTS)
-    names = ("lbond_vss1", "lbond_vss2", "lbond_vss3", "rbond_vss1", "rbond_vss2", "rbond_vss3")
-    board = Board(elements=[item for item in full.elements if item[0] in names], couplings=full.couplings[:3],
-                  core={})
-    assert impedance_to_ground(board, "vss_die") == pytest.approx(0.05 + 1j * OMEGA * 0.5e-9, rel=1e-9)
+def return_path(board, prefix):
+    """The board's bonds of one ground return alone, with their couplings."""
+    names = {f"lbond_{prefix}{k}" for k in (1, 2, 3)} | {f"rbond_{prefix}{k}" for k in (1, 2, 3)}
+    return Board(elements=[item for item in board.elements if item[0] in names],
+                 couplings=[item for item in board.couplings if item[0] in names], core={})
+
+
+@pytest.mark.parametrize("lvss", [0.25e-9, 0.5e-9, 1e-9])
+@pytest.mark.parametrize("prefix, die_net", [("vss", "vss_die"), ("out_gnd", "vss_out")])
+def test_each_ground_return_is_lvss_and_fifty_milliohm(lvss, prefix, die_net):
+    # three wires of 2 lvss coupled 0.25 to each other: 2 lvss (1 + 2 k) / 3 = lvss, and 0.15 ohm / 3
+    board = model_bench.read_board(ROOT / "fixture" / "lna_board.spice", PORTS, {"lvss": lvss})
+    impedance = impedance_to_ground(return_path(board, prefix), die_net)
+    assert impedance == pytest.approx(0.05 + 1j * OMEGA * lvss, rel=1e-9)
 
 
 def test_fixture_source_coil_is_0p7_nh_at_q_10():
@@ -312,14 +427,17 @@ def test_fixture_source_coil_is_0p7_nh_at_q_10():
 
 
 @pytest.mark.parametrize("line, message", [
-    ("Xcore rfin ls ld rfout en_pad vdd_die 0 lna_core", "no lna_core instance"),
+    ("Xcore rfin ls ld rfout en_pad vdd_die 0 vss_out lna_core", "no lna_core instance"),
     ("Kbond_vss14 Lbond_vss1 Lbond_vss4 0.25", "not both inductors"),
     ("Ebuffer out 0 rfout 0 2", "cannot read"),
     ("Xls ls board_gnd coil l=0.7n", "needs l and either q or r"),
     ("Eprobe_out out 0 out_pin board_gnd 1", "nothing on the board net out"),
+    (".param", "cannot read"),
+    (".include other.spice", "cannot read"),
+    ("Lbond_vss4 0 bond_vss4 {2*lvsss}", "no parameter lvsss"),
 ])
 def test_board_the_model_cannot_take_fails(tmp_path, line, message):
-    text = (CASES / "board_package.spice").read_text()
+    text = BOARD.read_text()
     if line.startswith(("Xcore", "Eprobe")):
         text = text.replace(line + "\n", "")
     elif line.startswith("Xls"):
@@ -332,11 +450,31 @@ def test_board_the_model_cannot_take_fails(tmp_path, line, message):
         model_bench.read_board(board, PORTS)
 
 
+def test_board_with_the_core_of_seven_pins_fails():
+    # the board from before vss_out
+    with pytest.raises(MeasurementError, match="lna_core has 8 ports, the instance 7"):
+        model_bench.read_board(CASES / "board_package.spice", PORTS)
+
+
 def test_board_without_the_tank_coil_fails():
-    board = model_bench.read_board(CASES / "board_package.spice", PORTS)
+    board = model_bench.read_board(BOARD, PORTS)
     del board.coils["xld"]
     with pytest.raises(MeasurementError, match="xld"):
         model_bench.board_parameters(board)
+
+
+def test_range_ends_move_only_the_ground_returns(tmp_path):
+    shutil.copy(ROOT / "fixture" / "lna_board.spice", tmp_path / "lna_board.spice")
+    shutil.copy(PORTS, tmp_path / "ports.spice")
+    lna = matched_lna()
+    lna.board = model_bench.read_board(tmp_path / "lna_board.spice", tmp_path / "ports.spice")
+    ends = model_bench.range_ends(lna, tmp_path)
+    assert list(ends) == ["0p25n", "1n"]
+    assert ends["0p25n"].board.element("lbond_vss1")[4] == pytest.approx(0.5e-9)
+    assert ends["1n"].board.element("lbond_out_gnd1")[4] == pytest.approx(2e-9)
+    assert ends["1n"].board.element("lbond_vdd")[4] == pytest.approx(1e-9)
+    assert lna.board.element("lbond_vss1")[4] == pytest.approx(1e-9)
+    assert ends["1n"].m1 is lna.m1
 
 
 def write_pad_runs(folder, matrix):
@@ -350,7 +488,7 @@ def write_pad_runs(folder, matrix):
 
 
 def test_pad_ring_matrix_keeps_rows_and_columns(tmp_path):
-    board = model_bench.read_board(CASES / "board_package.spice", PORTS)
+    board = model_bench.read_board(BOARD, PORTS)
     rng = np.random.default_rng(2)
     matrix = rng.normal(size=(5, 5)) * 1e-6 + 1j * rng.normal(size=(5, 5)) * 1e-3
     write_pad_runs(tmp_path, matrix)
@@ -360,7 +498,7 @@ def test_pad_ring_matrix_keeps_rows_and_columns(tmp_path):
 
 
 def test_missing_pad_run_fails(tmp_path):
-    board = model_bench.read_board(CASES / "board_package.spice", PORTS)
+    board = model_bench.read_board(BOARD, PORTS)
     write_pad_runs(tmp_path, np.eye(5) * 1e-3j)
     (tmp_path / "pads_vvss.dat").unlink()
     with pytest.raises(MeasurementError, match="pads_vvss.dat: no such output file"):
@@ -368,7 +506,7 @@ def test_missing_pad_run_fails(tmp_path):
 
 
 def test_pad_device_on_a_net_the_deck_does_not_hold_fails(tmp_path):
-    board = model_bench.read_board(CASES / "board_package.spice", PORTS)
+    board = model_bench.read_board(BOARD, PORTS)
     board.pad_devices.append("Xesd_ls vdd_die ls vss_die diodevss_2kv")
     with pytest.raises(MeasurementError, match="touches ls"):
         model_bench.pad_ring(tmp_path, board)
@@ -402,10 +540,22 @@ def test_decap_that_is_no_series_rc_fails(tmp_path, impedance):
 
 def test_decap_instance_found_in_the_core(tmp_path):
     core = tmp_path / "lna_core.spice"
-    core.write_text(".subckt lna_core rfin ls ld rfout en vdd vss\nXinput rfin vb1 ls x vss lna_input\n.ends lna_core\n")
+    core.write_text(".subckt lna_core rfin ls ld rfout en vdd vss vss_out\n"
+                    "Xinput rfin vb1 ls x vss lna_input\n.ends lna_core\n")
     assert model_bench.core_decap(tmp_path) is None
-    core.write_text(core.read_text().replace(".ends", "Xdecap vdd vss lna_decap\n.ends"))
+    text = core.read_text()
+    # the plates sit between the instance's first two nets; the strips' bodies on the third
+    core.write_text(text.replace(".ends", "Xdecap vdd vss_out vss lna_decap\n.ends"))
+    assert model_bench.core_decap(tmp_path) == ("vdd", "vss_out")
+    core.write_text(text.replace(".ends", "Xdecap vdd vss vss lna_decap\n.ends"))
     assert model_bench.core_decap(tmp_path) == ("vdd", "vss")
+
+
+def test_decap_instance_of_two_nets_fails(tmp_path):
+    (tmp_path / "lna_core.spice").write_text(
+        ".subckt lna_core rfin ls ld rfout en vdd vss vss_out\nXdecap vdd vss lna_decap\n.ends lna_core\n")
+    with pytest.raises(MeasurementError, match="lna_decap takes three nets"):
+        model_bench.core_decap(tmp_path)
 
 
 def test_drawn_fingers_must_match_the_schematic():
@@ -455,11 +605,14 @@ def test_extraction_capacitors_go_where_their_nets_follow(tmp_path):
     netlist = tmp_path / "cells.spice"
     lines = [f"C{k} {net} vss 1f" for k, net in enumerate(model_bench.EXTRACTED_NETS) if net != "vss"]
     lines += ["Cw1 ld pbias 2f", "Cw2 vdd pbias 3f", "Cw3 vss xbias_nbias 4f", "Cw4 pbias xbias_nbias 5f",
-              "Cw5 vdd vss 6f"]
-    netlist.write_text(".subckt lna_core rfin ls ld rfout en vdd vss\n" + "\n".join(lines) + "\n.ends lna_core\n")
+              "Cw5 vdd vss 6f", "Cw6 vss_out pbias 7f", "Cw7 rfout vss_out 8f", "Cw8 vdd vss_out 9f"]
+    netlist.write_text(".subckt lna_core rfin ls ld rfout en vdd vss vss_out\n" + "\n".join(lines)
+                       + "\n.ends lna_core\n")
     parasitics = model_bench.read_parasitics(netlist)
-    # an RF net's capacitor to a bias net goes to vss; a supply's to a bias net is the supply block's
+    # an RF net's capacitor to a bias net goes to vss; a supply's or a return's to a bias net is left out
     assert ("ld", "vss", pytest.approx(2e-15)) in parasitics
     assert ("vdd", "vss", pytest.approx(6e-15)) in parasitics
+    assert ("rfout", "vss_out", pytest.approx(8e-15)) in parasitics
+    assert ("vdd", "vss_out", pytest.approx(9e-15)) in parasitics
     assert sum(value for _, _, value in parasitics) == pytest.approx(
-        (len(model_bench.EXTRACTED_NETS) - 1 + 2 + 6) * 1e-15)
+        (len(model_bench.EXTRACTED_NETS) - 1 + 2 + 6 + 8 + 9) * 1e-15)

@@ -1,4 +1,4 @@
-"""Behavioural model of tsuga-lna: nodal equations of the RF path in its package on the board."""
+"""Behavioural model of tsuga-lna, the nodal equations of its RF path in the package on the board."""
 import math
 from dataclasses import dataclass, field
 from itertools import permutations
@@ -13,20 +13,20 @@ Z0 = 50.0
 CENTRE_HZ = 2.14e9
 TONES_HZ = (2.13e9, 2.14e9)
 
-# van der Ziel's long-channel values: gate noise twice the drain's gamma,
-# correlation 0.395j between gate and drain noise
+# van der Ziel's long-channel values, gate noise twice the drain's gamma and
+# correlated 0.395j with the drain noise
 GATE_NOISE_RATIO = 2.0
 GATE_DRAIN_CORRELATION = 0.395j
 
-# board nets held at AC ground: the board's own ground and the regulator, an ideal source in every bench
+# the board's ground and the regulator, an ideal source in every bench, are AC ground
 BOARD_GROUND = ("0", "vdd")
 SOURCE, LOAD = "in", "out"
 
-# nodes inside the core; its ports (rfin ls ld rfout en vdd vss) are board nets through the core's instance
+# nodes inside the core; its ports are board nets through the core's instance
 CORE_NODES = ("g", "g1", "x", "g2", "g2i", "vb2", "src", "vb3", "m4gate")
-CORE_PORTS = ("rfin", "ls", "ld", "rfout", "en", "vdd", "vss")
+CORE_PORTS = ("rfin", "ls", "ld", "rfout", "en", "vdd", "vss", "vss_out")
 # the enable buffer is not in the model, so nothing of the core sits on en
-STAMPED_PORTS = ("rfin", "ls", "ld", "rfout", "vdd", "vss")
+STAMPED_PORTS = ("rfin", "ls", "ld", "rfout", "vdd", "vss", "vss_out")
 
 # each RF device's gate, drain, source and bulk
 TERMINALS = {
@@ -40,7 +40,7 @@ TERMINALS = {
 EXTRACTED_NETS = {
     "rfin": "rfin", "xinput_g": "g", "ls": "ls", "x": "x", "xcascode_g2": "g2",
     "vb2": "vb2", "ld": "ld", "xbuffer_src": "src", "rfout": "rfout", "vb3": "vb3",
-    "xmirror_m4gate": "m4gate", "vdd": "vdd", "vss": "vss",
+    "xmirror_m4gate": "m4gate", "vdd": "vdd", "vss": "vss", "vss_out": "vss_out",
 }
 
 
@@ -118,13 +118,15 @@ class Board:
 
     elements holds (name, kind, a, b, value) with kind R, L or C on board nets,
     couplings (first, second, k) by inductor name, core each lna_core port's
-    board net, and pad_devices the pad ring's other instance lines.
+    board net, pad_devices the pad ring's other instance lines, and parameters
+    the values of the board's .param names that the elements were taken at.
     """
     elements: list
     couplings: list
     core: dict
     pad_devices: list = field(default_factory=list)
     coils: dict = field(default_factory=dict)
+    parameters: dict = field(default_factory=dict)
     load_resistance: float = 50.0
     load_capacitance: float = 0.2e-12
 
@@ -160,7 +162,7 @@ class Admittance:
 
 @dataclass
 class Decap:
-    """The core's supply decoupling between two core nets, as a series R and C."""
+    """The core's supply decoupling as a series R and C, its plates between the core nets a and b."""
     a: str
     b: str
     capacitance: float
@@ -183,6 +185,37 @@ class Cubic:
         # available power of an EMF of peak amplitude A is A^2 / (8 R)
         emf = self.iip3_emf()
         return 10 * math.log10(emf ** 2 / (8 * source_resistance) / 1e-3)
+
+
+@dataclass
+class Intermodulation:
+    """Output phasors for 1 V of EMF a tone.
+
+    parts holds, by device, what that device's own third-order current leaves
+    at the output, so the product is their sum.
+    """
+    fundamental: complex
+    harmonic: complex
+    parts: dict
+
+    @property
+    def product(self):
+        return sum(self.parts.values(), 0j)
+
+    def cubic(self):
+        # signs: a3 against a1 is negative where the products compress the tone
+        sign = np.sign((self.product / self.fundamental).real)
+        return Cubic(abs(self.fundamental), 2 * abs(self.harmonic), 4 / 3 * abs(self.product) * sign)
+
+    def shares(self):
+        """Each device's part projected on the whole product, so that the shares add up to 1.
+
+        A device whose part runs against the others' gets a negative share.
+        """
+        whole = self.product
+        if whole == 0:
+            raise ValueError("no third-order product to share")
+        return {name: (part * np.conj(whole)).real / abs(whole) ** 2 for name, part in self.parts.items()}
 
 
 class Circuit:
@@ -240,7 +273,7 @@ class Circuit:
                             self.y[i, j] += sign_i * sign_j * value
 
     def mos(self, device, gate, drain, source, bulk=None):
-        # charge matrix (cxy = -dQx/dVy); the bulk's row and column close each sum to zero
+        # charge matrix (cxy = -dQx/dVy), with the bulk's row and column closing each sum to zero
         terminals = [self.index(gate), self.index(drain), self.index(source), self.index(bulk)]
         charge = np.zeros((4, 4))
         charge[:3, :3] = [
@@ -382,8 +415,8 @@ class Lna:
         circuit.capacitor("src", "rfout", self.cout, self.cout_r)
 
     def add_vb3_filter(self, circuit):
-        # M4's gate line is only as quiet as the mirror's filter: its own plate,
-        # then the filter resistor to the loop's hold capacitor
+        # M4's gate line is only as quiet as the mirror's filter, which is its
+        # own plate and then the filter resistor to the loop's hold capacitor
         circuit.capacitor("vb3", "vss", self.vb3_filter_c)
         circuit.branch("vb3", "m4gate", 1 / self.vb3_filter_r)
         circuit.capacitor("m4gate", "vss", self.vb3_hold_c)
@@ -479,20 +512,19 @@ class Lna:
     # nonlinearity
 
     def products(self, first, second):
-        """Output phasors at first, at 2 first and at 2 first - second, for 1 V of EMF a tone."""
+        """Intermodulation of first and second for 1 V of EMF a tone."""
         devices = {name: (TERMINALS[name], series) for name, series in self.series.items()}
         return intermodulation(self.circuit, devices, {SOURCE: 1 / Z0}, LOAD, first, second)
 
+    def intermodulation(self, tones=TONES_HZ):
+        """Intermodulation on the side (2 f1 - f2 or 2 f2 - f1) that sets the lower intercept."""
+        lower, upper = sorted(tones)
+        sides = [self.products(first, second) for first, second in ((lower, upper), (upper, lower))]
+        return min(sides, key=lambda side: side.cubic().iip3_emf())
+
     def intercept(self, tones=TONES_HZ):
         """The chain's a1, a2, a3 against the source EMF, from the worse of the two third-order products."""
-        lower, upper = sorted(tones)
-        cubics = []
-        for first, second in ((lower, upper), (upper, lower)):
-            fundamental, harmonic, product = self.products(first, second)
-            # signs: a3 against a1 is negative where the products compress the tone
-            sign = np.sign((product / fundamental).real)
-            cubics.append(Cubic(abs(fundamental), 2 * abs(harmonic), 4 / 3 * abs(product) * sign))
-        return min(cubics, key=lambda cubic: cubic.iip3_emf())
+        return self.intermodulation(tones).cubic()
 
     def network(self, frequencies):
         """The board two-port between in and out, 50 ohm ports, the next stage's 0.2 pF left out."""
@@ -511,14 +543,16 @@ class Lna:
 
 
 def intermodulation(circuit_at, devices, drive, output, first, second):
-    """Output phasors at first, at 2 first and at 2 first - second, for drive at each of two tones.
+    """Intermodulation of first and second, for drive at each of the two tones.
 
     circuit_at(frequency) gives the linear circuit, devices maps a name to its
     (gate, drain, source, bulk) nodes and its Series, and drive holds the
     currents into nodes at each tone. This is the usual nonlinear-current
     method: each device's second-order current is sent through the whole
     network at 2 first and at first - second, and the voltages it leaves there
-    mix with the tones again in every device.
+    mix with the tones again in every device. The third-order current of each
+    device then goes through the network on its own, so the product at
+    2 first - second comes out as one part a device.
     """
     def controls(circuit, solution):
         result = {}
@@ -553,13 +587,15 @@ def intermodulation(circuit_at, devices, drive, output, first, second):
     at_sum = controls(circuit, solution)
     at_beat = controls(*driven(first - second, beat_current))
 
-    third = {}
+    # each device's third-order current alone, through the whole network
+    parts = {}
     for name, (_, series) in devices.items():
         a, b = tone_a[name], tone_b[name]
-        third[name] = (0.75 * np.einsum("ijk,i,j,k", series.cubic, a, a, b)
-                       + a @ series.quadratic @ at_beat[name] + b @ series.quadratic @ at_sum[name])
-    circuit, solution = driven(2 * first - second, third)
-    return fundamental, harmonic, circuit.voltage(solution, output)
+        third = (0.75 * np.einsum("ijk,i,j,k", series.cubic, a, a, b)
+                 + a @ series.quadratic @ at_beat[name] + b @ series.quadratic @ at_sum[name])
+        circuit, solution = driven(2 * first - second, {name: third})
+        parts[name] = circuit.voltage(solution, output)
+    return Intermodulation(fundamental, harmonic, parts)
 
 
 def polynomial_series(voltages, current, centre, degree=5):

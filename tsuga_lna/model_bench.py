@@ -1,11 +1,14 @@
-"""Model bench: block runs at the corner, the model built from them, and its S21 against the whole circuit's."""
+"""Bench of the behavioural model at one corner."""
 import argparse
+import ast
 import math
+import operator
 import os
 import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +33,10 @@ SWEEPS = {
 GRADIENT_TOLERANCE = 0.03
 HELD_LIMIT_UA = 1.0
 SUPPLIES = ("vdd", "vss")
+# nets of the extraction that a bias net may sit beside without entering the RF path
+RETURNS = SUPPLIES + ("vss_out",)
+# ends of the package range at which the intercept is also given, by figure label
+LVSS_ENDS = (("0p25n", 0.25e-9), ("1n", 1e-9))
 DECAP_TOLERANCE = 0.02
 MOS_FIELDS = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css",
               "cgsol", "cgdol", "cjs", "cjd", "rg", "sid")
@@ -39,6 +46,10 @@ RF_DEVICES = {"XM1": ("xinput_g", "x"), "XM2": ("xcascode_g2", "x"), "XM3": ("ld
               "XM4": ("vb3", "xbuffer_src")}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+BRACES = re.compile(r"\{[^}]*\}")
+DEFINITION = re.compile(r"([a-z_][a-z0-9_]*)\s*=\s*(\{[^}]*\}|\S+)")
+TOKEN = re.compile(r"\s*(?:((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?|([a-z_][a-z0-9_]*)|(\S))")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 # reading ngspice output
@@ -75,12 +86,61 @@ def spice_number(text):
     return float(match.group(1)) * SPICE_SUFFIX.get(match.group(2) or "", 1.0)
 
 
+def spice_value(text, parameters, where):
+    """A number, or a brace expression of numbers and parameters with + - * / and parentheses."""
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    pieces = []
+    for number, suffix, name, other in TOKEN.findall(text[1:-1].lower()):
+        if number:
+            pieces.append(repr(float(number) * SPICE_SUFFIX.get(suffix, 1.0)))
+        else:
+            pieces.append(name or other)
+
+    def evaluate(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, float):
+            return node.value
+        if isinstance(node, ast.Name):
+            if node.id not in parameters:
+                raise MeasurementError(f"{where}: no parameter {node.id} for {text}")
+            return parameters[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            return -evaluate(node.operand) if isinstance(node.op, ast.USub) else evaluate(node.operand)
+        raise MeasurementError(f"{where}: the model cannot read the expression {text}")
+
+    try:
+        return float(evaluate(ast.parse(" ".join(pieces), mode="eval").body))
+    except (SyntaxError, ZeroDivisionError):
+        raise MeasurementError(f"{where}: the model cannot read the expression {text}") from None
+
+
+def board_parameters_of(lines, board_path, overrides):
+    """The board's .param values in order of definition, with overrides put in place of their own."""
+    definitions = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split(None, 1)
+        if fields and fields[0] == ".param":
+            found = DEFINITION.findall(fields[1] if len(fields) > 1 else "")
+            if not found:
+                raise MeasurementError(f"{board_path}:{number}: the model cannot read {line.strip()!r}")
+            definitions += [(name, text, f"{board_path}:{number}") for name, text in found]
+    unknown = sorted(set(overrides) - {name for name, _, _ in definitions})
+    if unknown:
+        raise MeasurementError(f"{board_path}: the board has no parameter {', '.join(unknown)}")
+    parameters = {}
+    for name, text, where in definitions:
+        parameters[name] = overrides[name] if name in overrides else spice_value(text, parameters, where)
+    return parameters
+
+
 # the board and the extracted wiring
 
 # The fixture runs with the die's vss as the simulator's node 0 and the board's ground as
 # board_gnd, which only the solver cares about. The model's nodal equations are referred to
-# the board's ground as the ports are: board_gnd is its ground 0 and the die's vss its node
-# vss_die. A probe (E... out 0 pin board_gnd 1) names the pin whose voltage it reads.
+# the board's ground, as the ports are, so board_gnd becomes its ground 0 and the die's vss
+# its node vss_die. A probe (E... out 0 pin board_gnd 1) names the pin whose voltage it reads.
 FIXTURE_NETS = {"board_gnd": "0", "0": "vss_die"}
 
 
@@ -98,36 +158,41 @@ def board_probes(lines, board_path):
     return probes
 
 
-def read_board(board_path, ports_path):
+def read_board(board_path, ports_path, overrides=None):
     """The board's passives, couplings and pad devices, and the core's nets, from the fixture.
 
     Nets come out in the model's names (FIXTURE_NETS, and each probed pin as its probe).
+    Values are taken at the board's .param values, or at overrides of them by name.
     """
     elements, couplings, pad_devices, coils = [], [], [], {}
     core = None
-    lines = Path(board_path).read_text().splitlines()
+    # an expression in braces is one field, whatever its spaces
+    original = Path(board_path).read_text().splitlines()
+    lines = [BRACES.sub(lambda match: match.group(0).replace(" ", ""), line.lower()) for line in original]
+    parameters = board_parameters_of(lines, board_path, overrides or {})
     rename = dict(FIXTURE_NETS, **board_probes(lines, board_path))
 
     def net(name):
         return rename.get(name, name)
 
     for number, line in enumerate(lines, start=1):
-        fields = line.lower().split()
-        if not fields or fields[0].startswith("*") or fields[0][0] == "e":
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0][0] == "e" or fields[0] == ".param":
             continue
         where = f"{board_path}:{number}"
         name, letter = fields[0], fields[0][0]
         if letter in "rlc" and len(fields) == 4:
-            elements.append((name, letter.upper(), net(fields[1]), net(fields[2]), spice_number(fields[3])))
+            elements.append((name, letter.upper(), net(fields[1]), net(fields[2]),
+                             spice_value(fields[3], parameters, where)))
         elif letter == "k" and len(fields) == 4:
-            couplings.append((fields[1], fields[2], float(fields[3])))
+            couplings.append((fields[1], fields[2], spice_value(fields[3], parameters, where)))
         elif letter == "x":
             words = [field for field in fields[1:] if "=" not in field]
             settings = [field for field in fields[1:] if "=" in field]
             kind = words.pop()
             nets = [net(word) for word in words]
             if kind == "coil":
-                coil = read_coil(dict(field.split("=", 1) for field in settings), where)
+                coil = read_coil(dict(field.split("=", 1) for field in settings), parameters, where)
                 coils[name] = coil
                 middle = f"{name}.mid"
                 elements.append((f"{name}.l1", "L", nets[0], middle, coil.inductance))
@@ -137,7 +202,7 @@ def read_board(board_path, ports_path):
                     raise MeasurementError(f"{where}: lna_core has {len(CORE_PORTS)} ports, the instance {len(nets)}")
                 core = dict(zip(CORE_PORTS, nets))
             else:
-                pad_devices.append(" ".join([line.split()[0], *nets, kind, *settings]))
+                pad_devices.append(" ".join([original[number - 1].split()[0], *nets, kind, *settings]))
         else:
             raise MeasurementError(f"{where}: the model cannot read {line.strip()!r}")
     if core is None:
@@ -154,7 +219,7 @@ def read_board(board_path, ports_path):
     if set(load) != {"Rload", "Cnext"}:
         raise MeasurementError(f"{ports_path}: no Rload or Cnext in the load")
     board = Board(elements=elements, couplings=couplings, core=core, pad_devices=pad_devices, coils=coils,
-                  load_resistance=load["Rload"], load_capacitance=load["Cnext"])
+                  parameters=parameters, load_resistance=load["Rload"], load_capacitance=load["Cnext"])
     connected = {net for _, _, a, b, _ in elements for net in (a, b)}
     for net in (SOURCE, LOAD):
         if net not in connected:
@@ -162,12 +227,12 @@ def read_board(board_path, ports_path):
     return board
 
 
-def read_coil(settings, where):
+def read_coil(settings, parameters, where):
     if "l" not in settings or not {"q", "r"} & set(settings):
         raise MeasurementError(f"{where}: a coil needs l and either q or r")
-    series = spice_number(settings["r"]) if "r" in settings else None
-    q = spice_number(settings["q"]) if "q" in settings else math.inf
-    return Coil(spice_number(settings["l"]), q, series)
+    series = spice_value(settings["r"], parameters, where) if "r" in settings else None
+    q = spice_value(settings["q"], parameters, where) if "q" in settings else math.inf
+    return Coil(spice_value(settings["l"], parameters, where), q, series)
 
 
 def board_parameters(board):
@@ -202,7 +267,7 @@ def read_parasitics(netlist_path):
         elif inside and word.startswith("c") and len(fields) >= 4:
             seen.update(fields[1:3])
             a, b = EXTRACTED_NETS.get(fields[1]), EXTRACTED_NETS.get(fields[2])
-            if a == b or None in (a, b) and (a in SUPPLIES or b in SUPPLIES):
+            if a == b or None in (a, b) and (a in RETURNS or b in RETURNS):
                 continue
             a, b = a or "vss", b or "vss"
             parasitics.append((a, b, spice_number(fields[3])))
@@ -363,7 +428,7 @@ def supply_block(values):
 
 
 def core_decap(folder):
-    """The lna_decap instance of lna_core in the schematic, by its two core nets, or None."""
+    """The core nets of the decap's plates (its vdd and ret pins) in lna_core's schematic, or None."""
     inside = False
     for path in sorted(folder.glob("lna_*.spice")):
         for line in path.read_text().splitlines():
@@ -375,8 +440,8 @@ def core_decap(folder):
             elif fields[0] == ".ends":
                 inside = False
             elif inside and fields[0].startswith("x") and fields[-1] == "lna_decap":
-                if len(fields) != 4:
-                    raise MeasurementError(f"{path}: lna_decap takes two nets, {line.strip()!r}")
+                if len(fields) != 5:
+                    raise MeasurementError(f"{path}: lna_decap takes three nets, {line.strip()!r}")
                 return fields[1], fields[2]
     return None
 
@@ -465,12 +530,28 @@ def transistor_nf_db(inoise):
     return 10 * math.log10(noise_factor(inoise))
 
 
-def band_table(lna, cubic):
+def range_ends(lna, folder):
+    """The model on the board at each end of lvss's range, lvdd nominal, by figure label."""
+    ends = {}
+    for label, inductance in LVSS_ENDS:
+        board = read_board(folder / "lna_board.spice", folder / "ports.spice", {"lvss": inductance})
+        ends[label] = replace(lna, board=board)
+    return ends
+
+
+def band_table(lna, products, ends):
     lines = ["frequency_ghz  gain_db  s11_db  nf_db"]
     for frequency in BAND:
         lines.append(f"{frequency / 1e9:13.2f}  {20 * math.log10(abs(lna.s21(frequency))):7.2f}"
                      f"  {20 * math.log10(abs(lna.s11(frequency))):6.2f}  {lna.nf_db(frequency):5.2f}")
+    cubic = products.cubic()
     lines.append(f"iip3_dbm {cubic.iip3_dbm():.2f} (a1 {cubic.a1:.4g}, a2 {cubic.a2:.4g}, a3 {cubic.a3:.4g})")
+    lines.append("im3 shares " + ", ".join(f"{name} {share:.3f}" for name, share in products.shares().items()))
+    lines.append("")
+    lines.append("lvss_nh  gain_db  iip3_dbm")
+    for model in (ends[LVSS_ENDS[0][0]], lna, ends[LVSS_ENDS[-1][0]]):
+        lines.append(f"{model.board.parameters['lvss'] * 1e9:7.2f}  {20 * math.log10(abs(model.s21(CENTRE_HZ))):7.2f}"
+                     f"  {model.intercept().iip3_dbm():8.2f}")
     return "\n".join(lines) + "\n"
 
 
@@ -492,7 +573,10 @@ def main(argv=None):
         whole = run_deck(folder, "whole", environment)
         s21, s11_re, s11_im, inoise = need(whole, ("transistor_s21_2p14_db", "transistor_s11_2p14_re",
                                                    "transistor_s11_2p14_im", "transistor_inoise_2p14"), "whole.sp")
-        cubic = lna.intercept()
+        products = lna.intermodulation()
+        shares = products.shares()
+        ends = range_ends(lna, folder)
+        iip3_ends = {label: model.intercept().iip3_dbm() for label, model in ends.items()}
     except (MeasurementError, OSError, ValueError, KeyError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -504,7 +588,9 @@ def main(argv=None):
         "gain_db": gain,
         "s11_db": 20 * math.log10(abs(reflection)),
         "nf_db": nf,
-        "iip3_dbm": cubic.iip3_dbm(),
+        "iip3_dbm": products.cubic().iip3_dbm(),
+        **{f"iip3_lvss_{label}_dbm": value for label, value in iip3_ends.items()},
+        **{f"im3_share_{name}": value for name, value in shares.items()},
         "transistor_s21_db": s21,
         "s21_error_db": abs(gain - s21),
         # a deep null makes S11 in dB meaningless to compare, so the reflections' vector difference
@@ -512,7 +598,7 @@ def main(argv=None):
         "nf_error_db": abs(nf - transistor_nf_db(inoise)),
         **checks,
     }
-    (folder / "table.txt").write_text(band_table(lna, cubic))
+    (folder / "table.txt").write_text(band_table(lna, products, ends))
     # the model's own two-port, for a look beside the transistors' Touchstone file
     lna.network(np.geomspace(0.1e9, 10e9, 201)).write_touchstone(str(folder / "model"))
     for name, value in figures.items():

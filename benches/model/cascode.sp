@@ -41,7 +41,7 @@ let cb_r = @r.xcascode.xcb.r1[resistance]
 let rg_r = @n.xcascode.xrg.nr1[r_dc]
 let ct_c = @c.xcascode.xct.c1[capacitance]
 let ct_r = @r.xcascode.xct.r1[resistance]
-let rt_r = 1 / (1 / @n.xcascode.xrt1.nr1[r_dc] + 1 / @n.xcascode.xrt2.nr1[r_dc] + 1 / @n.xcascode.xrt3.nr1[r_dc] + 1 / @n.xcascode.xrt4.nr1[r_dc] + 1 / @n.xcascode.xrt5.nr1[r_dc] + 1 / @n.xcascode.xrt6.nr1[r_dc])
+let rt_r = 1 / (1 / @n.xcascode.xrt1.nr1[r_dc] + 1 / @n.xcascode.xrt2.nr1[r_dc] + 1 / @n.xcascode.xrt3.nr1[r_dc] + 1 / @n.xcascode.xrt4.nr1[r_dc] + 1 / @n.xcascode.xrt5.nr1[r_dc])
 print m2_gm m2_gmb m2_gds m2_cgg m2_cgs m2_cgd m2_cdg m2_cdd m2_cds m2_csg m2_csd m2_css
 print m2_cgsol m2_cgdol m2_cjs m2_cjd m2_rg m2_sid cb_c cb_r rg_r ct_c ct_r rt_r
 

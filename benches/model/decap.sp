@@ -2,8 +2,10 @@
 .include header.spice
 .include blocks.spice
 
+* The strips' bodies sit on the plates' return here, so their small capacitance
+* is counted in the one branch that the model keeps.
 Vdecap top 0 dc {vdd} ac 1
-Xdecap top 0 lna_decap
+Xdecap top 0 0 lna_decap
 
 .control
 set wr_singlescale
