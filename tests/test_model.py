@@ -168,7 +168,7 @@ def degenerated_stage(g1, g2, g3, degeneration, load):
 @pytest.mark.parametrize("tones", [(2.13e9, 2.14e9), (2.14e9, 2.13e9)])
 def test_degenerated_stage_has_the_textbook_products(g2, g3, tones):
     # i = a1 x + a2 x^2 + a3 x^3 with a1 = g1/(1 + g1 R), a2 = g2/(1 + g1 R)^3 and
-    # a3 = (g3 (1 + g1 R) - 2 g2^2 R)/(1 + g1 R)^5: the second order fed back makes a third
+    # a3 = (g3 (1 + g1 R) - 2 g2^2 R)/(1 + g1 R)^5, as the second order fed back makes a third
     g1, degeneration, load = 0.04, 20.0, 50.0
     loop = 1 + g1 * degeneration
     a1, a2, a3 = g1 / loop, g2 / loop ** 3, (g3 * loop - 2 * g2 ** 2 * degeneration) / loop ** 5
@@ -207,7 +207,7 @@ def test_a_device_that_cancels_gets_a_negative_share():
 
 
 def test_shares_project_each_part_on_the_whole_product():
-    # the whole is 1 + 2j: the part 2j lies mostly along it, the part 1 less so
+    # the whole is 1 + 2j, which the part 2j lies mostly along and the part 1 less so
     products = Intermodulation(fundamental=1.0, harmonic=0.0, parts={"m1": 2j, "m3": 1 + 0j})
     assert products.product == 1 + 2j
     assert products.shares() == pytest.approx({"m1": 0.8, "m3": 0.2}, rel=1e-12)
@@ -323,7 +323,7 @@ def test_garbled_sweep_fails(tmp_path):
 # the package and the pad ring
 
 def test_board_file_gives_its_package():
-    # in the model's names: the board's ground is 0, the die's vss vss_die, the probed pins in and out
+    # in the model's names the board's ground is 0, the die's vss vss_die and the probed pins in and out
     board = model_bench.read_board(BOARD, PORTS)
     assert board.parameters == {"lvss": pytest.approx(0.5e-9), "lvdd": pytest.approx(1e-9)}
     assert ("lbond_vss2", "L", "vss_die", "bond_vss2", pytest.approx(1e-9)) in board.elements
@@ -410,7 +410,7 @@ def return_path(board, prefix):
 @pytest.mark.parametrize("lvss", [0.25e-9, 0.5e-9, 1e-9])
 @pytest.mark.parametrize("prefix, die_net", [("vss", "vss_die"), ("out_gnd", "vss_out")])
 def test_each_ground_return_is_lvss_and_fifty_milliohm(lvss, prefix, die_net):
-    # three wires of 2 lvss coupled 0.25 to each other: 2 lvss (1 + 2 k) / 3 = lvss, and 0.15 ohm / 3
+    # three wires of 2 lvss coupled 0.25 to each other make 2 lvss (1 + 2 k) / 3 = lvss, and 0.15 ohm / 3
     board = model_bench.read_board(ROOT / "fixture" / "lna_board.spice", PORTS, {"lvss": lvss})
     impedance = impedance_to_ground(return_path(board, prefix), die_net)
     assert impedance == pytest.approx(0.05 + 1j * OMEGA * lvss, rel=1e-9)
@@ -544,7 +544,7 @@ def test_decap_instance_found_in_the_core(tmp_path):
                     "Xinput rfin vb1 ls x vss lna_input\n.ends lna_core\n")
     assert model_bench.core_decap(tmp_path) is None
     text = core.read_text()
-    # the plates sit between the instance's first two nets; the strips' bodies on the third
+    # the plates sit between the instance's first two nets and the strips' bodies on the third
     core.write_text(text.replace(".ends", "Xdecap vdd vss_out vss lna_decap\n.ends"))
     assert model_bench.core_decap(tmp_path) == ("vdd", "vss_out")
     core.write_text(text.replace(".ends", "Xdecap vdd vss vss lna_decap\n.ends"))
@@ -609,7 +609,7 @@ def test_extraction_capacitors_go_where_their_nets_follow(tmp_path):
     netlist.write_text(".subckt lna_core rfin ls ld rfout en vdd vss vss_out\n" + "\n".join(lines)
                        + "\n.ends lna_core\n")
     parasitics = model_bench.read_parasitics(netlist)
-    # an RF net's capacitor to a bias net goes to vss; a supply's or a return's to a bias net is left out
+    # an RF net's capacitor to a bias net goes to vss, and a supply's or a return's is left out
     assert ("ld", "vss", pytest.approx(2e-15)) in parasitics
     assert ("vdd", "vss", pytest.approx(6e-15)) in parasitics
     assert ("rfout", "vss_out", pytest.approx(8e-15)) in parasitics

@@ -5,11 +5,11 @@
 .include ports.spice
 .include blocks.spice
 
-* No solver options: with the decap on the die the operating point converges at
-* the four corners as it stands. The 1 Tohm shunt and gmin of 1e-11 that the pad
-* ring without the decap needed at slow_cold made it fail at tt and slow_cold
-* once the antenna device was on en (failure notes, "Model operating point after
-* the antenna device").
+* There are no solver options, because with the decap on the die the operating
+* point converges at the four corners as it stands. The 1 Tohm shunt and gmin of
+* 1e-11 that the pad ring without the decap needed at slow_cold made it fail at
+* tt and slow_cold once the antenna device was on en (failure notes, "Model
+* operating point after the antenna device").
 
 Vdd vdd board_gnd {vdd}
 Ven en board_gnd {vdd}

@@ -57,7 +57,7 @@ print m3_cgsol m3_cgdol m3_cjs m3_cjd m3_rg m3_sid cout_c cout_r
 print m4_gm m4_gmb m4_gds m4_cgg m4_cgs m4_cgd m4_cdg m4_cdd m4_cds m4_csg m4_csd m4_css
 print m4_cgsol m4_cgdol m4_cjs m4_cjd m4_rg m4_sid
 
-* block check: output for 1 V at LD
+* block check, output for 1 V at LD
 ac lin 1 2.14e9 2.14e9
 let buffer_gain_re = real(v(out))
 let buffer_gain_im = imag(v(out))

@@ -45,7 +45,7 @@ let rt_r = 1 / (1 / @n.xcascode.xrt1.nr1[r_dc] + 1 / @n.xcascode.xrt2.nr1[r_dc] 
 print m2_gm m2_gmb m2_gds m2_cgg m2_cgs m2_cgd m2_cdg m2_cdd m2_cds m2_csg m2_csd m2_css
 print m2_cgsol m2_cgdol m2_cjs m2_cjd m2_rg m2_sid cb_c cb_r rg_r ct_c ct_r rt_r
 
-* block check: LD voltage for 1 A of test current drawn from x
+* block check, LD voltage for 1 A drawn from x
 ac lin 1 2.14e9 2.14e9
 let cascode_z_re = real(v(ld))
 let cascode_z_im = imag(v(ld))

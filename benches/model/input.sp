@@ -36,7 +36,7 @@ let rb_r = @n.xinput.xrb.nr1[r_dc]
 print m1_id m1_gm m1_gmb m1_gds m1_cgg m1_cgs m1_cgd m1_cdg m1_cdd m1_cds m1_csg m1_csd m1_css
 print m1_cgsol m1_cgdol m1_cjs m1_cjd m1_rg m1_sid cin_c cin_r rb_r
 
-* block check: drain current for 1 V at rfin, source and drain held
+* block check, drain current for 1 V at rfin with source and drain held
 ac lin 1 2.14e9 2.14e9
 let input_gm_re = real(-i(vx))
 let input_gm_im = imag(-i(vx))

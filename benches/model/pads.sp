@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 op
 
-* each die net driven in turn with the others held: the source currents are one column of the matrix
+* each die net driven in turn with the others held, so the source currents give one column of the matrix
 foreach net vrfin vrfout ven vvdd vvss
   alter $net ac = 1
   ac lin 1 2.14e9 2.14e9

@@ -43,7 +43,7 @@ let bias = 0
 op
 save v(g1) v(s1) v(d1) vd1#branch v(g2) v(s2) v(d2) vs2#branch v(g3) v(xbuffer.src) v(d3) vd3#branch v(g4) vss4#branch
 
-* gate and source swept 60 mV either way, one file a drain step; each current runs from drain to source
+* gate and source swept 60 mV either way, one file a drain step, each current from drain to source
 let gate_low = @vg1[dc] - 0.06
 let gate_high = @vg1[dc] + 0.0601
 let source_low = @vs1[dc] - 0.06
