@@ -1,7 +1,7 @@
 * tsuga-lna S21 across the band with ideal ground returns
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-.options gmin=1e-11
+.options gmin=1e-10
 
 * supply and enable
 Vdd vdd board_gnd {vdd}

@@ -1,8 +1,10 @@
 * tsuga-lna small signal: S21, S11 and NF across the band
 .include ../fixture/coil.spice
 .include ../fixture/ports.spice
-* gmin 1e-11, because one mismatch sample's operating point (slow, -40 C) fails at 1e-12
-.options gmin=1e-11
+* gmin 1e-10: of the 84 operating points of the sparams rows, two (ss, -40 C, sample 9)
+* find no solution at 1e-11, and on an earlier drawing one (slow, -40 C, sample 1) found
+* none at 1e-12
+.options gmin=1e-10
 
 * supply and enable
 Vdd vdd board_gnd {vdd}
