@@ -21,6 +21,7 @@ let points = 0
 let bond_error = 0
 let k_run = 0
 let delta_run = 0
+let mu_run = 0
 let s21_run_db = 0
 let s11_run_db = 0
 let s12_run_db = 0
@@ -31,6 +32,7 @@ let s11_worst_db = -1e9
 let s12_nominal_db = 0
 let runs = 0
 let nominal_runs = 0
+let ideal_runs = 0
 
 op
 .include op_report.ctl
@@ -38,7 +40,10 @@ op
 * sp keeps its S-parameters only with every node saved, so there is no save
 * list. Each plot is destroyed before the next analysis instead, and a run that
 * fails leaves no S-parameters behind: points then keeps its 0 and the bench stops.
-foreach lvss_value 0.25n 0.5n 1n
+* The range is lvss 0.25 to 1 nH (0.625 nH is one of the three vss downbonds
+* lost) and lvdd 0.5 to 2 nH. lvss 1 fH, an ideal ground return, is printed
+* beside it and judged by no row.
+foreach lvss_value 0.25n 0.5n 0.625n 1n 1f
   foreach lvdd_value 0.5n 1n 2n
     alterparam lvss = $lvss_value
     alterparam lvdd = $lvdd_value
@@ -53,7 +58,7 @@ foreach lvss_value 0.25n 0.5n 1n
       quit 1
     end
 
-    * Rollett K and |Delta|, 0.1 to 10 GHz
+    * Rollett K, mu and |Delta|, 0.1 to 10 GHz
     destroy all
     let points = 0
     sp lin 500 0.1e9 10e9
@@ -64,7 +69,9 @@ foreach lvss_value 0.25n 0.5n 1n
     end
     let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
     let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S_1_2 * S_2_1))
+    let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - conj(S_1_1) * delta) + mag(S_1_2 * S_2_1))
     let k_run = vecmin(rollett)
+    let mu_run = vecmin(mu)
     let delta_run = vecmax(mag(delta))
 
     * band
@@ -79,31 +86,35 @@ foreach lvss_value 0.25n 0.5n 1n
     let s21_run_db = vecmin(db(S_2_1))
     let s11_run_db = vecmax(db(S_1_1))
     let s12_run_db = vecmax(db(S_1_2))
+    echo "lvss $lvss_value lvdd $lvdd_value: K $&k_run, mu $&mu_run, |Delta| $&delta_run, S21 $&s21_run_db dB, S11 $&s11_run_db dB, S12 $&s12_run_db dB"
 
-    * worst so far
-    if k_run < k_worst
-      let k_worst = k_run
+    * worst over the range
+    if $lvss_value eq 1f
+      let ideal_runs = ideal_runs + 1
+    else
+      if k_run < k_worst
+        let k_worst = k_run
+      end
+      if delta_run > delta_worst
+        let delta_worst = delta_run
+      end
+      if s21_run_db < s21_worst_db
+        let s21_worst_db = s21_run_db
+      end
+      if s11_run_db > s11_worst_db
+        let s11_worst_db = s11_run_db
+      end
+      if ($lvss_value eq 0.5n) and ($lvdd_value eq 1n)
+        let s12_nominal_db = s12_run_db
+        let nominal_runs = nominal_runs + 1
+      end
+      let runs = runs + 1
     end
-    if delta_run > delta_worst
-      let delta_worst = delta_run
-    end
-    if s21_run_db < s21_worst_db
-      let s21_worst_db = s21_run_db
-    end
-    if s11_run_db > s11_worst_db
-      let s11_worst_db = s11_run_db
-    end
-    if ($lvss_value eq 0.5n) and ($lvdd_value eq 1n)
-      let s12_nominal_db = s12_run_db
-      let nominal_runs = nominal_runs + 1
-    end
-    echo "lvss $lvss_value lvdd $lvdd_value: K $&k_run, |Delta| $&delta_run, S21 $&s21_run_db dB, S11 $&s11_run_db dB, S12 $&s12_run_db dB"
-    let runs = runs + 1
   end
 end
 
-if (runs <> 9) or (nominal_runs <> 1)
-  echo "Error: $&runs package runs and $&nominal_runs at the nominal package, not 9 and 1"
+if (runs <> 12) or (nominal_runs <> 1) or (ideal_runs <> 3)
+  echo "Error: $&runs range runs, $&nominal_runs nominal and $&ideal_runs ideal, not 12, 1 and 3"
   quit 1
 end
 
