@@ -505,19 +505,96 @@ The two dummy strips at R_T's ends lay under the ld bar, so both heads were on l
 Ground return
 =============
 
-The first entry's figures come from the held-out runs of finding R5-1 in the design review, on the extracted core in its package before the return pin.
+The figures of the first entry come from finding R5-1 of the design review, on the extracted core of commit c2b82af in its package. The candidates in the second entry were measured on that extracted netlist with each change made by hand in a scratch .sp deck (0.1 to 10 GHz and the band, at tt unless a corner is named); each return pin there has three downbonds drawn as vss's are, and the shield is the pad's 100 fF moved from vss onto ls.
 
 Output return across the die's vss
 ----------------------------------
 
-The follower's load current came back from the board's ground through the vss downbonds and the decap to M3's drain, and the tank's current took the same path. Across the 0.5 nH of the three downbonds that current moved the die's vss, on which rfin's pad and ESD junctions, M1's substrate and its bias line all stand, so a loop closed from the output back to M1's gate. S12 over the band was -24.8 dB at tt and -25.3 dB at slow_cold, against -45.6 and -46.1 dB with an ideal vss return. The loop gave 1.3 dB of S21 (13.83 against 12.53 dB at tt). With one downbond lost (0.625 nH) K fell to 0.98 and mu to 0.985 at fast, and with two lost (1 nH) K fell to 0.51 at tt and S11 to -7.6 dB. The decap's plates now sit on a return pin of their own, vss_out, with three downbonds, so the load current returns through them and the decap to M3's drain. rfin's pad sits over a Metal1 shield tied to ls, R_T went from six strips to five (110 ohm) for the gain that the loop had given, and Lg went from 13 to 12 nH.
+The follower's load current came back from the board's ground through the vss downbonds and the decap to M3's drain, and the tank's current took the same path. Across the 0.5 nH of the three downbonds that current moved the die's vss, on which rfin's pad and ESD junctions, M1's substrate and its bias line all stand, so a loop closed from the output back to M1's gate. S12 over the band was -24.8 dB at tt and -25.3 dB at slow_cold, against -45.6 and -46.1 dB with an ideal vss return. The loop gave 1.3 dB of S21 (13.83 against 12.53 dB at tt). With one downbond lost (0.625 nH) K fell to 0.98 and mu to 0.985 at fast, and with two lost (1 nH) K fell to 0.51 at tt and S11 to -7.6 dB. The fix is in the next entry.
 
-Separate pins for the tank or the follower's drain
---------------------------------------------------
+Choosing the return
+-------------------
 
-Two other splits were tried on the schematic at tt in the same package. C_T and R_T on a supply pin of their own, bonded to Ld's top with Ld 1 nH shorter, split the tank, because M2's and M3's capacitance stays on the core's rails: S21 fell to 10.1 dB and K to 0.65 at 8.2 GHz. The follower's drain on a pin of its own behind 1 nH gave the follower an inductive drain, and K fell to -0.34 at 10 GHz.
+Each candidate was taken one element at a time:
 
-Follower's sink on the return pin
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Change, vss return at 0.5 nH unless named
+     - S21
+     - S11
+     - S12
+     - K min
+   * - none
+     - 13.83 dB
+     - -13.1 dB
+     - -24.8 dB
+     - 1.44
+   * - rfin's pad over a shield on ls
+     - 12.24 dB
+     - -20.8 dB
+     - -30.8 dB
+     - 3.45
+   * - the same at 1 nH
+     - 12.44 dB
+     - -21.0 dB
+     - -25.6 dB
+     - 1.96
+   * - M4's source on a return pin of its own
+     - 14.54 dB
+     - -13.3 dB
+     - -25.4 dB
+     - 1.26
+   * - M4's source and the decap's plates on the pin
+     - 12.94 dB
+     - -14.2 dB
+     - -39.2 dB
+     - 0.56
+   * - the same with the shield, at 1 nH
+     - 12.65 dB
+     - -22.8 dB
+     - -31.9 dB
+     - 0.38
+   * - the decap's plates alone on the pin
+     - 13.16 dB
+     - -12.3 dB
+     - -37.7 dB
+     - 2.41
+   * - the same at 1 nH
+     - 13.91 dB
+     - -8.3 dB
+     - -27.2 dB
+     - 1.11
+   * - the decap's plates on the pin and the shield
+     - 12.05 dB
+     - -16.4 dB
+     - -43.8 dB
+     - 4.13
+   * - the same at 1 nH
+     - 12.37 dB
+     - -17.1 dB
+     - -34.2 dB
+     - 2.11
+
+The shield alone leaves S12 at the -30 dB bound, and M4's source does not carry the load current, so moving it alone changes little. With M4's source on the pin its gate (vb3, on vss) saw the pin's bond voltage as gate-source drive, and K fell below 1. The decap's plates carry the load current, so they alone moved to the new pin, vss_out, with M4's source and the strips' bodies left on vss, and rfin's pad went over the shield. That cost about 1.8 dB of S21, most of which R_T recovers: five strips in parallel (110 ohm) instead of six. Lg went from 13 to 12 nH, which puts S11 between -20.6 and -22.3 dB over the band at the four corners (13 nH gave -15.0 to -17.6 dB and 12.5 nH -18.9 to -23.8 dB).
+
+Decap return fault missed by the range
+--------------------------------------
+
+The first planted fault for the return joined the decap's plates back to vss in lna_core. On the schematic it took S11 over the package range to -6.4 to -7.7 dB. On the extracted core every row still held, with the least margins S12 -30.8 dB at fast, S11 -8.45 dB at slow and K 1.07 at fast, because the shield keeps most of the loop out of the input. The fault now ties rfin's shield to vss instead (tests/faults/pad_shield_on_vss.patch), which K over the range catches at every corner.
+
+Drawing the return pin
+----------------------
+
+M4's 10 um TopMetal1 return strap ran down between the decap's two plate columns, so the columns could meet only on vss. M4's return now runs on TopMetal1 left over the spine column and down over the vss spine onto the VSS pin (0.54 ohm against 1.7 ohm before, from a sheet solve of the drawn metal), and the old strap's place holds the decap's return strap down to the vss_out pin. A strap started at the middle vdd bus's edge would have come 0.87 um from XCF's top plate (TopMetal1 spacing 1.64 um), so it starts 1 um further in. In a copy with the plates drawn on vss, the right column's first bridge overlapped the lone vss_out pin and would have joined it to vss, so the bridges start 2 um above the pin. The layout script first stopped on the three-net decap line, since it expected two nets.
+
+Operating points after the redraw
 ---------------------------------
 
-The first form of the return pin also took M4's source, with every substrate tie left on vss, because the kit's extraction joins every tie to one substrate node. M4's gate-source voltage then stood across the pin's bond, and K fell to 0.56 at 0.5 nH and 0.38 at 1 nH at tt. Only the decap's plates moved to vss_out. M4's source stays on vss, and so do the bodies of the decap's strips.
+With the new drawing, two operating points failed. In the cycling bench at slow_cold (EN low, KLU) the tran's own operating point met a singular matrix at the VB3 filter resistor's internal node, fell back to a transient operating point and stopped with 'timestep too small', and the wake-up bench met the same singular matrix. At gmin 1e-11 both converge through the transient fallback. In the sparams bench, ss at -40 C with mismatch sample 9 (slow and slow_cold) found no operating point at gmin 1e-11 by any method, and its transient fallback ran for over 12 minutes. An operating point alone, run for all 84 cases of the sparams rows, converged directly in every case at gmin 1e-12, at 1e-10 and at 1e-11 with rshunt 1e12, and failed in those two at 1e-11. The sparams and ideal-return benches now run at 1e-10, and S21 at tt moved by under 0.001 dB. The package-range bench runs with KLU, since its operating point at slow_cold fell back to a transient one on the schematic with the default solver.
+
+Bench control traps
+-------------------
+
+ngspice's sp analysis keeps no S-parameters under a save list, so the package-range bench saves everything, destroys each plot before the next analysis and checks the length of S_2_1 after each run. A ``continue`` inside the inner of two nested foreach loops ended both loops in ngspice 45, so the bench uses if and else instead. The model's cascode deck still summed a sixth R_T strip after R_T went to five.
