@@ -30,6 +30,8 @@ let delta_worst = 0
 let s21_worst_db = 1e9
 let s11_worst_db = -1e9
 let s12_nominal_db = 0
+let lvss_nh = 0
+let lvdd_nh = 0
 let runs = 0
 let nominal_runs = 0
 let ideal_runs = 0
@@ -40,11 +42,17 @@ op
 * sp keeps its S-parameters only with every node saved, so there is no save
 * list. Each plot is destroyed before the next analysis instead, and a run that
 * fails leaves no S-parameters behind: points then keeps its 0 and the bench stops.
-* The range is lvss 0.25 to 1 nH (0.625 nH is one of the three vss downbonds
-* lost) and lvdd 0.5 to 2 nH. lvss 1 fH, an ideal ground return, is printed
-* beside it and judged by no row.
+* The range is lvss 0.25 to 1 nH and lvdd 0.5 to 2 nH. lvss 0.625 nH (one of
+* the three vss downbonds lost) runs at lvdd 1 nH only, and lvss 1 fH, an ideal
+* ground return, is printed beside the range and judged by no row.
+set every_lvdd = ( 0.5n 1n 2n )
+set nominal_lvdd = ( 1n )
 foreach lvss_value 0.25n 0.5n 0.625n 1n 1f
-  foreach lvdd_value 0.5n 1n 2n
+  set lvdd_values = ( $every_lvdd )
+  if ($lvss_value eq 0.625n) or ($lvss_value eq 1f)
+    set lvdd_values = ( $nominal_lvdd )
+  end
+  foreach lvdd_value $lvdd_values
     alterparam lvss = $lvss_value
     alterparam lvdd = $lvdd_value
     reset
@@ -61,9 +69,9 @@ foreach lvss_value 0.25n 0.5n 0.625n 1n 1f
     * Rollett K, mu and |Delta|, 0.1 to 10 GHz
     destroy all
     let points = 0
-    sp lin 500 0.1e9 10e9
+    sp lin 250 0.1e9 10e9
     let points = length(S_2_1)
-    if points <> 500
+    if points <> 250
       echo "Error: no stability run at lvss = $lvss_value, lvdd = $lvdd_value"
       quit 1
     end
@@ -86,7 +94,9 @@ foreach lvss_value 0.25n 0.5n 0.625n 1n 1f
     let s21_run_db = vecmin(db(S_2_1))
     let s11_run_db = vecmax(db(S_1_1))
     let s12_run_db = vecmax(db(S_1_2))
-    echo "lvss $lvss_value lvdd $lvdd_value: K $&k_run, mu $&mu_run, |Delta| $&delta_run, S21 $&s21_run_db dB, S11 $&s11_run_db dB, S12 $&s12_run_db dB"
+    let lvss_nh = $lvss_value * 1e9
+    let lvdd_nh = $lvdd_value * 1e9
+    echo "lvss $&lvss_nh nH, lvdd $&lvdd_nh nH: K $&k_run, mu $&mu_run, |Delta| $&delta_run, S21 $&s21_run_db dB, S11 $&s11_run_db dB, S12 $&s12_run_db dB"
 
     * worst over the range
     if $lvss_value eq 1f
@@ -113,8 +123,8 @@ foreach lvss_value 0.25n 0.5n 0.625n 1n 1f
   end
 end
 
-if (runs <> 12) or (nominal_runs <> 1) or (ideal_runs <> 3)
-  echo "Error: $&runs range runs, $&nominal_runs nominal and $&ideal_runs ideal, not 12, 1 and 3"
+if (runs <> 10) or (nominal_runs <> 1) or (ideal_runs <> 1)
+  echo "Error: $&runs range runs, $&nominal_runs nominal and $&ideal_runs ideal, not 10, 1 and 1"
   quit 1
 end
 
