@@ -23,6 +23,7 @@ let k_run = 0
 let delta_run = 0
 let mu_run = 0
 let s21_run_db = 0
+let s21_centre_db = 0
 let s11_run_db = 0
 let s12_run_db = 0
 let k_worst = 1e9
@@ -92,11 +93,12 @@ foreach lvss_value 0.25n 0.5n 0.625n 1n 1f
       quit 1
     end
     let s21_run_db = vecmin(db(S_2_1))
+    let s21_centre_db = db(S_2_1[1])
     let s11_run_db = vecmax(db(S_1_1))
     let s12_run_db = vecmax(db(S_1_2))
     let lvss_nh = $lvss_value * 1e9
     let lvdd_nh = $lvdd_value * 1e9
-    echo "lvss $&lvss_nh nH, lvdd $&lvdd_nh nH: K $&k_run, mu $&mu_run, |Delta| $&delta_run, S21 $&s21_run_db dB, S11 $&s11_run_db dB, S12 $&s12_run_db dB"
+    echo "lvss $&lvss_nh nH, lvdd $&lvdd_nh nH: K $&k_run, mu $&mu_run, |Delta| $&delta_run, S21 $&s21_run_db dB (2.14 GHz $&s21_centre_db dB), S11 $&s11_run_db dB, S12 $&s12_run_db dB"
 
     * worst over the range
     if $lvss_value eq 1f
