@@ -131,22 +131,22 @@ Each finding gives its failing case, the fix as built and the test or run that c
      - high
      - The output's return shared the vss downbonds with the input's reference. Through the nominal package S12 was -24.8 dB at tt and -25.3 dB at slow_cold (-45.6 and -46.1 dB with an ideal vss return), 1.3 dB of S21 came from that loop (13.83 against 12.53 dB at tt), with one of the three downbonds lost (0.625 nH) K fell to 0.98 and mu to 0.985 at fast, and with two lost (1 nH) K fell to 0.51 at tt and S11 to -7.6 dB (-6.1 dB at slow).
      - The decap's four MIM plates sit on a return pin of their own, vss_out, with three downbonds of its own, so the follower's load current returns through them and the decap to M3's drain instead of across the die's vss. lna_decap's ports are vdd ret vss, with the plates on ret and the strips' bodies on vss. rfin's pad sits over a Metal1 shield tied to ls (G-1), R_T is five strips (G-4) and Lg is 12 nH. The package is set by lvss (each ground return, 0.5 nH nominal, 0.25 to 1 nH) and lvdd (the vdd bond, 1 nH nominal, 0.5 to 2 nH). Rows of the project's own in signoff/tsuga_lna.toml ask for K above 1 and \|Delta\| below 1 from 0.1 to 10 GHz and for S21 at least 11 dB and S11 at most -8 dB over the band, each over that range, and for S12 at most -30 dB over the band at the nominal package.
-     - The package-range bench (benches/package_range.sp, ``make package_range``) at every corner, and the planted fault tests/faults/decap_return_on_vss.patch, which joins the decap's return to vss in lna_core. [[FIGURE: worst figure of each package-range row over the four corners on the final core, and the run]] [[FIGURE: the row that catches decap_return_on_vss.patch, with its figure]] Table "Package range on the final core" below.
+     - The package-range bench (benches/package_range.sp, ``make package_range``) at every corner, and the planted fault tests/faults/pad_shield_on_vss.patch, which ties rfin's pad shield to vss. In run AV the fault takes K over the range to 0.62 at tt and 0.67 to 0.74 at the other corners, so range_stability_k catches it; the first fault, the decap's return on vss, was not caught on the extracted core (Design failures, "Decap return fault missed by the range"). [[FIGURE: worst figure of each package-range row over the four corners on the final core, and the run]]  Table "Package range on the final core" below.
    * - R5-2
      - medium
      - The stretch IIP3 row is missed through the package (model -10.45 dBm, two-tone -10.59 dBm at slow), and the model had been held against a two-tone at slow only.
-     - The model prints each device's share of IM3 (M1 to M4) at slow, slow_cold and fast, and its IIP3 at both ends of the package range. The gain that the loop gave is recovered in the tank (R_T five strips), where it costs only M3's and M4's share of the intercept.
-     - ``make model`` and ``make two_tone`` at slow, slow_cold and fast. [[FIGURE: IM3 shares of M1 to M4 at slow, slow_cold and fast from make model on the final core]] [[FIGURE: IIP3 from make model and from make two_tone at slow, slow_cold and fast on the final core]]
+     - The model prints each device's share of IM3 (M1 to M4) at slow, slow_cold and fast, and its IIP3 at both ends of the package range. The shares put 79 to 94 % of IM3 in the follower M3, so gain anywhere ahead of it, the tank included, costs intercept almost dB for dB, and only a stronger follower would add gain cheaply. The intercept came back with the loop's removal, since the loop's regeneration had cost about 1.5 dB of intercept for each dB of S21, and one R_T strip fewer (R5-1, G-4) gives back about 1 dB of S21 for a little less intercept.
+     - ``make model`` and ``make two_tone`` at slow, slow_cold and fast. Run AP (model) and run AQ (two-tone), extracted core in its package: IIP3 from the model -8.55, -10.19 and -8.26 dBm at slow, slow_cold and fast; from the two-tone -8.77, -10.65 and -8.59 dBm at -35 dBm a tone and -8.91, -10.99 and -8.81 dBm at -30 dBm (IM3 slopes 3.03, 3.09 and 3.06). The model lies 0.22, 0.46 and 0.33 dB above the -35 dBm figures, the level nearest its cubic's small-signal limit, and 0.35, 0.80 and 0.55 dB above the -30 dBm ones. The IM3 shares of M1, M2, M3 and M4 are 0.154, 0.052, 0.794 and 0.000 at slow, 0.041, 0.013, 0.944 and 0.002 at slow_cold, and 0.071, 0.047, 0.878 and 0.004 at fast. The stretch row iip3_slow reads -8.55 dBm, met.
    * - R5-3
      - medium
      - Two pending figures were never measured through the package: enable cycling at fast (the reader refused the 40 ps run AK, and the 25 ps deck had not been run) and sigma(S21) over 50 samples (0.191 dB at -40 C without the package, run G).
      - Both run outside CI on the packaged core: ``make cycling`` at slow_cold and fast at a 25 ps step, and sparams with 50 samples at tt and -40 C.
-     - [[FIGURE: make cycling at slow_cold and fast on the final core, longest wake-up and largest EN-low current]] [[FIGURE: sigma(S21) at 2.14 GHz over 50 samples at tt and -40 C on the final core]]
+     - [[FIGURE: make cycling at slow_cold and fast on the final core, longest wake-up and largest EN-low current]] Run AN: sigma(S21) at 2.14 GHz 0.171 dB over 50 samples at tt and -40 C (13.05 to 13.78 dB, mean 13.39 dB), sigma(vref) 3.37 mV of 149 mV (2.3 %); the 0.15 dB target stays missed (signoff/pending).
    * - R5-4
      - low
      - At slow_cold the wake bench's operating point fails over to a transient one (dynamic and true gmin stepping and source stepping fail). The wake-up through the package shows a 16 mV baseband dip 80 to 95 ns after the edge and an envelope tail of about 50 ns (144.3 ns to 1 dB), and the off isolation is 41 dB against 62 dB without the package.
      - The wake bench states its starting state (EN low, every bias line held off by its switch, reached at slow_cold through the transient fallback, with idd_off_ua beside it) and prints when vref, VB1 and VB3 settle to 1 % (ref_settle_ns, vb1_settle_ns, vb3_settle_ns) beside the envelope. Wake-up is a margin goal, so the tail is traced to its node rather than repaired.
-     - wake at slow_cold. [[FIGURE: wake at slow_cold on the final core, wake-up with ref_settle_ns, vb1_settle_ns and vb3_settle_ns, and the node the tail is traced to]]
+     - wake at slow_cold. Run AS at slow_cold: wake-up 138.67 ns; the reference reaches 90 % at 48.5 ns and settles to 1 % at 55.1 ns, VB1 at 79.6 ns and VB3 at 136.3 ns, so the envelope's tail follows VB3, M4's gate behind its RC filter, which sets the follower's current. EN-low current 0.018 uA, off isolation 47.0 dB. The baseband dip was not looked at again.
    * - R5-5
      - low
      - The documents spoke of history outside the repository (commits that do not resolve in it), about a quarter of the SPICE and bench comments were bare labels against about three quarters, lna_core.spice said it wired five blocks (six with the decap), requirements.txt was unpinned, and "K" named both the reference's ratio and Rollett's factor.
@@ -161,7 +161,7 @@ Each finding gives its failing case, the fix as built and the test or run that c
      - high
      - A decap of the follower's own cannot close the load current on the die. By KCL the current comes back through another bond, and with the drain fed on the die the vss bonds carry all of it (regeneration 2.0 dB, S12 -21.3 dB). A follower ground pin on the one p-substrate is joined to vss by the kit's Magic extraction through any substrate tie.
      - Only the decap's four MIM plates moved to the new pin vss_out, with three downbonds of its own. The strips' bodies and every substrate tie stay on vss, and so does M4's source, because on the new pin it put M4's gate-source voltage across the bond and K fell to 0.56 at 0.5 nH and 0.38 at 1 nH at tt (Design failures, "Follower's sink on the return pin"). vss_out is a port of lna_core and a net of the board model.
-     - signoff's LVS and the kit's KLayout LVS of the redrawn core, the model's agreement at lvss 0.25 and 1 nH, and the fault decap_return_on_vss.patch (R5-1). [[FIGURE: LVS of the core drawn with vss_out, netgen and KLayout, devices and nets matched]] [[FIGURE: model against transistors, S21 at 2.14 GHz, at lvss 0.25 and 1 nH]]
+     - signoff's LVS and the kit's KLayout LVS of the redrawn core, the model's agreement at lvss 0.25 and 1 nH, and the fault pad_shield_on_vss.patch (R5-1). Run AM: signoff's LVS (netgen) matches 389 devices and 8 ports, with vss_out a port of its own. Run AT: the kit's KLayout LVS matches 75 of 79 devices and 41 of 42 nets against the block files, vss failing on the four end-dummy groups as before (signoff/pending), and all 79 devices and 42 nets with the dummies entered. At slow the model's S21 at 2.14 GHz is 12.71, 12.82 and 13.07 dB at lvss 0.25, 0.5 and 1 nH (run AP) against 12.69, 12.81 and 13.00 dB from the package-range bench (run AV).
    * - G-3
      - medium
      - Six downbonds in the fixture's own model (1 nH each, coupled 0.25) give 0.375 nH, not 0.25 nH, and S12 about -27.3 dB. No count of such wires reaches 0.25 nH.
@@ -171,12 +171,12 @@ Each finding gives its failing case, the fix as built and the test or run that c
      - medium
      - The floor of at least 11 dB at slow_cold with an ideal vss return does not protect the mismatch row, because the worst sample sits 0.35 dB under the nominal band minimum, about 11.3 dB without the loop. The differential budget (11.7 dB) was taken from the packaged gain, and its common mode sees the single-ended loop (K 0.51 at 1 nH).
      - Ten mismatch samples at slow_cold and -40 C with ideal returns, each at least 11 dB, are recorded by the ideal_return bench (row ideal_return_s21 in benches/long.toml, outside CI). The gain is recovered in the tank: R_T is five strips in parallel (110 ohm at tt), where it was six (92 ohm). The differential version, not built yet, is to take its budget from the ideal-return gain (11.2 to 11.6 dB) and show its common mode to 1 nH.
-     - ``signoff sim benches/long.toml ideal_return --corner slow_cold`` with ten samples. [[FIGURE: ideal_return_s21 over ten samples at slow_cold and -40 C on the final core, least sample]] Common-mode K on the differential board: not built.
+     - ``signoff sim benches/long.toml ideal_return --corner slow_cold`` with ten samples. Run AO: 12.11 to 12.58 dB over the ten samples, least sample 4, each at least 11 dB. Common-mode K on the differential board: not built.
    * - G-5
      - low
      - IIP3 moves by about 1.5 times the regeneration's change of S21, so the model's -10.45 dBm spans about -9.5 to -12 dBm over the package range.
      - The IIP3 row is judged at the nominal package, the model prints its IIP3 at both ends of the range, and the gain is recovered in the tank, where the devices' shares of IM3 say it costs least (R5-2).
-     - ``make model`` at slow with lvss 0.25 and 1 nH, and ``make two_tone`` at slow on the final core. [[FIGURE: model IIP3 at slow at lvss 0.25, 0.5 and 1 nH]] [[FIGURE: make two_tone at slow on the final core, IIP3 at -35 and -30 dBm a tone and IM3 slope]]
+     - ``make model`` at slow with lvss 0.25 and 1 nH, and ``make two_tone`` at slow on the final core. Run AP at slow: IIP3 -8.28, -8.55 and -9.75 dBm at lvss 0.25, 0.5 and 1 nH. Run AQ at slow: -8.77 and -8.91 dBm at -35 and -30 dBm a tone, IM3 slope 3.03.
 
 R4-5, R4-7, R4-8 and R4-10 belong to the differential version, which is not built yet, and are not in this table.
 
