@@ -26,7 +26,7 @@ Each finding gives its failing case, the fix as built and the test or run that c
      - medium
      - An R_T under a quarter of a square is mostly contact heads, so R_T follows 40 % of the sheet corner with the wrong temperature coefficient and adds 0.5 to 1.5 dB of spread.
      - R_T and R_ref are built of one unit strip (rppd 2 um by 4 um), drawn the same way with end dummies. R_T is five in parallel (six until G-4). R_ref is two in series with a parallel pair, all beside a fifth, 0.714 strips.
-     - Run C2 (schematic): R_T/R_ref = 0.2333 at all four corners (R_T 92.0, 101.3, 100.1 and 83.0 ohm and R_ref 394.2, 434.3, 428.8 and 355.7 ohm at tt, slow, slow_cold and fast), with six R_T strips. [[FIGURE: R_T, R_ref and R_T/R_ref at the four corners with five R_T strips, from the resistor_ratio bench]]
+     - Run C2 (schematic): R_T/R_ref = 0.2333 at all four corners (R_T 92.0, 101.3, 100.1 and 83.0 ohm and R_ref 394.2, 434.3, 428.8 and 355.7 ohm at tt, slow, slow_cold and fast), with six R_T strips. Run AV2 with five strips: R_T 110.4, 121.6, 120.1 and 99.6 ohm against R_ref 394.2, 434.3, 428.8 and 355.7 ohm, R_T/R_ref = 0.2800 at all four corners.
    * - DR4
      - medium
      - With only the source silenced, the load's noise enters the output, and a matched attenuator reads 3 dB high. A code using the circuit temperature for the source term passes a 27 C test by accident.
@@ -131,7 +131,7 @@ Each finding gives its failing case, the fix as built and the test or run that c
      - high
      - The output's return shared the vss downbonds with the input's reference. Through the nominal package S12 was -24.8 dB at tt and -25.3 dB at slow_cold (-45.6 and -46.1 dB with an ideal vss return), 1.3 dB of S21 came from that loop (13.83 against 12.53 dB at tt), with one of the three downbonds lost (0.625 nH) K fell to 0.98 and mu to 0.985 at fast, and with two lost (1 nH) K fell to 0.51 at tt and S11 to -7.6 dB (-6.1 dB at slow).
      - The decap's four MIM plates sit on a return pin of their own, vss_out, with three downbonds of its own, so the follower's load current returns through them and the decap to M3's drain instead of across the die's vss. lna_decap's ports are vdd ret vss, with the plates on ret and the strips' bodies on vss. rfin's pad sits over a Metal1 shield tied to ls (G-1), R_T is five strips (G-4) and Lg is 12 nH. The package is set by lvss (each ground return, 0.5 nH nominal, 0.25 to 1 nH) and lvdd (the vdd bond, 1 nH nominal, 0.5 to 2 nH). Rows of the project's own in signoff/tsuga_lna.toml ask for K above 1 and \|Delta\| below 1 from 0.1 to 10 GHz and for S21 at least 11 dB and S11 at most -8 dB over the band, each over that range, and for S12 at most -30 dB over the band at the nominal package.
-     - The package-range bench (benches/package_range.sp, ``make package_range``) at every corner, and the planted fault tests/faults/pad_shield_on_vss.patch, which ties rfin's pad shield to vss. In run AV the fault takes K over the range to 0.62 at tt and 0.67 to 0.74 at the other corners, so range_stability_k catches it; the first fault, the decap's return on vss, was not caught on the extracted core (Design failures, "Decap return fault missed by the range"). [[FIGURE: worst figure of each package-range row over the four corners on the final core, and the run]]  Table "Package range on the final core" below.
+     - The package-range bench (benches/package_range.sp, ``make package_range``) at every corner, and the planted fault tests/faults/pad_shield_on_vss.patch, which ties rfin's pad shield to vss. In run AV the fault takes K over the range to 0.62 at tt and 0.67 to 0.74 at the other corners, so range_stability_k catches it; the first fault, the decap's return on vss, was not caught on the extracted core (Design failures, "Decap return fault missed by the range"). Run AV, worst over the range and the four corners: K 2.00 and S21 over the band 11.77 dB (slow_cold, lvss 1 nH, lvdd 2 nH), |Delta| 0.927 (fast), S11 -14.9 dB (fast, lvss 1 nH, lvdd 0.5 nH), and S12 at the nominal package -43.5 dB (slow). Table "Package range on the final core" below.
    * - R5-2
      - medium
      - The stretch IIP3 row is missed through the package (model -10.45 dBm, two-tone -10.59 dBm at slow), and the model had been held against a two-tone at slow only.
@@ -156,7 +156,7 @@ Each finding gives its failing case, the fix as built and the test or run that c
      - high
      - No candidate at rfin's pad ring meets S12 at most -30 dB at a 1 nH vss return. With the ring removed S12 is -33.3 dB at 0.5 nH, so about -27.3 dB at 1 nH, the shield on ls gives -28.3 dB at 1 nH, and the output node's own 0.3 pF to the substrate alone leaves about -29 dB there. The kit has no diode smaller than the 2 kV pair (33 and 22 fF).
      - The S12 row is held at the nominal package (lvss 0.5 nH), and K, \|Delta\|, S21 and S11 keep the whole range. rfin's pad sits over a Metal1 shield tied to ls, so the pad's 100 fF lies inside the input loop (in the board model, 100 fF from rfin to ls and the shield's 240 fF from ls to the die's vss), and rfin keeps both 2 kV diodes.
-     - The package-range rows, and S12 at 0.5 and 1 nH with Lg at 12 nH at every corner. [[FIGURE: S12 over the band at lvss 0.5 and 1 nH at the four corners on the final core]]
+     - The package-range rows, and S12 at 0.5 and 1 nH with Lg at 12 nH at every corner. Run AV: S12 over the band at the nominal package -44.0, -43.5, -43.6, -44.3 dB and at lvss 1 nH at most -33.5, -32.9, -33.2, -33.9 dB at tt, slow, slow_cold and fast, so the -30 dB row would hold over the whole range.
    * - G-2
      - high
      - A decap of the follower's own cannot close the load current on the die. By KCL the current comes back through another bond, and with the drain fed on the die the vss bonds carry all of it (regeneration 2.0 dB, S12 -21.3 dB). A follower ground pin on the one p-substrate is joined to vss by the kit's Magic extraction through any substrate tie.
@@ -166,7 +166,7 @@ Each finding gives its failing case, the fix as built and the test or run that c
      - medium
      - Six downbonds in the fixture's own model (1 nH each, coupled 0.25) give 0.375 nH, not 0.25 nH, and S12 about -27.3 dB. No count of such wires reaches 0.25 nH.
      - The range ends are named by inductance. Each ground return is three coupled downbonds of 2 lvss each, so lvss is the return's own inductance (0.25 to 1 nH, 0.5 nH nominal). A package of more wires is modelled as coupled wires.
-     - The package-range runs at every corner. [[FIGURE: package-range rows at lvss 0.25 nH at the four corners on the final core]]
+     - The package-range runs at every corner. Run AV at lvss 0.25 nH, worst over lvdd at tt, slow, slow_cold and fast: K 8.0, 7.6, 7.6, 8.4, S21 13.11, 12.30, 12.10, 13.52 dB, S11 -26.1, -23.6, -23.4, -23.8 dB.
    * - G-4
      - medium
      - The floor of at least 11 dB at slow_cold with an ideal vss return does not protect the mismatch row, because the worst sample sits 0.35 dB under the nominal band minimum, about 11.3 dB without the loop. The differential budget (11.7 dB) was taken from the packaged gain, and its common mode sees the single-ended loop (K 0.51 at 1 nH).
@@ -250,11 +250,11 @@ With the decap, K is least just above the band at every corner (1.62 at 2.34 GHz
 Package range on the final core
 -------------------------------
 
-This table takes the package cases of finding R5-1 again on the final core (extracted, with vss_out, the shield under rfin's pad, R_T of five strips and Lg at 12 nH) in its board model. S21, S11 and S12 are the worst over the band, and K and mu the least from 0.1 to 10 GHz. The ideal case takes the inductance out of both ground returns, and the vdd case keeps lvss at 0.5 nH. [[FIGURE: the run and command of the package-range table]]
+This table takes the package cases of finding R5-1 again on the final core (extracted, with vss_out, the shield under rfin's pad, R_T of five strips and Lg at 12 nH) in its board model, from the lines that the package-range bench prints for each run (run AV, ``signoff sim signoff/tsuga_lna.toml package_range --samples 0`` at the four corners on commit 90b3215). S21, S11 and S12 are the worst over the band, K and mu the least from 0.1 to 10 GHz (250 points). lvdd is 1 nH unless named, and lvss 0.5 nH in the lvdd row. Finding R5-1 and the failure note "Choosing the return" give the core before the fix.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 10 12 12 12 13 13
+   :widths: 30 10 12 12 12 12 12
 
    * - Case
      - Corner
@@ -263,134 +263,134 @@ This table takes the package cases of finding R5-1 again on the final core (extr
      - S12 (dB)
      - K min
      - mu min
-   * - As landed before the fix (core of commit c2b82af)
+   * - ideal vss and vss_out returns
      - tt
-     - [[FIGURE: S21, tt, as landed before the fix]]
-     - [[FIGURE: S11, tt, as landed before the fix]]
-     - [[FIGURE: S12, tt, as landed before the fix]]
-     - [[FIGURE: K min, tt, as landed before the fix]]
-     - [[FIGURE: mu min, tt, as landed before the fix]]
-   * - As landed before the fix (core of commit c2b82af)
-     - fast
-     - [[FIGURE: S21, fast, as landed before the fix]]
-     - [[FIGURE: S11, fast, as landed before the fix]]
-     - [[FIGURE: S12, fast, as landed before the fix]]
-     - [[FIGURE: K min, fast, as landed before the fix]]
-     - [[FIGURE: mu min, fast, as landed before the fix]]
-   * - As landed before the fix (core of commit c2b82af)
-     - slow_cold
-     - [[FIGURE: S21, slow_cold, as landed before the fix]]
-     - [[FIGURE: S11, slow_cold, as landed before the fix]]
-     - [[FIGURE: S12, slow_cold, as landed before the fix]]
-     - [[FIGURE: K min, slow_cold, as landed before the fix]]
-     - [[FIGURE: mu min, slow_cold, as landed before the fix]]
-   * - vss return ideal
-     - tt
-     - [[FIGURE: S21, tt, ideal vss return]]
-     - [[FIGURE: S11, tt, ideal vss return]]
-     - [[FIGURE: S12, tt, ideal vss return]]
-     - [[FIGURE: K min, tt, ideal vss return]]
-     - [[FIGURE: mu min, tt, ideal vss return]]
-   * - vss return ideal
-     - fast
-     - [[FIGURE: S21, fast, ideal vss return]]
-     - [[FIGURE: S11, fast, ideal vss return]]
-     - [[FIGURE: S12, fast, ideal vss return]]
-     - [[FIGURE: K min, fast, ideal vss return]]
-     - [[FIGURE: mu min, fast, ideal vss return]]
-   * - vss return ideal
-     - slow_cold
-     - [[FIGURE: S21, slow_cold, ideal vss return]]
-     - [[FIGURE: S11, slow_cold, ideal vss return]]
-     - [[FIGURE: S12, slow_cold, ideal vss return]]
-     - [[FIGURE: K min, slow_cold, ideal vss return]]
-     - [[FIGURE: mu min, slow_cold, ideal vss return]]
+     - 13.06
+     - -22.9
+     - -47.2
+     - 13.07
+     - 1.093
    * - lvss 0.25 nH
      - tt
-     - [[FIGURE: S21, tt, lvss 0.25 nH]]
-     - [[FIGURE: S11, tt, lvss 0.25 nH]]
-     - [[FIGURE: S12, tt, lvss 0.25 nH]]
-     - [[FIGURE: K min, tt, lvss 0.25 nH]]
-     - [[FIGURE: mu min, tt, lvss 0.25 nH]]
+     - 13.22
+     - -26.1
+     - -50.8
+     - 8.52
+     - 1.093
+   * - nominal, lvss 0.5 nH
+     - tt
+     - 13.37
+     - -21.8
+     - -44.0
+     - 3.64
+     - 1.093
+   * - lvss 0.625 nH (one vss downbond lost)
+     - tt
+     - 13.46
+     - -20.1
+     - -41.3
+     - 2.95
+     - 1.093
+   * - lvss 1 nH (two lost)
+     - tt
+     - 13.70
+     - -15.9
+     - -34.1
+     - 2.18
+     - 1.093
+   * - lvdd 2 nH
+     - tt
+     - 13.16
+     - -21.8
+     - -44.0
+     - 3.36
+     - 1.093
+   * - ideal vss and vss_out returns
+     - fast
+     - 13.41
+     - -24.7
+     - -47.9
+     - 11.41
+     - 1.070
    * - lvss 0.25 nH
      - fast
-     - [[FIGURE: S21, fast, lvss 0.25 nH]]
-     - [[FIGURE: S11, fast, lvss 0.25 nH]]
-     - [[FIGURE: S12, fast, lvss 0.25 nH]]
-     - [[FIGURE: K min, fast, lvss 0.25 nH]]
-     - [[FIGURE: mu min, fast, lvss 0.25 nH]]
+     - 13.59
+     - -23.9
+     - -51.8
+     - 9.02
+     - 1.070
+   * - nominal, lvss 0.5 nH
+     - fast
+     - 13.79
+     - -20.7
+     - -44.3
+     - 3.71
+     - 1.070
+   * - lvss 0.625 nH (one vss downbond lost)
+     - fast
+     - 13.90
+     - -19.3
+     - -41.6
+     - 2.99
+     - 1.070
+   * - lvss 1 nH (two lost)
+     - fast
+     - 14.25
+     - -15.5
+     - -34.5
+     - 2.19
+     - 1.070
+   * - lvdd 2 nH
+     - fast
+     - 13.64
+     - -20.7
+     - -44.3
+     - 3.41
+     - 1.070
+   * - ideal vss and vss_out returns
+     - slow_cold
+     - 12.16
+     - -21.1
+     - -47.4
+     - 17.34
+     - 1.127
    * - lvss 0.25 nH
      - slow_cold
-     - [[FIGURE: S21, slow_cold, lvss 0.25 nH]]
-     - [[FIGURE: S11, slow_cold, lvss 0.25 nH]]
-     - [[FIGURE: S12, slow_cold, lvss 0.25 nH]]
-     - [[FIGURE: K min, slow_cold, lvss 0.25 nH]]
-     - [[FIGURE: mu min, slow_cold, lvss 0.25 nH]]
-   * - lvss 0.625 nH (one downbond lost)
-     - tt
-     - [[FIGURE: S21, tt, lvss 0.625 nH]]
-     - [[FIGURE: S11, tt, lvss 0.625 nH]]
-     - [[FIGURE: S12, tt, lvss 0.625 nH]]
-     - [[FIGURE: K min, tt, lvss 0.625 nH]]
-     - [[FIGURE: mu min, tt, lvss 0.625 nH]]
-   * - lvss 0.625 nH (one downbond lost)
-     - fast
-     - [[FIGURE: S21, fast, lvss 0.625 nH]]
-     - [[FIGURE: S11, fast, lvss 0.625 nH]]
-     - [[FIGURE: S12, fast, lvss 0.625 nH]]
-     - [[FIGURE: K min, fast, lvss 0.625 nH]]
-     - [[FIGURE: mu min, fast, lvss 0.625 nH]]
-   * - lvss 0.625 nH (one downbond lost)
+     - 12.25
+     - -23.5
+     - -50.3
+     - 8.12
+     - 1.127
+   * - nominal, lvss 0.5 nH
      - slow_cold
-     - [[FIGURE: S21, slow_cold, lvss 0.625 nH]]
-     - [[FIGURE: S11, slow_cold, lvss 0.625 nH]]
-     - [[FIGURE: S12, slow_cold, lvss 0.625 nH]]
-     - [[FIGURE: K min, slow_cold, lvss 0.625 nH]]
-     - [[FIGURE: mu min, slow_cold, lvss 0.625 nH]]
-   * - lvss 1 nH (two downbonds lost)
-     - tt
-     - [[FIGURE: S21, tt, lvss 1 nH]]
-     - [[FIGURE: S11, tt, lvss 1 nH]]
-     - [[FIGURE: S12, tt, lvss 1 nH]]
-     - [[FIGURE: K min, tt, lvss 1 nH]]
-     - [[FIGURE: mu min, tt, lvss 1 nH]]
-   * - lvss 1 nH (two downbonds lost)
-     - fast
-     - [[FIGURE: S21, fast, lvss 1 nH]]
-     - [[FIGURE: S11, fast, lvss 1 nH]]
-     - [[FIGURE: S12, fast, lvss 1 nH]]
-     - [[FIGURE: K min, fast, lvss 1 nH]]
-     - [[FIGURE: mu min, fast, lvss 1 nH]]
-   * - lvss 1 nH (two downbonds lost)
+     - 12.34
+     - -22.3
+     - -43.6
+     - 3.51
+     - 1.127
+   * - lvss 0.625 nH (one vss downbond lost)
      - slow_cold
-     - [[FIGURE: S21, slow_cold, lvss 1 nH]]
-     - [[FIGURE: S11, slow_cold, lvss 1 nH]]
-     - [[FIGURE: S12, slow_cold, lvss 1 nH]]
-     - [[FIGURE: K min, slow_cold, lvss 1 nH]]
-     - [[FIGURE: mu min, slow_cold, lvss 1 nH]]
-   * - vdd bond at 2 nH
-     - tt
-     - [[FIGURE: S21, tt, vdd 2 nH]]
-     - [[FIGURE: S11, tt, vdd 2 nH]]
-     - [[FIGURE: S12, tt, vdd 2 nH]]
-     - [[FIGURE: K min, tt, vdd 2 nH]]
-     - [[FIGURE: mu min, tt, vdd 2 nH]]
-   * - vdd bond at 2 nH
-     - fast
-     - [[FIGURE: S21, fast, vdd 2 nH]]
-     - [[FIGURE: S11, fast, vdd 2 nH]]
-     - [[FIGURE: S12, fast, vdd 2 nH]]
-     - [[FIGURE: K min, fast, vdd 2 nH]]
-     - [[FIGURE: mu min, fast, vdd 2 nH]]
-   * - vdd bond at 2 nH
+     - 12.37
+     - -20.6
+     - -40.9
+     - 2.85
+     - 1.127
+   * - lvss 1 nH (two lost)
      - slow_cold
-     - [[FIGURE: S21, slow_cold, vdd 2 nH]]
-     - [[FIGURE: S11, slow_cold, vdd 2 nH]]
-     - [[FIGURE: S12, slow_cold, vdd 2 nH]]
-     - [[FIGURE: K min, slow_cold, vdd 2 nH]]
-     - [[FIGURE: mu min, slow_cold, vdd 2 nH]]
+     - 12.46
+     - -16.5
+     - -33.8
+     - 2.12
+     - 1.127
+   * - lvdd 2 nH
+     - slow_cold
+     - 12.05
+     - -22.3
+     - -43.6
+     - 3.25
+     - 1.127
 
-[[FIGURE: where the lowest K and mu sit over the package range, and what sets them]]
+Over the range the least K (2.00 at slow_cold, lvss 1 nH, lvdd 2 nH) sits at the top of the sweep, 10 GHz, and the least mu (1.07 at fast to 1.13 at slow_cold) at its foot, 0.1 GHz, where it does not move with the package. That comes from one scratch run of the bench's deck at slow_cold with both sweeps written out; what sets K at 10 GHz was not traced.
 
 CI cost
 -------
@@ -611,7 +611,7 @@ The testbenches show where headroom runs short, though no figure fails. With ss 
 Runs
 ----
 
-Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 and F to X are of the second circuit drawn without its package, extracted unless marked schematic, and runs Y to AL of the core in its package before the return pin of finding R5-1. Run AC is the CI run that the README and the datasheet cite.
+Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 and F to X are of the second circuit drawn without its package, extracted unless marked schematic, runs Y to AL of the core in its package before the return pin of finding R5-1, and runs AM to AZ of the core with its return pin, extracted unless marked otherwise. Run AZ is the CI run that the README and the datasheet cite.
 
 .. list-table::
    :header-rows: 1
@@ -693,3 +693,33 @@ Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 a
      - ``make -j2 cycling`` (``signoff sim benches/long.toml cycling --corner C --samples 0`` at slow_cold and fast) on the tree of commit 5479b64 with the cycling deck at KLU and a 40 ps step, 2026-12-25, about 65 minutes a corner: slow_cold longest wake-up 151.76 ns (cycle 1), settled levels within 0.011 dB, at most 3.093 uA with EN low; fast no figure (cycle 1 still moved by 0.13 dB over its last 200 ns)
    * - AL
      - ``bash .ci/run`` in a fresh clone of commit 0c4e40e beside ../shared with an empty HOME and nothing else running, 2026-12-25: exit 0 after 840 s (30 s of installs and tables, 225 tests pass, 75 s for ``signoff/lna_core.toml`` and 669 s for ``signoff/tsuga_lna.toml``, of which 554 s were spec runs and 116 s its faults), both SIGNOFF PASS with spec tables equal to run AC's, 3,630 CPU s in the spec runs
+   * - AM
+     - ``signoff run signoff/lna_core.toml`` on commit e9b1cd0 (the core drawn with vss_out), 2026-12-25: SIGNOFF PASS, LVS 389 devices and 8 ports, core_s21 12.335 dB at slow_cold, area 82636 um2, the layout fault caught by LVS; the same with tests/faults/decap_left_out_of_core.patch and with the decap's return on vss applied to scratch copies, DRC, LVS and extraction passing in both
+   * - AN
+     - ``signoff sim -j 1 signoff/tsuga_lna.toml sparams --corner tt --at temp=-40 --samples 50`` on the tree of commit 4b9ad06, extracted, 2026-12-25, default seeds: S21 at 2.14 GHz 13.05 to 13.78 dB, sigma 0.171 dB
+   * - AO
+     - ``signoff sim -j 1 benches/long.toml ideal_return --corner slow_cold --samples 10`` on commit a5cd613, extracted, 2026-12-25: S21 at 2.14 GHz with ideal ground returns 12.11 to 12.58 dB
+   * - AP
+     - ``signoff sim -j 1 signoff/tsuga_lna.toml model --corner C --samples 0`` at slow, slow_cold and fast on the tree of commit 12d7e14, extracted, 2026-12-25: model S21 within 0.019, 0.018 and 0.0015 dB of the transistors, IIP3 -8.55, -10.19 and -8.26 dBm
+   * - AQ
+     - ``make two_tone CORNER=C`` at slow, slow_cold and fast, extracted, deck and core of commit 4b9ad06 (slow and fast run on the tree of 2198ba5, with the same deck and core), 2026-12-25, one thread each, about 20 minutes at slow and fast and 75 at slow_cold
+   * - AR
+     - [[FIGURE: cycling run]]
+   * - AS
+     - ``signoff sim -j 1 signoff/tsuga_lna.toml wake --corner slow_cold --samples 0`` on the tree of commit c103137, extracted, 2026-12-25: wake-up 138.67 ns
+   * - AT
+     - The kit's KLayout LVS (``run_lvs.py --run_mode=deep``, one run) on the core drawn at commit 4b9ad06, once, outside CI, 2026-12-25, against the block files with their X lines written as M, C and R, then with the four end-dummy groups entered
+   * - AU
+     - A scratch .sp deck (0.1 to 10 GHz and the band) on the extracted netlist of commit c2b82af's core, with each candidate of Design failures, "Choosing the return", made by hand in that netlist and the board, 2026-12-25, at tt, and at the four corners for Lg and the package range of the chosen return
+   * - AV
+     - ``signoff sim -j 4 signoff/tsuga_lna.toml package_range --samples 0`` on commit 90b3215, extracted, 2026-12-25, 68 s for the four corners; and the nine-pair bench of commit 2198ba5 on a scratch copy with tests/faults/pad_shield_on_vss.patch applied, and one with the decap's return on vss
+   * - AV2
+     - ``signoff sim -j 4 signoff/tsuga_lna.toml resistor_ratio --samples 0`` on commit 90b3215, 2026-12-25
+   * - AW
+     - [[FIGURE: touchstone and bench checks]]
+   * - AX
+     - [[FIGURE: gain sweep]]
+   * - AY
+     - ``signoff sim -j 1 signoff/tsuga_lna.toml B --corner slow_cold --samples 0`` for startup, release, compress and function, and power at tt, on the tree of commit e57efe4, extracted, 2026-12-25: every row met (startup 6.83 mA and ratio 1.000, release 6.83 mA and 505 uA held, compression 0.316 dB, transient gain 12.47 dB, power 11.62 mW)
+   * - AZ
+     - [[FIGURE: CI run]]
