@@ -12,7 +12,7 @@ BENCHES := stability function wake compress startup release power package_range
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv gmid layout plot rules antenna test check signoff sparams model touchstone gain_sweep two_tone cycling $(BENCHES)
+.PHONY: venv gmid layout plot rules antenna test check signoff sparams model touchstone gain_sweep two_tone ideal_return cycling $(BENCHES)
 
 venv: $(VENV)/.done
 
@@ -89,6 +89,10 @@ gain_sweep: venv layout
 # two tones 10 MHz apart at two levels, IIP3 from the transistors beside the model's
 two_tone: venv layout
 	signoff sim $(LONG) two_tone --corner $(CORNER) --samples 0 $(AT) $(VIEW) --out build/long/two_tone/$(CORNER)
+
+# S21 with ideal ground returns, ten mismatch samples at the corner (slow_cold is at -40 C)
+ideal_return: venv layout
+	signoff sim $(LONG) ideal_return --corner $(CORNER) --samples 10 $(AT) $(VIEW) --out build/long/ideal_return/$(CORNER)
 
 # the model from block runs at the corner, held to the extracted core; its band table after the figures
 model: venv layout
