@@ -42,7 +42,40 @@ Pins
 
 The board model (``fixture/lna_board.spice``) is the reference application, with the package and the pad ring in it. Its coils are a lumped L with the series loss that gives Q 10 (Lg, Ls) and Q 8 (Ld) at 2.14 GHz, and the bondwires on rfin, ld and ls are part of them. A board or package whose parts differ must retune Lg for the input match and Ld for the band, and the figures below then no longer hold as they stand.
 
-The package is set by two parameters of the board model, lvss for each ground return (vss and vss_out, 0.5 nH nominal) and lvdd for the vdd bond (1 nH nominal). Over each ground return from 0.25 to 1 nH and the vdd bond from 0.5 to 2 nH, the project's own rows ask for K above 1 and \|Delta\| below 1 from 0.1 to 10 GHz, S21 at least 11 dB and S11 at most -8 dB over the band, and at the nominal package S12 at most -30 dB over the band. A package outside that range moves the decap's series resonance (near 0.8 GHz at the nominal package) and the ground returns, and must be checked for K. [[FIGURE: worst figure of each package-range row on the final core, as a table]]
+The package is set by two parameters of the board model, lvss for each ground return (vss and vss_out, 0.5 nH nominal) and lvdd for the vdd bond (1 nH nominal). Over each ground return from 0.25 to 1 nH and the vdd bond from 0.5 to 2 nH, the project's own rows ask for K above 1 and \|Delta\| below 1 from 0.1 to 10 GHz, S21 at least 11 dB and S11 at most -8 dB over the band, and at the nominal package S12 at most -30 dB over the band. A package outside that range moves the decap's series resonance (near 0.8 GHz at the nominal package) and the ground returns, and must be checked for K. Run AV gives the worst of each over the four corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Over the package range
+     - Limit
+     - Worst
+     - Where
+   * - Rollett K, 0.1 to 10 GHz
+     - above 1
+     - 2.00
+     - slow_cold, lvss 1 nH, lvdd 2 nH
+   * - abs(Delta), 0.1 to 10 GHz
+     - below 1
+     - 0.927
+     - fast
+   * - S21, 2.11 to 2.17 GHz
+     - at least 11 dB
+     - 11.77 dB
+     - slow_cold, lvss 1 nH, lvdd 2 nH
+   * - S11, 2.11 to 2.17 GHz
+     - at most -8 dB
+     - -14.9 dB
+     - fast, lvss 1 nH, lvdd 0.5 nH
+   * - S12, 2.11 to 2.17 GHz, nominal package
+     - at most -30 dB
+     - -43.5 dB
+     - slow
+   * - S12, 2.11 to 2.17 GHz, lvss 1 nH
+     -
+     - -32.9 dB
+     - slow, lvdd 2 nH
 
 In the benches the die's vss is the simulator's node 0 and the board's ground a net of its own (board_gnd); the sources, the source port and the load return to it, and every RF figure is read at the pins against it.
 
@@ -250,7 +283,7 @@ Gain against input power at tt, from ``make gain_sweep`` on the extracted core i
 .. image:: layout.png
    :width: 100%
 
-The drawn core, rendered by ``layout/plot.py`` from the layout of commit 7a1460d. [[FIGURE: the picture of the core drawn with vss_out, and its commit]]
+The drawn core, rendered by ``layout/plot.py`` from the layout of commit d1c7acf, with the vss_out pin at the foot of the decap's return strap.
 
 Model
 -----
@@ -304,17 +337,16 @@ A Touchstone file of the board two-port (S-parameters and the four noise paramet
 Area
 ----
 
-The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in run AC). [[FIGURE: size and area of the core drawn with vss_out]] The layout note ("Layout of lna_core") gives the floorplan and the pin positions.
+The drawn core is 304.3 um by 271.6 um, 82636 um2 (signoff's area figure in run AZ), the outline it had before the return pin. The layout note ("Layout of lna_core") gives the floorplan and the pin positions.
 
 What was not run
 ----------------
 
-- IIP3 is the model's, held against a transistor two-tone at slow only (run AG: -10.59 dBm at -35 dBm a tone, -10.64 dBm at -30 dBm, IM3 slope 2.98, against the model's -10.45 dBm). The two-tone runs outside CI; the other corners' intercepts are the model's alone.
+- IIP3 is the model's. A transistor two-tone on the extracted core was run at slow, slow_cold and fast once, outside CI (run AQ), and the model lies 0.22 to 0.46 dB above it at -35 dBm a tone; tt's intercept is the model's alone.
 - Noise figures come from .noise, the small-signal noise at the operating point. The IP has no clocked part, so no periodic noise applies.
-- The extraction is capacitance only. Wire resistance, the coils' own capacitance and any coupling between the coils or the bondwires other than the ones listed under Pins are not modelled. The pads are a 100 fF estimate beside the kit's ESD diode models, and no ESD event was simulated: the diodes are in every bench only as the loads and leakage they put on the pins.
+- The extraction is capacitance only. Wire resistance, the coils' own capacitance and any coupling between the coils or the bondwires other than the ones listed under Pins are not modelled. The pads and rfin's shield are estimates (100 fF, and 240 fF from the shield to the substrate) beside the kit's ESD diode models, and no ESD event was simulated: the diodes are in every bench only as the loads and leakage they put on the pins.
 - The package is a lumped model of bondwires and downbonds (values under Pins), not a measured or field-solved package. Its range (each ground return 0.25 to 1 nH, the vdd bond 0.5 to 2 nH) is covered by the package-range rows, each return modelled as three coupled downbonds.
 - The IP has no clocked or synthesised logic (the enable buffer is two transistor-level inverters), so there is no OpenROAD flow, timing or logic bench.
-- Mismatch was run at tt with 50 samples (sigma, before the package) and at every corner with ten samples (spread). sigma(S21) at -40 C misses the 0.15 dB design target that the spread budget assumed (see ``signoff/pending``); the spread itself is well inside its 3 dB.
-- The enable-cycling, gain-against-power, two-tone and Touchstone runs are outside CI, made once on the commits named with them.
-- The enable cycling through the package ran at a 40 ps step (run AK). At slow_cold it read the wake-up of every cycle (a 40 ps step reads it about 8 ns late); at fast the reader refused the first cycle, whose output still moved by 0.13 dB over its last 200 ns. The bench now steps at 25 ps and has not been run there (``signoff/pending``).
-- The kit's KLayout LVS was run once outside CI (run AA): it keeps the core's end dummies as devices, so it matches only with them added to its netlist (``signoff/pending``). signoff's LVS, which CI runs, passes.
+- Mismatch was run at tt and -40 C with 50 samples (sigma, run AN) and at every corner with ten samples (spread). sigma(S21) at -40 C misses the 0.15 dB design target that the spread budget assumed (see ``signoff/pending``); the spread itself is well inside its 3 dB.
+- The enable-cycling, gain-against-power, two-tone, ideal-return and Touchstone runs are outside CI, made once on the commits named with them.
+- The kit's KLayout LVS was run once outside CI (run AT): it keeps the core's end dummies as devices, so it matches only with them added to its netlist (``signoff/pending``). signoff's LVS, which CI runs, passes.

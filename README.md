@@ -113,15 +113,16 @@ Benches run on the extracted core, which `make layout` draws first. The bench ta
 | `release` | current after release from a forced dead state | about 30 s | its bench, in `check` |
 | `power` | power with EN high and no signal | about 9 s | its bench, in `check` |
 | `model` | the behavioural model from block runs at the corner, its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit | 16 to 20 s | its bench, in `check` |
-| `package_range` | the core over the package range (lvss 0.25 to 1 nH, lvdd 0.5 to 2 nH) for the package-range rows | [[FIGURE: time of make package_range a corner]] | its rows, in `check` |
+| `package_range` | K, mu, \|Delta\| and the band's S21, S11 and S12 over the package range (lvss 0.25 to 1 nH, lvdd 0.5 to 2 nH) and with ideal ground returns, a line a package, with the worst over the range for its rows | about 65 s (run AV) | its rows, in `check` |
 | `touchstone` | the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz, into `build/touchstone/tsuga_lna_CORNER.s2p` | about a minute (28 to 77 s in run U) | no |
 | `gain_sweep` | gain of a 2.14 GHz tone from -40 to -5 dBm and the input 1 dB compression point | about 95 minutes at tt (run AG) | no |
-| `two_tone` | IIP3 from two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone, with the IM3 slope | about 20 minutes at slow (run AG) | no |
+| `two_tone` | IIP3 from two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone, with the IM3 slope | about 20 minutes at slow and fast, 75 at slow_cold (run AQ) | no |
+| `ideal_return` | S21 over the band with ideal ground returns, ten mismatch samples (`CORNER=slow_cold`) | about 4 minutes (run AO) | no |
 | `cycling` | ten enable cycles under a -40 dBm tone at slow_cold and fast (`CORNER=fast` for one, `make -j2 cycling` for both at once) | about two hours a corner at its 25 ps step, estimated (not yet run there, see `signoff/pending`) | no |
 | `signoff` | `signoff run signoff/tsuga_lna.toml` | 654 s on eight cores | yes, through `check` |
 | `check` | `test`, `rules` and `antenna`, then `signoff run` on every configuration in `signoff/` | 795 s on eight cores with `venv` and `gmid` | yes |
 
-`touchstone`, `gain_sweep`, `two_tone` and `cycling` run from `benches/long.toml`, which CI does not run.
+`touchstone`, `gain_sweep`, `two_tone`, `ideal_return` and `cycling` run from `benches/long.toml`, which CI does not run.
 
 ## Tools
 
