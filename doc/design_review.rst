@@ -1,8 +1,6 @@
 Design review
 =============
 
-Each finding gives its failing case, the fix as built and the test or run that covers it, and the runs are listed at the end.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 7 30 26 32

@@ -1,12 +1,10 @@
 Design failures
 ===============
 
-Block figures are from the block's own testbench in benches/blocks at tt unless a corner is named, and runs are named as in the design review.
-
 Buffer follower sized for gm3 alone
 -----------------------------------
 
-M3 was first 80 um wide, enough for gm3. At slow_cold its threshold with body effect pulled the follower node down to 0.32 V, which left M4 only 37 mV above VDSAT at the trough of a 200 mV swing. M3 went to 120 um, which gives 65 mV (85 mV in a transient) for 29 fF more at LD.
+M3 was first 80 um wide, enough for gm3. At slow_cold its threshold with body effect pulled the follower node down to 0.32 V, which left M4 only 37 mV above VDSAT at the trough of a 200 mV swing. M3 went to 120 um, which gives 65 mV (85 mV in a transient) for 29 fF more at LD. Block figures here and below come from each block's own testbench in benches/blocks, at tt unless a corner is named, and runs are named as in the design review.
 
 Output coupling capacitor over the MIM size limit
 -------------------------------------------------
