@@ -68,7 +68,7 @@ sparams: venv layout
 	@signoff sim $(CONFIG) sparams --corner $(CORNER) $(AT) $(VIEW) --samples 0 --out build/sparams; \
 	status=$$?; cat build/sparams/spec/sparams/*/table.txt; exit $$status
 
-# ten enable cycles from benches/long.toml, about two hours a corner at a 25 ps step and never run by CI
+# ten enable cycles from benches/long.toml, about 80 minutes a corner at a 25 ps step and never run by CI
 # slow_cold and fast unless CORNER is given (make -j2 cycling runs the two at once)
 CYCLING_CORNERS := $(if $(filter file,$(origin CORNER)),slow_cold fast,$(CORNER))
 CYCLING_RUNS := $(addprefix cycling-,$(CYCLING_CORNERS))

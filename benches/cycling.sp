@@ -25,7 +25,7 @@ save v(out) vdd#branch
 
 * ten cycles at 25 ps
 * At 40 ps the wake-up read 8 ns late and the first cycle at fast had not settled
-* for the reader. About two hours a corner.
+* for the reader. About 80 minutes a corner.
 tran 25p 8.1u 0 25p
 wrdata cycling.dat v(out) i(vdd)
 .endc

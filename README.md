@@ -118,7 +118,7 @@ Benches run on the extracted core, which `make layout` draws first. The bench ta
 | `gain_sweep` | gain of a 2.14 GHz tone from -40 to -5 dBm and the input 1 dB compression point | about 95 minutes at tt (run AG) | no |
 | `two_tone` | IIP3 from two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone, with the IM3 slope | about 20 minutes at slow and fast, 75 at slow_cold (run AQ) | no |
 | `ideal_return` | S21 over the band with ideal ground returns, ten mismatch samples (`CORNER=slow_cold`) | about 4 minutes (run AO) | no |
-| `cycling` | ten enable cycles under a -40 dBm tone at slow_cold and fast (`CORNER=fast` for one, `make -j2 cycling` for both at once) | about two hours a corner at its 25 ps step, estimated (not yet run there, see `signoff/pending`) | no |
+| `cycling` | ten enable cycles under a -40 dBm tone at slow_cold and fast (`CORNER=fast` for one, `make -j2 cycling` for both at once) | about 80 minutes a corner at its 25 ps step (run AR) | no |
 | `signoff` | `signoff run signoff/tsuga_lna.toml` | 654 s on eight cores | yes, through `check` |
 | `check` | `test`, `rules` and `antenna`, then `signoff run` on every configuration in `signoff/` | 795 s on eight cores with `venv` and `gmid` | yes |
 
