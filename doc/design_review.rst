@@ -129,7 +129,7 @@ Design review
      - high
      - The output's return shared the vss downbonds with the input's reference. Through the nominal package S12 was -24.8 dB at tt and -25.3 dB at slow_cold (-45.6 and -46.1 dB with an ideal vss return), 1.3 dB of S21 came from that loop (13.83 against 12.53 dB at tt), with one of the three downbonds lost (0.625 nH) K fell to 0.98 and mu to 0.985 at fast, and with two lost (1 nH) K fell to 0.51 at tt and S11 to -7.6 dB (-6.1 dB at slow).
      - The decap's four MIM plates sit on a return pin of their own, vss_out, with three downbonds of its own, so the follower's load current returns through them and the decap to M3's drain instead of across the die's vss. lna_decap's ports are vdd ret vss, with the plates on ret and the strips' bodies on vss. rfin's pad sits over a Metal1 shield tied to ls (G-1), R_T is five strips (G-4) and Lg is 12 nH. The package is set by lvss (each ground return, 0.5 nH nominal, 0.25 to 1 nH) and lvdd (the vdd bond, 1 nH nominal, 0.5 to 2 nH). Rows of the project's own in signoff/tsuga_lna.toml ask for K above 1 and \|Delta\| below 1 from 0.1 to 10 GHz and for S21 at least 11 dB and S11 at most -8 dB over the band, each over that range, and for S12 at most -30 dB over the band at the nominal package.
-     - The package-range bench (benches/package_range.sp, ``make package_range``) at every corner, and the planted fault tests/faults/pad_shield_on_vss.patch, which ties rfin's pad shield to vss. In run AV the fault takes K over the range to 0.62 at tt and 0.67 to 0.74 at the other corners, so range_stability_k catches it; the first fault, the decap's return on vss, was not caught on the extracted core (Design failures, "Decap return fault missed by the range"). Run AV, worst over the range and the four corners: K 2.00 and S21 over the band 11.77 dB (slow_cold, lvss 1 nH, lvdd 2 nH), |Delta| 0.927 (fast), S11 -14.9 dB (fast, lvss 1 nH, lvdd 0.5 nH), and S12 at the nominal package -43.5 dB (slow). Table "Package range on the final core" below.
+     - The package-range bench (benches/package_range.sp, ``make package_range``) at every corner, and the planted fault tests/faults/pad_shield_on_vss.patch, which ties rfin's pad shield to vss. In run AV the fault takes K over the range to 0.62 at tt and 0.67 to 0.75 at the other corners, so range_stability_k catches it; the first fault, the decap's return on vss, was not caught on the extracted core (Design failures, "Decap return fault missed by the range"). Run AV, worst over the range and the four corners: K 2.00 and S21 over the band 11.77 dB (slow_cold, lvss 1 nH, lvdd 2 nH), |Delta| 0.927 (fast), S11 -14.9 dB (fast, lvss 1 nH, lvdd 0.5 nH), and S12 at the nominal package -43.5 dB (slow). Table "Package range on the final core" below.
    * - R5-2
      - medium
      - The stretch IIP3 row is missed through the package (model -10.45 dBm, two-tone -10.59 dBm at slow), and the model had been held against a two-tone at slow only.
@@ -139,7 +139,7 @@ Design review
      - medium
      - Two pending figures were never measured through the package: enable cycling at fast (the reader refused the 40 ps run AK, and the 25 ps deck had not been run) and sigma(S21) over 50 samples (0.191 dB at -40 C without the package, run G).
      - Both run outside CI on the packaged core: ``make cycling`` at slow_cold and fast at a 25 ps step, and sparams with 50 samples at tt and -40 C.
-     - [[FIGURE: make cycling at slow_cold and fast on the final core, longest wake-up and largest EN-low current]] Run AN: sigma(S21) at 2.14 GHz 0.171 dB over 50 samples at tt and -40 C (13.05 to 13.78 dB, mean 13.39 dB), sigma(vref) 3.37 mV of 149 mV (2.3 %); the 0.15 dB target stays missed (signoff/pending).
+     - Run AR: longest wake-up of the ten cycles 138.67 ns at slow_cold (cycle 1) and 81.15 ns at fast (cycle 7), settled levels within 0.001 and 0.012 dB over the cycles, at most 3.10 and 4.17 uA with EN low; both cycling rows met. Run AN: sigma(S21) at 2.14 GHz 0.171 dB over 50 samples at tt and -40 C (13.05 to 13.78 dB, mean 13.39 dB), sigma(vref) 3.37 mV of 149 mV (2.3 %); the 0.15 dB target stays missed (signoff/pending).
    * - R5-4
      - low
      - At slow_cold the wake bench's operating point fails over to a transient one (dynamic and true gmin stepping and source stepping fail). The wake-up through the package shows a 16 mV baseband dip 80 to 95 ns after the edge and an envelope tail of about 50 ns (144.3 ns to 1 dB), and the off isolation is 41 dB against 62 dB without the package.
@@ -702,7 +702,7 @@ Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 a
    * - AQ
      - ``make two_tone CORNER=C`` at slow, slow_cold and fast, extracted, deck and core of commit 4b9ad06 (slow and fast run on the tree of 2198ba5, with the same deck and core), 2026-12-25, one thread each, about 20 minutes at slow and fast and 75 at slow_cold
    * - AR
-     - [[FIGURE: cycling run]]
+     - ``make cycling CORNER=C`` (``signoff sim benches/long.toml cycling --corner C --samples 0``) at slow_cold and fast on commit c103137, extracted, 2026-12-25, one thread each, 77 and 76 minutes: longest wake-up 138.67 ns (cycle 1) and 81.15 ns (cycle 7), at most 3.098 and 4.165 uA with EN low, both rows of benches/long.toml met
    * - AS
      - ``signoff sim -j 1 signoff/tsuga_lna.toml wake --corner slow_cold --samples 0`` on the tree of commit c103137, extracted, 2026-12-25: wake-up 138.67 ns
    * - AT
@@ -714,7 +714,7 @@ Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 a
    * - AV2
      - ``signoff sim -j 4 signoff/tsuga_lna.toml resistor_ratio --samples 0`` on commit 90b3215, 2026-12-25
    * - AW
-     - [[FIGURE: touchstone and bench checks]]
+     - ``make touchstone CORNER=C`` at tt, slow, slow_cold and fast on the tree of commit 12d7e14, extracted, 2026-12-25, about a minute each: S22 at 2.14 GHz -9.20, -10.30, -11.11, -8.24 dB, NFmin 1.83, 2.25, 1.61, 1.42 dB, S12 -44.4, -43.8, -43.9, -44.7 dB
    * - AX
      - [[FIGURE: gain sweep]]
    * - AY
