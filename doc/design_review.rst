@@ -718,6 +718,6 @@ Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 a
    * - AX
      - [[FIGURE: gain sweep]]
    * - AY
-     - ``signoff sim -j 1 signoff/tsuga_lna.toml B --corner slow_cold --samples 0`` for startup, release, compress and function, and power at tt, on the tree of commit e57efe4, extracted, 2026-12-25: every row met (startup 6.83 mA and ratio 1.000, release 6.83 mA and 505 uA held, compression 0.316 dB, transient gain 12.47 dB, power 11.62 mW)
+     - ``signoff sim -j 1 signoff/tsuga_lna.toml B --corner slow_cold --samples 0`` for startup, release, compress and function, and power at tt, on the tree of commit e57efe4, extracted, 2026-12-25: every row met (startup 6.83 mA and ratio 1.000, release 6.83 mA and 505 uA held, compression 0.316 dB, transient gain 12.47 dB, power 11.62 mW); and ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --schematic --samples 0`` on the tree of commit 90b3215, schematic: S21 over the band 13.97 dB, S11 -11.37 dB, NF 2.14 dB
    * - AZ
      - [[FIGURE: CI run]]
