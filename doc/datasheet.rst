@@ -23,7 +23,7 @@ Pins
      - M1's source. Ls (0.7 nH in all, two downbonds of 0.6 nH together and 0.1 nH of board) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm. The shield under rfin's pad puts about 240 fF from ls to the substrate, 310 ohm beside Ls at 2.14 GHz.
    * - ld
      - RF
-     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH, with the pin's bondwire) runs from here to the board's VDD pin and carries M1's DC current (3.06 to 4.57 mA over the corners in run AC, extracted).
+     - The tank node (M2's drain, M3's gate, C_T and R_T). The board's Ld (4.0 nH, with the pin's bondwire) runs from here to the board's VDD pin and carries M1's DC current (3.06 to 4.57 mA over the corners in run AZ, extracted).
    * - rfout
      - RF output
      - The follower through Cout (10.8 pF at tt, same block run), for a 50 ohm next stage with up to 0.2 pF beside it, through a 1 nH bondwire. The pad carries 100 fF and the two ESD diodes. No DC path.
@@ -113,7 +113,7 @@ Beyond the four corners, the crossings of process, passives, supply and temperat
 Results
 -------
 
-[[FIGURE: every figure of this section from the final CI run on the core with vss_out, and its run]] The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run of commit 5479b64 (run AC of the design review, 2026-12-25), which ends SIGNOFF PASS, on the extracted core in its package and pad ring, before the return pin. The enable-cycling, compression-point, two-tone, S22 and S12 lines come from runs outside CI and name them. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
+The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run of commit 61cc4b4 (run AZ of the design review, 2026-12-25), which ends SIGNOFF PASS, on the extracted core in its package and pad ring. The package-range rows take the worst over each ground return from 0.25 to 1 nH and the vdd bond from 0.5 to 2 nH as well. The enable-cycling, compression-point, two-tone and S22 lines come from runs outside CI and name them. "tt" is typical process at 1.2 V and 27 C, and "worst" is the worst of tt, slow, slow_cold and fast.
 
 .. list-table::
    :header-rows: 1
@@ -127,81 +127,111 @@ Results
      - From
    * - S21, 2.11 to 2.17 GHz
      - at least 11 dB
-     - 13.83 dB
-     - 12.96 dB
+     - 13.37 dB
+     - 12.34 dB
      - slow_cold
      - extracted
    * - S11, 2.11 to 2.17 GHz
      - at most -8 dB (stretch -10 dB)
-     - -13.1 dB
-     - -11.4 dB
-     - slow
+     - -21.8 dB
+     - -20.7 dB
+     - fast
      - extracted
    * - NF, 2.11 to 2.17 GHz
      - at most 4.5 dB
-     - 2.31 dB
-     - 2.73 dB
+     - 2.26 dB
+     - 2.68 dB
      - slow
      - extracted
    * - S21 at 2.14 GHz, ten mismatch samples at each corner at -40 C and 85 C
      - at least 11 dB, spread at most 3 dB
      -
-     - 12.61 to 14.41 dB, spread 1.80 dB
+     - 12.28 to 14.08 dB, spread 1.80 dB
      - slow at -40 C, fast at -40 C
      - extracted
    * - Wake-up to within 1 dB, -40 dBm tone
      - at most 300 ns
-     - 109.3 ns
-     - 144.3 ns
+     - 103.3 ns
+     - 138.7 ns
      - slow_cold
      - extracted
    * - Longest wake-up of ten enable cycles
      - at most 300 ns (own row)
      -
-     - 151.8 ns at slow_cold, 40 ps step; no figure at fast
-     - slow_cold
-     - extracted (run AK)
+     - 138.7 ns
+     - slow_cold (81.2 ns at fast)
+     - extracted (run AR)
    * - Gain loss at -25 dBm
      - at most 1 dB
-     - 0.26 dB
-     - 0.43 dB
+     - 0.19 dB
+     - 0.32 dB
      - slow_cold
      - extracted
    * - Input 1 dB compression point
      -
-     - -19.7 dBm
+     - [[GAIN: p1db]]
      -
      -
-     - extracted (run AG)
+     - extracted (run AX)
    * - Power, EN high, no signal
      - at most 14 mW
      - 11.62 mW
      -
      - tt only
      - extracted
-   * - Supply current 300 to 400 ns after EN falls
+   * - Supply current over the last 100 ns of each EN-low window of ten cycles
      - at most 10 uA (own row)
      -
-     - 3.09 uA at slow_cold; no figure at fast
-     - slow_cold
-     - extracted (run AK)
+     - 4.17 uA
+     - fast (3.10 uA at slow_cold)
+     - extracted (run AR)
    * - Transient gain, -40 dBm tone
      - at least 11 dB
-     - 13.88 dB
-     - 13.06 dB
+     - 13.47 dB
+     - 12.47 dB
      - slow_cold
      - extracted
    * - Rollett K, 0.1 to 10 GHz
      - above 1
-     - 1.44
-     - 1.32
-     - fast
+     - 3.64
+     - 3.51
+     - slow_cold
      - extracted
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
      - 0.908
      - 0.927
      - fast
+     - extracted
+   * - Rollett K over the package range
+     - above 1 (own row)
+     - 2.04
+     - 2.00
+     - slow_cold
+     - extracted
+   * - abs(Delta) over the package range
+     - below 1 (own row)
+     - 0.908
+     - 0.927
+     - fast
+     - extracted
+   * - S21 over the band and the package range
+     - at least 11 dB (own row)
+     - 13.11 dB
+     - 11.77 dB
+     - slow_cold
+     - extracted
+   * - S11 over the band and the package range
+     - at most -8 dB (own row)
+     - -15.1 dB
+     - -14.9 dB
+     - fast
+     - extracted
+   * - S12 over the band, nominal package
+     - at most -30 dB (own row)
+     - -44.0 dB
+     - -43.5 dB
+     - slow
      - extracted
    * - Supply current after a 10 ms supply ramp
      - at least 1 mA
@@ -229,36 +259,30 @@ Results
      - extracted
    * - S22 at 2.14 GHz, 50 ohm load
      -
-     - -9.50 dB
-     - -9.29 dB
+     - -9.20 dB
+     - -8.24 dB
      - fast
-     - extracted (run AG)
-   * - S12 at 2.14 GHz
-     -
-     - -24.9 dB
-     - -24.9 dB
-     - fast
-     - extracted (run AG)
+     - extracted (run AW)
    * - Model against transistors, S21 at 2.14 GHz
      - within 0.5 dB
-     - 0.007 dB
-     - 0.016 dB
-     - slow_cold
+     - 0.008 dB
+     - 0.019 dB
+     - slow
      - model
    * - IIP3
      - at least -10 dBm at slow (stretch)
-     - -9.8 dBm
-     - -10.45 dBm at slow, missed
+     - -8.30 dBm
+     - -8.55 dBm at slow, met
      - slow
      - model
    * - IIP3, two tones at 2.13 and 2.14 GHz, -35 dBm a tone
      -
      -
-     - -10.59 dBm at slow
+     - -8.77 dBm at slow (-10.65 dBm at slow_cold)
      - slow
-     - extracted (run AG)
+     - extracted (run AQ)
 
-The IP has no output-match row, and S22 at 50 ohm is only -9.3 to -10.6 dB over the corners (run AG). A next stage that needs better than that must add its own match. Before the return pin S12 was about -25 dB at every corner, against about -60 dB on the core without its package (finding R4-1 of the design review). The path was the output's return across the die's vss, on which rfin's pad ring and M1 stand (finding R5-1), and vss_out takes that return off vss. [[FIGURE: S12 over the band at the four corners on the final core]] In the band, S21 falls by 0.11 to 0.33 dB from 2.11 to 2.17 GHz over the corners, because the gain peaks near 2.0 GHz.
+The IP has no output-match row, and S22 at 50 ohm is only -8.2 to -11.1 dB over the corners (run AW). A next stage that needs better than that must add its own match. Before the return pin S12 was about -25 dB at every corner (finding R5-1 of the design review), because the output's return crossed the die's vss, on which rfin's pad ring and M1 stand. With the decap's plates on vss_out and rfin's pad over its shield, S12 over the band is -43.5 to -44.3 dB at the nominal package and at most -32.9 dB with each ground return at 1 nH (run AV). In the band, S21 falls by 0.22 to 0.49 dB from 2.11 to 2.17 GHz over the corners, because the gain peaks below the band.
 
 Curves
 ------
@@ -292,7 +316,7 @@ Model
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 14 13 11 12 12 12 13 13
 
    * - Corner
      - Gain at 2.14 GHz
@@ -301,36 +325,41 @@ Model
      - S21 error
      - NF error
      - S11 error (reflection)
+     - IM3 shares, M1, M2, M3, M4
    * - tt
-     - 13.95 dB
-     - 2.28 dB
-     - -9.82 dBm
-     - 0.007 dB
-     - 0.009 dB
-     - 0.014
-   * - slow
-     - 13.44 dB
-     - 2.69 dB
-     - -10.45 dBm
-     - 0.015 dB
-     - 0.009 dB
-     - 0.015
-   * - slow_cold
-     - 13.17 dB
-     - 1.95 dB
-     - -11.88 dBm
-     - 0.016 dB
-     - 0.010 dB
-     - 0.015
-   * - fast
-     - 14.03 dB
-     - 1.84 dB
-     - -9.34 dBm
-     - 0.002 dB
+     - 13.58 dB
+     - 2.24 dB
+     - -8.30 dBm
      - 0.008 dB
-     - 0.013
+     - 0.010 dB
+     - 0.009
+     - 0.080, 0.044, 0.874, 0.002
+   * - slow
+     - 12.82 dB
+     - 2.66 dB
+     - -8.55 dBm
+     - 0.019 dB
+     - 0.010 dB
+     - 0.009
+     - 0.154, 0.052, 0.794, 0.000
+   * - slow_cold
+     - 12.62 dB
+     - 1.93 dB
+     - -10.19 dBm
+     - 0.018 dB
+     - 0.010 dB
+     - 0.009
+     - 0.041, 0.013, 0.944, 0.002
+   * - fast
+     - 13.92 dB
+     - 1.80 dB
+     - -8.26 dBm
+     - 0.001 dB
+     - 0.009 dB
+     - 0.009
+     - 0.071, 0.047, 0.878, 0.004
 
-These are from the model bench of run AC. The errors are against the whole extracted circuit at 2.14 GHz. For the intercept each of M1 to M4 is a power series in its gate, drain and source voltages, fitted to its DC grid, and the rest of the circuit, package included, is linear. Each device's second-order current is sent through the whole network at twice the tone and at the tone spacing and mixes with the tones again in every device (the nonlinear-current method), so the feedback of the source coil and of the supply on each device's distortion is kept. At slow the model's IIP3 lies 0.14 dB above a transistor two-tone on the extracted core in its package (run AG: -10.59 dBm at -35 dBm a tone, IM3 slope 2.98).
+These are from the model bench of run AZ. The errors are against the whole extracted circuit at 2.14 GHz. For the intercept each of M1 to M4 is a power series in its gate, drain and source voltages, fitted to its DC grid, and the rest of the circuit, package included, is linear. Each device's second-order current is sent through the whole network at twice the tone and at the tone spacing and mixes with the tones again in every device (the nonlinear-current method), so the feedback of the source coil and of the supply on each device's distortion is kept. A device's IM3 share is its own third-order current's part of the output product, projected on the whole, so the shares add up to 1. The follower M3 makes most of the product, so gain ahead of it costs intercept almost dB for dB. The model also prints its IIP3 with each ground return at 0.25 and 1 nH (-8.28 and -9.75 dBm at slow, run AP). Against a transistor two-tone on the extracted core (run AQ, -35 dBm a tone) the model's IIP3 lies 0.22 dB high at slow, 0.46 dB at slow_cold and 0.33 dB at fast, and 0.35, 0.80 and 0.55 dB high at -30 dBm a tone, where the IM3 slopes of 3.03 to 3.09 show higher orders setting in.
 
 A Touchstone file of the board two-port (S-parameters and the four noise parameters, 0.1 to 10 GHz, transistors on the extracted core) is written by ``make touchstone CORNER=tt`` into ``build/touchstone/``. It is built, never committed.
 
