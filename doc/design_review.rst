@@ -530,6 +530,8 @@ At gmin 1e-11, set in the start-up and release benches after run AH, the decks o
 
 The whole CI run of commit 5479b64 (run AC) took 795 s on eight cores, and its spec runs 3,688 CPU s: wake 1482, sparams 825, compress 719, function 358, release 118, startup 118, power 37 and stability 31 (the model bench's decks print no CPU time; its four runs took 16 to 20 s of wall time each). That is about 31 minutes on two cores, within the 45 asked, and 795 s is within the 15 minutes asked on eight. Run AL, on the commit of these documents with nothing else running, took 840 s. The spec runs' 552 s of wall time are set by the four wake-up runs (356 to 416 s each), which start after the 84 sparams runs (129 s).
 
+With the return pin, the package-range bench and its fault, the whole CI run of commit 61cc4b4 (run AZ) took 819 s on eight cores with one gain sweep beside it: 699 s for ``signoff/tsuga_lna.toml``, of which 576 s were spec runs and 122 s its four faults. The spec runs' analysis time summed from their logs is about 3,520 s: wake 1385, sparams 722, compress 693, function 336, release 209, startup 130, power 31 and stability 16, about half an hour on two cores. The package-range bench prints no analysis time, since each reset starts it again; run AV took 68 s of wall time for its four corners on four cores. The model's four runs took 16 to 25 s of wall time each.
+
 Crossings
 ---------
 
