@@ -23,6 +23,7 @@ Xload out_pin board_gnd rf_load
 op
 .include op_report.ctl
 * S21 across the band
+save v(out)
 ac lin 3 2.11e9 2.17e9
 let s21_db = db(2 * v(out))
 let ideal_s21_2p14_db = s21_db[1]
