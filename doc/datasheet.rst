@@ -169,7 +169,7 @@ The sign-off rows are from ``signoff run signoff/tsuga_lna.toml`` in the CI run 
      - extracted
    * - Input 1 dB compression point
      -
-     - [[GAIN: p1db]]
+     - -18.9 dBm
      -
      -
      - extracted (run AX)
@@ -292,17 +292,17 @@ The curves are drawn by ``doc/curves.py`` from the runs named under each.
 .. image:: sparams_curves.png
    :width: 100%
 
-S21, S11 and NF of the board two-port at the four corners, from ``make touchstone`` on the extracted core in its package (run AG, tree of commit 0a177f8). The two-port leaves out the next stage's 0.2 pF, so S21 here is about 0.05 dB above the sign-off bench's. The grey bar is the band and the dashed lines are the limits.
+S21, S11 and NF of the board two-port at the four corners, from ``make touchstone`` on the extracted core in its package (run AW, tree of commit 12d7e14). The two-port leaves out the next stage's 0.2 pF, so S21 here is about 0.05 dB above the sign-off bench's. The grey bar is the band and the dashed lines are the limits.
 
 .. image:: wake_curve.png
    :width: 100%
 
-The output at slow_cold after EN rises at 50 ns, from the wake bench of the CI run of commit 5479b64 (run AC, 25 ps step), which reads 144.3 ns to within 1 dB of the settled level. The output reaches half its settled swing 105 ns after the edge, once the reference and the mirror have charged the bias lines.
+The output at slow_cold after EN rises at 50 ns, from the wake bench on the tree of commit c103137 (run AS, 25 ps step), which reads 138.7 ns to within 1 dB of the settled level, as the CI run AZ does. The output reaches half its settled swing 103 ns after the edge, once the reference and the mirror have charged the bias lines, and its last approach follows VB3, M4's filtered gate, which settles to 1 % 136 ns after the edge.
 
 .. image:: gain_curve.png
    :width: 100%
 
-Gain against input power at tt, from ``make gain_sweep`` on the extracted core in its package (run AG). The input 1 dB compression point is -19.7 dBm (output -6.8 dBm), and the gain loss at the -25 dBm row is 0.25 dB.
+Gain against input power at tt, from ``make gain_sweep`` on the extracted core in its package (run AX). The input 1 dB compression point is -18.9 dBm (output -6.5 dBm), and the gain loss at the -25 dBm row is 0.19 dB.
 
 .. image:: layout.png
    :width: 100%

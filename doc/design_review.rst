@@ -718,7 +718,7 @@ Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 a
    * - AW
      - ``make touchstone CORNER=C`` at tt, slow, slow_cold and fast on the tree of commit 12d7e14, extracted, 2026-12-25, about a minute each: S22 at 2.14 GHz -9.20, -10.30, -11.11, -8.24 dB, NFmin 1.83, 2.25, 1.61, 1.42 dB, S12 -44.4, -43.8, -43.9, -44.7 dB
    * - AX
-     - [[FIGURE: gain sweep]]
+     - ``make gain_sweep CORNER=tt`` on the tree of commit fe3de7a, extracted, 2026-12-25, 76 minutes on one thread: gain 13.45 dB at -40 dBm and 13.26 dB at -25 dBm, input P1dB -18.94 dBm (output -6.50 dBm)
    * - AY
      - ``signoff sim -j 1 signoff/tsuga_lna.toml B --corner slow_cold --samples 0`` for startup, release, compress and function, and power at tt, on the tree of commit e57efe4, extracted, 2026-12-25: every row met (startup 6.83 mA and ratio 1.000, release 6.83 mA and 505 uA held, compression 0.316 dB, transient gain 12.47 dB, power 11.62 mW); and ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --schematic --samples 0`` on the tree of commit 90b3215, schematic: S21 over the band 13.97 dB, S11 -11.37 dB, NF 2.14 dB
    * - AZ
