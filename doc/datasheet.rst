@@ -17,7 +17,7 @@ Pins
      - Use
    * - rfin
      - RF input
-     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run AC). The board's Lg (12 nH, with the pin's bondwire) runs from the 50 ohm input to this pad. The pad (100 fF) lies over a Metal1 shield tied to ls, so its capacitance sits inside the input loop, and it carries the kit's diodevdd_2kv and diodevss_2kv.
+     - M1's gate through the on-chip DC block Cin (1.95 pF at tt, from the model bench's block run in run AZ). The board's Lg (12 nH, with the pin's bondwire) runs from the 50 ohm input to this pad. The pad (100 fF) lies over a Metal1 shield tied to ls, so its capacitance sits inside the input loop, and it carries the kit's diodevdd_2kv and diodevss_2kv.
    * - ls
      - RF
      - M1's source. Ls (0.7 nH in all, two downbonds of 0.6 nH together and 0.1 nH of board) runs from here to ground, and sets Re(Zin) = wT Ls near 50 ohm. The shield under rfin's pad puts about 240 fF from ls to the substrate, 310 ohm beside Ls at 2.14 GHz.

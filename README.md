@@ -120,7 +120,7 @@ Benches run on the extracted core, which `make layout` draws first. The bench ta
 | `model` | the behavioural model from block runs at the corner, its gain, S11 and NF across the band and its IIP3, beside its S21 error against the extracted circuit | 16 to 25 s (wall time) | its bench, in `check` |
 | `package_range` | K, mu, \|Delta\| and the band's S21, S11 and S12 over the package range (lvss 0.25 to 1 nH, lvdd 0.5 to 2 nH) and with ideal ground returns, a line a package, with the worst over the range for its rows | about 65 s (run AV) | its rows, in `check` |
 | `touchstone` | the two-port between the board's in and out (50 ohm at both, without the next stage's 0.2 pF) with its noise parameters from 0.1 to 10 GHz, into `build/touchstone/tsuga_lna_CORNER.s2p` | about a minute (28 to 77 s in run U) | no |
-| `gain_sweep` | gain of a 2.14 GHz tone from -40 to -5 dBm and the input 1 dB compression point | about 95 minutes at tt (run AG) | no |
+| `gain_sweep` | gain of a 2.14 GHz tone from -40 to -5 dBm and the input 1 dB compression point | about 76 minutes at tt (run AX) | no |
 | `two_tone` | IIP3 from two tones (2.13 and 2.14 GHz) at -35 and -30 dBm a tone, with the IM3 slope | about 20 minutes at slow and fast, 75 at slow_cold (run AQ) | no |
 | `ideal_return` | S21 over the band with ideal ground returns, ten mismatch samples (`CORNER=slow_cold`) | about 4 minutes (run AO) | no |
 | `cycling` | ten enable cycles under a -40 dBm tone at slow_cold and fast (`CORNER=fast` for one, `make -j2 cycling` for both at once) | about 80 minutes a corner at its 25 ps step (run AR) | no |
