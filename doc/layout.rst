@@ -154,4 +154,4 @@ Area
 
 ``signoff run signoff/lna_core.toml`` on commit db66498 (signoff 1.6c, 2026-12-24), and again in the CI run of commit 17d9139 (run O of the design review), passes DRC, LVS, extraction and core_s21, and gives lna_core.area_um2 = 82636, the 304.3 um by 271.6 um bounding box. The risers and wider tracks made the bias band about 2 um taller than in the first drawing.
 
-On the drawing with the vss_out pin and five R_T strips, ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction, core_s21 (12.34 dB at slow_cold) and its planted fault, with the same area. ``make rules`` and ``make antenna`` pass on that drawing too.
+On the drawing with the vss_out pin and five R_T strips, ``signoff run signoff/lna_core.toml`` passes DRC, LVS, extraction, core_s21 (12.34 dB at slow_cold) and its planted fault, with the same area (runs AM and AZ of the design review). ``make rules`` and ``make antenna`` pass on that drawing too.
