@@ -539,7 +539,7 @@ def range_ends(lna, folder):
     return ends
 
 
-def band_table(lna, products, ends):
+def band_table(lna, products, ends, iip3_ends):
     lines = ["frequency_ghz  gain_db  s11_db  nf_db"]
     for frequency in BAND:
         lines.append(f"{frequency / 1e9:13.2f}  {20 * math.log10(abs(lna.s21(frequency))):7.2f}"
@@ -549,9 +549,10 @@ def band_table(lna, products, ends):
     lines.append("im3 shares " + ", ".join(f"{name} {share:.3f}" for name, share in products.shares().items()))
     lines.append("")
     lines.append("lvss_nh  gain_db  iip3_dbm")
-    for model in (ends[LVSS_ENDS[0][0]], lna, ends[LVSS_ENDS[-1][0]]):
+    first, last = LVSS_ENDS[0][0], LVSS_ENDS[-1][0]
+    for model, iip3 in ((ends[first], iip3_ends[first]), (lna, cubic.iip3_dbm()), (ends[last], iip3_ends[last])):
         lines.append(f"{model.board.parameters['lvss'] * 1e9:7.2f}  {20 * math.log10(abs(model.s21(CENTRE_HZ))):7.2f}"
-                     f"  {model.intercept().iip3_dbm():8.2f}")
+                     f"  {iip3:8.2f}")
     return "\n".join(lines) + "\n"
 
 
@@ -598,7 +599,7 @@ def main(argv=None):
         "nf_error_db": abs(nf - transistor_nf_db(inoise)),
         **checks,
     }
-    (folder / "table.txt").write_text(band_table(lna, products, ends))
+    (folder / "table.txt").write_text(band_table(lna, products, ends, iip3_ends))
     # the model's own two-port, for a look beside the transistors' Touchstone file
     lna.network(np.geomspace(0.1e9, 10e9, 201)).write_touchstone(str(folder / "model"))
     for name, value in figures.items():
