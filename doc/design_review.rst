@@ -611,7 +611,7 @@ The testbenches show where headroom runs short, though no figure fails. With ss 
 Runs
 ----
 
-Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 and F to X are of the second circuit drawn without its package, extracted unless marked schematic, runs Y to AL of the core in its package before the return pin of finding R5-1, and runs AM to AZ of the core with its return pin, extracted unless marked otherwise. Run AZ is the CI run that the README and the datasheet cite.
+Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 and F to X are of the second circuit drawn without its package, extracted unless marked schematic, runs Y to AL of the core in its package before the return pin of finding R5-1, and runs AM to BA of the core with its return pin, extracted unless marked otherwise. Run AZ is the CI run that the README and the datasheet cite, and run BA the CI run of the final commit.
 
 .. list-table::
    :header-rows: 1
@@ -723,3 +723,5 @@ Runs A to E are of the first circuit, on the schematic, apart from C2. Runs C2 a
      - ``signoff sim -j 1 signoff/tsuga_lna.toml B --corner slow_cold --samples 0`` for startup, release, compress and function, and power at tt, on the tree of commit e57efe4, extracted, 2026-12-25: every row met (startup 6.83 mA and ratio 1.000, release 6.83 mA and 505 uA held, compression 0.316 dB, transient gain 12.47 dB, power 11.62 mW); and ``signoff sim signoff/tsuga_lna.toml sparams --corner tt --schematic --samples 0`` on the tree of commit 90b3215, schematic: S21 over the band 13.97 dB, S11 -11.37 dB, NF 2.14 dB
    * - AZ
      - ``bash .ci/run`` in a fresh clone of commit 61cc4b4 beside ../shared with an empty HOME, 2026-12-25, with the gain sweep of run AX on one core beside it: exit 0 after 819 s (33 s of installs and tables, 256 tests pass, the rule script and the antenna deck pass, 31 s for ``signoff/lna_core.toml``, SIGNOFF PASS, and 699 s for ``signoff/tsuga_lna.toml``, SIGNOFF PASS, of which 576 s were spec runs and 122 s its four planted faults, all caught: decap_left_out_of_core and tank_cap_input_block_size by s21_band, startup_pullup_inverted_enable by startup_release and pad_shield_on_vss by range_stability_k)
+   * - BA
+     - ``bash .ci/run`` in a fresh clone of commit a9d7fdf (documents, fault notes' text, the ideal-return bench's save line and the model bench's band table reusing its intercepts, since run AZ) beside ../shared with an empty HOME and nothing else running, 2026-12-25: exit 0 after 715 s (23 s of installs and tables, 256 tests pass, 26 s for ``signoff/lna_core.toml`` and 621 s for ``signoff/tsuga_lna.toml``, of which 512 s were spec runs and 109 s its four faults), both SIGNOFF PASS with spec tables equal to run AZ's

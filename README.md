@@ -141,7 +141,7 @@ Benches run on the extracted core, which `make layout` draws first. The bench ta
 | GNU make, patch | the targets and the planted faults |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule script and antenna deck, then `signoff run` on both configurations) took 819 s on the 8-core machine on 2026-12-25 (commit 61cc4b4, run AZ), with one gain sweep running outside CI beside it: 33 s of installs and tables, 31 s for `signoff/lna_core.toml`, and 699 s for `signoff/tsuga_lna.toml`, of which 576 s were spec runs and 122 s its four planted faults. The spec runs' analysis time summed from their logs is about 3,520 s without the model bench's decks and the package-range bench, which print none of it, so a 2-core machine needs about half an hour for them.
+A whole CI run (`.ci/run`: installs, gm/ID tables, pytest, the layout's rule script and antenna deck, then `signoff run` on both configurations) took 819 s on the 8-core machine on 2026-12-25 (commit 61cc4b4, run AZ), with one gain sweep running outside CI beside it: 33 s of installs and tables, 31 s for `signoff/lna_core.toml`, and 699 s for `signoff/tsuga_lna.toml`, of which 576 s were spec runs and 122 s its four planted faults. The spec runs' analysis time summed from their logs is about 3,520 s without the model bench's decks and the package-range bench, which print none of it, so a 2-core machine needs about half an hour for them. The CI run of commit a9d7fdf, with nothing beside it, took 715 s with the same spec tables (run BA).
 
 ## Layout of the repository
 
