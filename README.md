@@ -40,7 +40,7 @@ Everything inside `lna_core` is transistors with the kit's cap_cmim and rppd, an
  ground ------------------------ three downbonds, lvss (0.5 nH), 0.05 ohm - vss      (every other block and every substrate tie)
 ```
 
-The ESD devices are the kit's diodevdd_2kv and diodevss_2kv. The decap on the die keeps the tank's and the follower's return off the vdd bondwire (without it S21 at slow_cold fell to 9.1 dB over the band). Its plates sit on vss_out, a return pin with three downbonds of its own, so the follower's load current comes back through them and the decap to M3's drain instead of across the die's vss, on which rfin's pad ring and M1 stand. rfin's pad lies over a Metal1 shield tied to ls, which keeps the pad's 100 fF inside the input loop. Two parameters set the bonds: `lvss`, the inductance of each ground return (0.5 nH nominal, 0.25 to 1 nH), and `lvdd`, the vdd bond (1 nH nominal, 0.5 to 2 nH). The package-range bench steps both over those ranges. The values are given once, in `fixture/lna_board.spice`, with where each comes from.
+The ESD devices are the kit's diodevdd_2kv and diodevss_2kv. The decap on the die keeps the tank's and the follower's return off the vdd bondwire (without it S21 at slow_cold falls to 9.4 dB over the band on the extracted core, as the planted fault that leaves it out reads in run AZ). Its plates sit on vss_out, a return pin with three downbonds of its own, so the follower's load current comes back through them and the decap to M3's drain instead of across the die's vss, on which rfin's pad ring and M1 stand. rfin's pad lies over a Metal1 shield tied to ls, which keeps the pad's 100 fF inside the input loop. Two parameters set the bonds: `lvss`, the inductance of each ground return (0.5 nH nominal, 0.25 to 1 nH), and `lvdd`, the vdd bond (1 nH nominal, 0.5 to 2 nH). The package-range bench steps both over those ranges. The values are given once, in `fixture/lna_board.spice`, with where each comes from.
 
 In a bench of your own, return the sources, the source port and the load to `board_gnd`, the board's ground, and connect them to the pins `in_pin` and `out_pin`. The die's vss is the simulator's node 0, which keeps the solver fast with every device on it, and the fixture's probes `in` and `out` give the pins' voltages against `board_gnd`, as an instrument on the board reads them. To move the package, put a `.param lvss=...` or `.param lvdd=...` line after the board's include, where it overrides the board's own.
 
